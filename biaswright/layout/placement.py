@@ -1,0 +1,107 @@
+"""Common-centroid and interdigitated placement of unit devices."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+DUMMY = "D"
+
+
+class PlacementError(ValueError):
+    pass
+
+
+@dataclass
+class Placed:
+    name: str
+    device: object
+    trans: db.DTrans
+
+    def box(self) -> db.DBox:
+        return db.DBox(0, 0, self.device.width, self.device.height).transformed(self.trans)
+
+
+def common_centroid(first: str, second: str, units: int) -> list[list[str]]:
+    """Two rows, ABBA over BAAB, with a dummy at each row end."""
+    if units < 2 or units % 2:
+        raise PlacementError(f"a common-centroid pair needs an even number of units per device, not {units}")
+    per_row = units // 2
+    row = []
+    while len(row) < 2 * per_row:
+        quad = [first, second, second, first]
+        row.extend(quad[: 2 * per_row - len(row)])
+    swapped = [second if name == first else first for name in row]
+    pattern = [[DUMMY, *row, DUMMY], [DUMMY, *swapped, DUMMY]]
+    check_centroid(pattern)
+    return pattern
+
+
+def interdigitate(counts: dict[str, int]) -> list[str]:
+    """One row in which each device's units are spread evenly, mirror-symmetric where the counts allow."""
+    for name, count in counts.items():
+        if count < 1:
+            raise PlacementError(f"device {name} needs at least one unit, not {count}")
+
+    # place the even part as a mirrored half row and the odd units in the middle
+    half = {name: count // 2 for name, count in counts.items()}
+    middle = [name for name, count in counts.items() if count % 2]
+    left = _spread(half)
+    row = left + middle + left[::-1]
+    return [DUMMY, *row, DUMMY]
+
+
+def _spread(counts: dict[str, int]) -> list[str]:
+    total = sum(counts.values())
+    placed = {name: 0 for name in counts}
+    row = []
+    for slot in range(total):
+        # take the device furthest behind its even share
+        name = max(counts, key=lambda n: ((slot + 1) * counts[n] / total - placed[n], counts[n]))
+        placed[name] += 1
+        row.append(name)
+    return row
+
+
+def centroids(pattern: list[list[str]]) -> dict[str, tuple[float, float]]:
+    sums: dict[str, list[float]] = {}
+    for y, row in enumerate(pattern):
+        for x, name in enumerate(row):
+            if name == DUMMY:
+                continue
+            entry = sums.setdefault(name, [0.0, 0.0, 0])
+            entry[0] += x
+            entry[1] += y
+            entry[2] += 1
+    return {name: (sx / n, sy / n) for name, (sx, sy, n) in sums.items()}
+
+
+def check_centroid(pattern: list[list[str]], tolerance: float = 1e-9) -> None:
+    """Fail unless every device shares one centroid and every row ends in dummies."""
+    if not pattern or any(not row for row in pattern):
+        raise PlacementError("empty pattern")
+    widths = {len(row) for row in pattern}
+    if len(widths) != 1:
+        raise PlacementError(f"rows of unequal length {sorted(widths)}")
+    for index, row in enumerate(pattern):
+        if row[0] != DUMMY or row[-1] != DUMMY:
+            raise PlacementError(f"row {index} does not end in dummies: {' '.join(row)}")
+    points = centroids(pattern)
+    if len(points) < 2:
+        raise PlacementError("a common-centroid pattern needs two devices")
+    reference_name, reference = next(iter(points.items()))
+    for name, point in points.items():
+        if abs(point[0] - reference[0]) > tolerance or abs(point[1] - reference[1]) > tolerance:
+            raise PlacementError(
+                f"centroid of {name} at {point} differs from {reference_name} at {reference}"
+            )
+
+
+def place_row(cell: db.Cell, devices: list[tuple[str, object]], x: float, y: float) -> list[Placed]:
+    """Place devices outline to outline from (x, y) rightwards."""
+    placed = []
+    for name, device in devices:
+        trans = db.DTrans(x, y)
+        cell.insert(db.DCellInstArray(device.cell.cell_index(), trans))
+        placed.append(Placed(name, device, trans))
+        x += device.width
+    return placed

@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan of bias-wright was read against the specification tables before any design work. Each row below is a failing case that the reading found, the fix that the plan took, and the test or sign-off run that must show the fix holds. A row whose part is not built yet says so, and its item stays in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The DDA's DC gain falls short of 60 dB. The kit's NMOS has a gm/gds of only 20 to 35 near a VDS of 0.27 V at ss and 125 C, so short folding sinks carrying large cascode currents give 4 to 12 Mohm on the NMOS side. The CMFB's switched load then pulls the signal gain to 55 to 58 dB.
+     - Blocks ``dda_gain``.
+     - Long NMOS sinks and cascodes, sinks that carry mostly pair current with little cascode current, and a CMFB load 1/(fs Cs) at least five times Rout. Ai is shown at 62 dB at tt before a netlist is written.
+     - ``dda_ac`` at all 54 points after extraction in ``signoff run``. The hand sizing in ``doc/dda_sizing.md`` gives Ai and Af at tt and at the slow corner. The engine's printout and the ``gain_check`` transient are not built yet.
+   * - R2
+     - The brown-out window fails in the 40-sample mismatch run. The kit draws every npn13G2's area with a sigma of 10%, so a 1:8 array puts a sigma of 21 to 29 mV on the trip against about 50 mV of margin.
+     - Blocks ``asserted_below_mc`` and ``released_above_mc``.
+     - An 8:64 array in common centroid, mirror gates of 40 um2 or more, a preamplifier for the fast ramp, and a window budget with a corner column and a mismatch column. The ratio fault becomes 8:8.
+     - Not built yet: the monitor, its ``ramp`` runs, the 40-sample rows and the ``hbt_ratio_one`` fault.
+   * - R3
+     - An area model free to choose fs would pick 2 or 4 MHz, and a DDA sized for a UGF of fs still passes the 1 MHz row with its feedback tail halved, so the planted fault is no longer caught.
+     - Blocks the ``tail_mirror_halved`` fault.
+     - fs stays at 1 MHz. gmf is sized for 1.3 times the UGF row with the ``dda_ac`` load, so a halved tail reads about 0.7 times the row. gmi comes from the noise budget, and the feedback gain comes from Rout, not from gmf.
+     - The ``tail_mirror_halved`` fault in ``signoff run``. The hand sizing gives the halved-tail UGF at the slow corner. The area model and the engine's printout are not built yet.
+   * - R4
+     - The feedback node carries loads that no bench saw. A large feedback pair behind the input chopper acts as 1/(4 Cgg fch) against R, which moves the signal-to-DAC weight away from n. A bench that closes the loop, or that feeds C forward, misreads the UGF.
+     - Blocks ``dda_ugf`` or the tail fault.
+     - ``dda_ac`` breaks the loop at the feedback gates. Each output drives C into a replica node with R to the DAC level and the feedback gate capacitance to AC ground. Cgg,f is held to C/10 at most and 1/(4 Cgg,f fch) to ten times R or more.
+     - ``dda_ac`` as built. The chopper and the ``gain_check`` transient that compares the weight with n are not built yet.
+   * - R5
+     - The white-noise row is read at 20 kHz on the unchopped integrator, where flicker noise counts in full. Short sinks put the flicker corner near 300 kHz and the reading near 148 nV/rtHz.
+     - Blocks ``white_noise``.
+     - Noise at 20 kHz is computed with flicker included, the DDA's flicker corner is held at 2.5 kHz or below at the slow corner, sinks and sources are 4 to 8 um long, and the resistors' share is capped at 74 nV/rtHz.
+     - Not built yet: ``integ_noise`` and the engine's noise prediction.
+   * - R6
+     - An input common mode of 0 V fails at ff and 125 C, where the input devices need only 0.17 V to 0.23 V of VSG while the folding sink needs about 0.2 V. The output swing had been overstated.
+     - Blocks ``dda_gain`` and ``dda_ugf`` at the low end of the range.
+     - The input range is 0.2 V to 0.4 V, and every row runs at both ends.
+     - ``dda_ac`` at ``vicm`` of 0.2 V and 0.4 V in ``signoff run``. ``integ_noise`` is not built yet.
+   * - R7
+     - The own extraction wrote to the path where ``signoff extract`` writes Magic's netlist, so a comparison would read one netlist against itself.
+     - Blocks the own extraction and its cross-check.
+     - The own netlist goes to ``build/pex/``, and the comparison fails on two identical files.
+     - Not built yet: the own extraction and its tests.
+   * - R8
+     - No monitor bench gave the gain, UGF or noise that the predictions must match within 25%.
+     - Blocks the monitor's prediction item.
+     - A bench ``bor_cmp`` of the comparator's first stage at the rising trip, with stretch rows for its gain, UGF and noise.
+     - Not built yet: ``bor_cmp`` and ``make predict``.
+   * - R9
+     - CI time. On two cores the plan came to about two hours, and a chopped transient-noise run at a 10 ns step over 10 ms would take hours more.
+     - Blocks CI within 60 minutes.
+     - The chopped run uses trnoise steps of 50 ns or more with a ``minutes`` limit, ``.ci/run`` prints the time of each step, and ramps and sample counts are never shortened.
+     - ``.ci/run`` prints the step times on every run. The chopped run and the 2-core figures of the monitor are not built yet.
