@@ -1,0 +1,165 @@
+"""Sizing file reader"""
+
+import json
+import math
+from pathlib import Path
+
+# sizing key: device type
+DEVICES = {
+    "bias_diode": "pmos",
+    "bias_n": "pmos",
+    "bias_nc": "pmos",
+    "tail_i": "pmos",
+    "tail_f": "pmos",
+    "pair_i": "pmos",
+    "pair_f": "pmos",
+    "top": "pmos",
+    "casc_p": "pmos",
+    "bias_pc": "pmos",
+    "bias_vbn": "nmos",
+    "bias_vbnc": "nmos",
+    "bias_mpc": "nmos",
+    "sink": "nmos",
+    "casc_n": "nmos",
+}
+
+# Mirrors draw the unit of the device that sets their gate.
+SHARED_UNITS = {
+    "bias_n": "bias_diode",
+    "bias_nc": "bias_diode",
+    "tail_i": "bias_diode",
+    "tail_f": "bias_diode",
+    "bias_mpc": "bias_vbn",
+    "sink": "bias_vbn",
+}
+
+EVEN_UNITS = ("pair_i", "pair_f")
+
+INTEGRATOR_KEYS = ("fs_hz", "r_ohm", "c_f", "cc_f", "cs_f", "cmfb_clock_hz", "cggf_f", "cload_f")
+
+MIN_FINGER_UM = 1.0
+GRID_UM = 0.01
+
+
+class DesignError(ValueError):
+    pass
+
+
+def _on_grid(value: float) -> bool:
+    steps = value / GRID_UM
+    return math.isclose(steps, round(steps), abs_tol=1e-6)
+
+
+class _Checker:
+    def __init__(self, path: Path):
+        self.path = path
+
+    def fail(self, key: str, message: str):
+        raise DesignError(f"{self.path}: {key}: {message}")
+
+    def get(self, table: dict, key: str, prefix: str):
+        name = f"{prefix}.{key}" if prefix else key
+        if not isinstance(table, dict):
+            self.fail(prefix, "must be an object")
+        if key not in table:
+            self.fail(name, "missing")
+        return table[key], name
+
+    def number(self, table: dict, key: str, prefix: str, positive: bool = True) -> float:
+        value, name = self.get(table, key, prefix)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(name, f"must be a number, not {type(value).__name__}")
+        if positive and not value > 0:
+            self.fail(name, f"must be positive, not {value}")
+        return float(value)
+
+    def integer(self, table: dict, key: str, prefix: str) -> int:
+        value, name = self.get(table, key, prefix)
+        if isinstance(value, bool) or not isinstance(value, int):
+            self.fail(name, f"must be an integer, not {type(value).__name__}")
+        if value < 1:
+            self.fail(name, f"must be at least 1, not {value}")
+        return value
+
+    def string(self, table: dict, key: str, prefix: str) -> str:
+        value, name = self.get(table, key, prefix)
+        if not isinstance(value, str) or not value:
+            self.fail(name, "must be a non-empty string")
+        return value
+
+
+def _check_integrator(check: _Checker, integrator: dict):
+    for key in INTEGRATOR_KEYS:
+        check.number(integrator, key, "integrator")
+    vicm, name = check.get(integrator, "vicm_v", "integrator")
+    if not isinstance(vicm, list) or len(vicm) != 2:
+        check.fail(name, "must be a list of two voltages")
+    for value in vicm:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            check.fail(name, f"must hold numbers, not {type(value).__name__}")
+
+
+def _check_device(check: _Checker, devices: dict, key: str):
+    entry, prefix = check.get(devices, key, "dda.devices")
+    kind = check.string(entry, "type", prefix)
+    if kind != DEVICES[key]:
+        check.fail(f"{prefix}.type", f"must be {DEVICES[key]}, not {kind}")
+    width = check.number(entry, "w_um", prefix)
+    length = check.number(entry, "l_um", prefix)
+    fingers = check.integer(entry, "ng", prefix)
+    units = check.integer(entry, "units", prefix)
+
+    # Check the layout grid and the finger width
+    finger = width / fingers
+    if finger < MIN_FINGER_UM - 1e-9:
+        check.fail(f"{prefix}.w_um", f"finger width {finger:g} um is below {MIN_FINGER_UM} um")
+    if not _on_grid(finger):
+        check.fail(f"{prefix}.w_um", f"finger width {finger:g} um is not a multiple of {GRID_UM} um")
+    if not _on_grid(length):
+        check.fail(f"{prefix}.l_um", f"{length:g} um is not a multiple of {GRID_UM} um")
+    if key in EVEN_UNITS and units % 2:
+        check.fail(f"{prefix}.units", f"must be even for the common-centroid pair, not {units}")
+
+
+def load(path) -> dict:
+    path = Path(path)
+    check = _Checker(path)
+
+    # Read and parse the file
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such sizing file") from None
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        design = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path}: not valid JSON (line {error.lineno}, column {error.colno}: {error.msg})") from None
+    if not isinstance(design, dict):
+        check.fail("(top)", "must be an object")
+
+    # Check the top level and the integrator
+    check.string(design, "generator", "")
+    integrator, _ = check.get(design, "integrator", "")
+    _check_integrator(check, integrator)
+
+    # Check every device
+    dda, _ = check.get(design, "dda", "")
+    check.number(dda, "ibias_a", "dda")
+    devices, _ = check.get(dda, "devices", "dda")
+    if not isinstance(devices, dict):
+        check.fail("dda.devices", "must be an object")
+    for key in DEVICES:
+        _check_device(check, devices, key)
+    unknown = sorted(set(devices) - set(DEVICES))
+    if unknown:
+        check.fail("dda.devices", f"unknown sizing keys {', '.join(unknown)}")
+
+    # Check the units that mirrors share
+    for key, master in SHARED_UNITS.items():
+        for field in ("w_um", "l_um", "ng"):
+            if devices[key][field] != devices[master][field]:
+                check.fail(f"dda.devices.{key}.{field}", f"must equal {master}'s ({devices[master][field]})")
+
+    return design

@@ -1,0 +1,112 @@
+"""DDA netlist and bench writer"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import jinja2
+
+from biaswright import ROOT
+from biaswright.design import DesignError, load
+
+GENERATOR = "biaswright.netlist"
+
+# template and its output under the build folder
+RENDERS = (
+    ("templates/dda.spice.j2", "netlist/dda.spice"),
+    ("benches/dda_ac.spice.j2", "bench/dda_ac.spice"),
+)
+
+# cap_cmim at typical: area and edge capacitance
+CMIM_AREA_F_UM2 = 1.5e-15
+CMIM_EDGE_F_UM = 40e-18
+
+# rppd at typical: sheet, width and end resistance. The kit widens the
+# drawn width twice by 6 nm, once in the subcircuit and once in the model.
+RPPD_SHEET_OHM = 260.0
+RPPD_WIDTH_UM = 0.5
+RPPD_WIDTH_BIAS_UM = 0.012
+RPPD_END_OHM_UM = 35.0
+
+
+def cmim_side(capacitance: float) -> float:
+    """Side in um of the square cap_cmim that has this capacitance at typical."""
+    a, b, c = CMIM_AREA_F_UM2, 4 * CMIM_EDGE_F_UM, -capacitance
+    side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return round(side, 2)
+
+
+def rppd_length(resistance: float, width: float = RPPD_WIDTH_UM) -> float:
+    """Length in um of a straight rppd with this resistance at typical."""
+    ends = 2 * RPPD_END_OHM_UM / width
+    length = (resistance - ends) / RPPD_SHEET_OHM * (width + RPPD_WIDTH_BIAS_UM)
+    return round(length, 2)
+
+
+def context(design: dict, source: Path) -> dict:
+    integrator = design["integrator"]
+    try:
+        source = source.resolve().relative_to(ROOT)
+    except ValueError:
+        pass
+    return {
+        "generator": GENERATOR,
+        "source": str(source),
+        "ibias_a": design["dda"]["ibias_a"],
+        "devices": design["dda"]["devices"],
+        "integrator": integrator,
+        "c_side_um": cmim_side(integrator["c_f"]),
+        "cload_side_um": cmim_side(integrator["cload_f"]),
+        "cc_side_um": cmim_side(integrator["cc_f"]),
+        "cs_side_um": cmim_side(integrator["cs_f"]),
+        "r_width_um": RPPD_WIDTH_UM,
+        "r_length_um": rppd_length(integrator["r_ohm"]),
+        "r_cmfb_ohm": 1.0 / (integrator["cmfb_clock_hz"] * integrator["cs_f"]),
+    }
+
+
+def environment() -> jinja2.Environment:
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(ROOT)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
+
+
+def render(design_path, out_dir) -> list[Path]:
+    design_path = Path(design_path)
+    out_dir = Path(out_dir)
+    design = load(design_path)
+    values = context(design, design_path)
+    templates = environment()
+    written = []
+    for template, target in RENDERS:
+        path = out_dir / target
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(templates.get_template(template).render(values))
+        written.append(path)
+    return written
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m biaswright.netlist", description="Write the DDA netlist and its bench.")
+    parser.add_argument("--design", default=str(ROOT / "designs" / "integrator.json"))
+    parser.add_argument("--out", default=str(ROOT / "build"))
+    args = parser.parse_args(argv)
+
+    # Render every template
+    try:
+        written = render(args.design, args.out)
+    except (DesignError, jinja2.TemplateError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"netlist: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
