@@ -57,3 +57,38 @@ The plan of bias-wright was read against the specification tables before any des
      - Blocks CI within 60 minutes.
      - The chopped run uses trnoise steps of 50 ns or more with a ``minutes`` limit, ``.ci/run`` prints the time of each step, and ramps and sample counts are never shortened.
      - ``.ci/run`` prints the step times on every run. The chopped run and the 2-core figures of the monitor are not built yet.
+
+Second review
+-------------
+
+A second reading of the plan raised four cases. Each was checked with the shortest simulation that could show it, where the part exists, and the ones that held are entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - Case
+     - Failing case
+     - State
+     - Fix or rule
+     - Covered by
+   * - S1
+     - The monitor's PTAT core (Q1, Q2 and the PMOS mirror) has a stable zero-current state. On a very slow supply rise the comparator is already biased while the PTAT current is zero, so Q3 alone decides and ``por_n`` is released near 0.78 V at -20 C instead of above 1.067 V. Both locked ramps can start the core through capacitive coupling, so every row can pass with the fault present.
+     - Not built yet.
+     - The PTAT core gets a static start-up circuit of its own, and ``por_n`` is held low until the PTAT current flows. The monitor's benches must include a slow ramp that starts from the zero-current state, and the ``hbt_ratio_one`` fault is rechecked against the row it then fails.
+     - The monitor's item in ``signoff/pending`` carries this rule until the monitor is built.
+   * - S2
+     - No block makes the CMFB's reference level. The switched capacitors settle the output common mode at ``vcm`` plus the difference between the top sources' gate voltage and the level Cs is charged to. The top sources' gate sits at VDD - VSG, which moves from 0.64 V to 1.02 V over supply and corners, so no fixed input level holds the outputs inside their 0.15 V of swing.
+     - Not built yet.
+     - ``dda`` generates the level with a diode-connected replica of the top source at the same current density and brings it to the CMFB. The output common mode is checked with the CMFB running at every corner.
+     - The CMFB and integrator items in ``signoff/pending`` carry this rule until the CMFB is built.
+   * - S3
+     - An output chopper at the high-impedance outputs loads each with 1/(2 fch Cpar). At 1 MHz even 30 fF gives 17 Mohm, so Rout and both gains fall well below the plan, and ``dda_ac`` without a chopper load cannot show it.
+     - Not built yet.
+     - The output chopper demodulates at the low-impedance sources of the NMOS and PMOS cascodes. Cc stays off chopped nodes, and any chopper load that remains at the outputs is added to ``dda_ac``.
+     - The integrator items in ``signoff/pending`` carry this rule until the choppers are built.
+   * - S4
+     - A CMFB sized for a divided refresh clock while ``ph1`` and ``ph2`` run at fs loads each output with 1/(fs Cs) at fs. With Cs = 50 fF at 1 MHz the load is 20 Mohm, and ``dda_gain`` at the slow corner (ss, 125 C, 1.067 V, 0.2 V) falls to 58.8 dB on the schematic.
+     - Fixed.
+     - The CMFB refresh is fixed at fs (``cmfb_clock_hz`` in ``designs/integrator.json``), and Cs is 8 fF, so 1/(fs Cs) is 125 Mohm, 5.7 times the DDA's largest Rout. ``dda_ac`` loads the outputs with that same value.
+     - ``dda_gain`` at all 54 points in ``signoff run``.
