@@ -1,6 +1,7 @@
 """Unit transistors and guard rings."""
 
 import sys
+import tempfile
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -67,7 +68,16 @@ def load_kit() -> None:
     for path in kit.klayout_python():
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers the library
+    # The kit writes preprocessed modules under one fixed name in the temporary
+    # folder and removes them again, so two builds loading it at once trip over
+    # each other. Give this process a folder of its own while it loads.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="biaswright-kit-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers the library
+        finally:
+            tempfile.tempdir = saved
 
     if db.Library.library_by_name(LIBRARY) is None:
         raise RuntimeError(f"the kit's PCell library {LIBRARY} did not load")
