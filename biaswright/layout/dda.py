@@ -53,6 +53,7 @@ BOTTOM_PORTS = ["on", "cmfb", "vss", "op"]
 
 PITCH = 0.5
 GROUP_GAP = 2.0
+STACK_GAP = 1.0
 PORT_SPACING = 3.0
 MARGIN = 3.0
 MAX_ROW_WIDTH = 90.0
@@ -95,21 +96,25 @@ class Generator:
                 row.append((name, self.unit(INSTANCES[name][0])))
         return row
 
-    def groups(self) -> list[tuple[str, list[list[tuple[str, devices.Device]]]]]:
-        """Rows of each guard-ringed group, from the bottom of the block up."""
+    def groups(self) -> list[tuple[str, list[list[list[tuple[str, devices.Device]]]]]]:
+        """Guard-ringed groups from the bottom of the block up; each holds stacks of rows side by side."""
         pair_i = placement.common_centroid("MI1", "MI2", self.units_of("MI1"))
         pair_f = placement.common_centroid("MF1", "MF2", self.units_of("MF1"))
         return [
-            ("pmos", [
+            ("pmos", [[
                 self.row(self.spread(["MP1", "MP2"]), "MP1"),
                 self.row(self.spread(["MP3", "MP4"]), "MP3") + self.row(["MB6"], "MB6"),
-            ]),
-            ("nmos", [
+            ]]),
+            ("nmos", [[
                 *self.wrap(self.spread(["MN1", "MN2", "MB2", "MB5"]), "MN1"),
                 self.row(self.spread(["MC1", "MC2"]), "MC1") + self.row(["MB4"], "MB4"),
+            ]]),
+            # the tail mirrors sit above the input pair and the feedback pair
+            # beside it, all in one well at vdd
+            ("pmos", [
+                [self.row(row, "MI1") for row in pair_i] + self.wrap(self.spread(["MB0", "MB1", "MB3", "MTI", "MTF"]), "MB0"),
+                [self.row(row, "MF1") for row in pair_f],
             ]),
-            ("pmos", [self.row(row, "MF1") for row in pair_f] + [self.row(row, "MI1") for row in pair_i]),
-            ("pmos", self.wrap(self.spread(["MB0", "MB1", "MB3", "MTI", "MTF"]), "MB0")),
         ]
 
     def spread(self, names: list[str]) -> list[str]:
@@ -130,21 +135,22 @@ class Generator:
 
     def place(self) -> None:
         y = 0.0
-        for kind, rows in self.groups():
+        for kind, stacks in self.groups():
             ring_margin = 3.0
             y_start = y + ring_margin
-            row_y = y_start
-            for row in rows:
-                width = sum(device.width for _, device in row)
-                x = _snap(-width / 2)
-                self.placed += placement.place_row(self.top, row, x, row_y)
-                row_y += max(device.height for _, device in row)
-            inner = db.DBox(
-                min(p.box().left for p in self.placed if p.box().bottom >= y_start),
-                y_start,
-                max(p.box().right for p in self.placed if p.box().bottom >= y_start),
-                row_y,
-            )
+            widths = [max(_row_width(row) for row in stack) for stack in stacks]
+            x = _snap(-(sum(widths) + STACK_GAP * (len(stacks) - 1)) / 2)
+            group = []
+            for stack, width in zip(stacks, widths):
+                row_y = y_start
+                for row in stack:
+                    group += placement.place_row(self.top, row, x + _snap((width - _row_width(row)) / 2), row_y)
+                    row_y += max(device.height for _, device in row)
+                x += width + STACK_GAP
+            self.placed += group
+            inner = db.DBox()
+            for placed in group:
+                inner += placed.box()
             ring = devices.guard_ring(self.top, RING[kind], inner)
             ring_box = db.DBox()
             for _, box in ring:
@@ -208,6 +214,10 @@ class Generator:
             box = db.DBox(point.x - half, point.y - half, point.x + half, point.y + half)
             self.top.shapes(tech.layer(self.layout, "Metal3.pin")).insert(box)
             self.top.shapes(tech.layer(self.layout, "Metal3.text")).insert(db.DText(name, db.DTrans(point)))
+
+
+def _row_width(row: list) -> float:
+    return sum(device.width for _, device in row)
 
 
 def _terminal_metal(layout: db.Layout, device) -> list:

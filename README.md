@@ -43,6 +43,24 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 
 The specification tables in `signoff/*.limits.toml` are locked copies and are never edited. `signoff/integrator.toml` names the cells, benches and planted faults. `signoff/pending` lists every row and item that is not built or not met yet, with its reason, and CI prints it.
 
+## The DDA layout
+
+`biaswright/layout/dda.py` draws the DDA from the sizing file in four guard-ringed groups, from the bottom up: the PMOS top sources and cascodes, the NMOS sinks and cascodes, and one PMOS well that holds both input pairs and the tail and bias mirrors. Each transistor is a row of equal unit cells built on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` PCells. The signal pair and the feedback pair are each placed in two rows in common centroid (ABBA over BAAB) with a dummy at each row end, and the mirrors are interdigitated. The ports are Metal3 stubs labelled on `Metal3.pin` and `Metal3.text`, inputs along the top edge and outputs along the bottom.
+
+`biaswright/layout/router.py` joins the terminals on a 0.5 um grid on Metal1 to Metal4 (Metal2 and Metal4 across, Metal3 up and down, Metal1 for short hops into pins). Wires are drawn at the minimum width and vias with a pad on both metals, so wires of different nets on neighbouring grid nodes always keep the spacing rule; a node is taken away from a net that would come too near other metal. A net that cannot route moves to the front and all nets route again, at most once per net; if that fails, the generator writes nothing and removes an older `build/gds/dda.gds`.
+
+## State of the blocks
+
+The run of `signoff run signoff/integrator.toml` of 2026-12-22 ends `SIGNOFF OPEN`. The DDA is clean in DRC and LVS, its extraction is written, and after extraction `dda_gain` (worst 62.75 dB) and `dda_ugf` (worst 1.333 MHz) are met at all 54 points. The three planted faults are caught:
+
+| Fault | Patch | Fails |
+|---|---|---|
+| the feedback tail mirror halved | `tests/faults/tail_mirror_halved.patch` | `spec:dda_ugf` (103 kHz at the worst point) |
+| the ports `on` and `cmfb` shorted on Metal3 | `tests/faults/layout_short.patch` | `lvs` |
+| contacts 0.14 um apart in gate bars and guard rings | `tests/faults/cut_spacing.patch` | `drc` (Cnt.b) |
+
+The stretch row `dda_gain_feedback` is missed: 46.5 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. The integrator around the DDA, its benches `integ_noise` and `chopped`, and the brown-out monitor are not built yet; `signoff/pending` lists them with every other open item.
+
 ## Folders
 
 | Folder | Contents |

@@ -133,9 +133,22 @@ The phase margin is 98 degrees or more at every point. These are schematic figur
 | ss_wcs, 125 C, 1.067 V, 0.2 V | 63.06 | 46.83 | 1.362 MHz | 112 |
 | ss_wcs, 125 C, 1.067 V, 0.4 V | 63.24 | 47.04 | 1.371 MHz | 112 |
 
+### After layout and extraction
+
+`make check` builds the layout, and `signoff run signoff/integrator.toml` extracts it with Magic and runs `dda_ac` on the extracted netlist. The run of 2026-12-22 on this sizing (layout of 98.5 um by 78.2 um, 7,703 um2, 510 fF of wiring) gave:
+
+| Row | Limit | Worst of 54 points | Where | Schematic |
+|---|---|---|---|---|
+| `dda_gain` | at least 60 dB | 62.75 dB | ff_bcs, 125 C, 1.067 V, 0.2 V | 62.75 dB |
+| `dda_ugf` | at least 1 MHz | 1.333 MHz | ff_bcs, 125 C, 1.067 V, 0.2 V | 1.360 MHz |
+| `dda_gain_feedback` (stretch) | at least 60 dB | 46.5 dB | ff_bcs, 125 C, 1.067 V, 0.2 V | 46.5 dB |
+| `offset_sigma` (stretch) | at most 2 mV | 0.30 mV | tt, 20 samples | 0.28 mV |
+
+The wiring costs 2% of the UGF at the worst point and nothing of the gain. `signoff` does not report the missed stretch row as a failure and refuses a pending row for it, so the miss stands here and in every run's notes.
+
 ## Planted fault
 
-`tests/faults/tail_mirror_halved.patch` halves `tail_f.units` from 2 to 1. Applied to a copy of the project and rebuilt with the commands above, it leaves `dda_gain` met and fails `dda_ugf` at 44 of the 54 points. At the slow corner the gain from `fp`, `fn` levels off below one, so it falls through unity at 134 kHz (0.2 V) and 130 kHz (0.4 V), against the hand estimate of about 0.1 MHz. Only cold points still cross above 1 MHz, the highest at 1.085 MHz.
+`tests/faults/tail_mirror_halved.patch` halves `tail_f.units` from 2 to 1. Applied to a copy of the project and rebuilt with the commands above, it leaves `dda_gain` met and fails `dda_ugf` at 44 of the 54 points. At the slow corner the gain from `fp`, `fn` levels off below one, so it falls through unity at 134 kHz (0.2 V) and 130 kHz (0.4 V), against the hand estimate of about 0.1 MHz. Only cold points still cross above 1 MHz, the highest at 1.085 MHz. After extraction, in the `faults` check of the run above, it fails `dda_ugf` at 45 of the 54 points, the lowest at 103 kHz.
 
 ## Open points
 
