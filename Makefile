@@ -11,7 +11,7 @@ SHELL := bash
 # Print how long a step took
 clock = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup netlists layouts test check signoff clean
+.PHONY: all setup netlists layouts test check signoff predict clean
 
 all: netlists layouts
 
@@ -43,6 +43,9 @@ signoff: all
 		echo "step signoff $$config: $$(( $$(date +%s) - start )) s"; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+predict: setup
+	$(PYTHON) -m biaswright.predict
 
 clean:
 	rm -rf build

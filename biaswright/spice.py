@@ -58,7 +58,9 @@ def read_raw(path: Path) -> RawRead:
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: no raw file was written")
-    return RawRead(str(path), verbose=False)
+    # Read every trace in one pass; spicelib's lazy reading takes the whole
+    # file again for each trace.
+    return RawRead(str(path), traces_to_read="*", verbose=False)
 
 
 def executor(workers: int | None = None) -> Executor:

@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,8 +20,8 @@ CORNERS = ("tt", "ss", "ff")
 TEMPS = (-20, 27, 125)
 
 # Sweep grid; every voltage is a magnitude, so PMOS tables read like NMOS ones
-LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0)
-VSB = (0.0, 0.2, 0.4)
+LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0, 10.0)
+VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 VGS_SWEEP = (0.0, 1.3, 0.01)
 VDS_SWEEP = (0.05, 1.3, 0.05)
 WIDTH_UM = 10.0
@@ -104,6 +105,9 @@ def sweep(job: tuple[str, str, int], out_dir: Path = DEFAULT_DIR) -> Path:
                 if trace not in traces:
                     raise spice.SpiceError(f"{folder}: {trace} is missing from the raw file")
                 wave = np.abs(np.asarray(raw.get_trace(traces[trace]).get_wave(), dtype=float))
+                # ngspice writes zeros for an output that the model does not have
+                if not np.any(wave):
+                    raise spice.SpiceError(f"{folder}: {trace} is zero at every point")
                 if wave.size != len(vds) * len(vgs):
                     raise spice.SpiceError(f"{folder}: {trace} has {wave.size} points, not {len(vds) * len(vgs)}")
                 # ngspice steps the first source of the sweep fastest
@@ -207,7 +211,7 @@ class Table:
             fields = {key: data[key] for key in data.files}
         except FileNotFoundError:
             raise TableError(f"{self.path}: no such table; run make tables") from None
-        except (OSError, ValueError, EOFError) as error:
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{self.path}: not a readable table ({error})") from None
 
         # Check the axes and every quantity
@@ -282,7 +286,10 @@ class Table:
         if scale <= 0:
             raise TableError(f"{self!r}: W = {width} um must be positive")
         values = {key: float(np.interp(vgs, vgs_axis, self.curve(key, length, vds, vsb))) for key in
-                  ("id", "gm", "gds", "gmb", "cgg", "cdd", "vdsat", "noise_white", "flicker_1hz")}
+                  ("gm", "gds", "gmb", "cgg", "cdd", "vdsat", "noise_white", "flicker_1hz")}
+        # interpolate the current as vgs_for does, in its logarithm
+        ids = np.maximum(self.curve("id", length, vds, vsb), 1e-30)
+        values["id"] = float(np.exp(np.interp(vgs, vgs_axis, np.log(ids))))
         return OperatingPoint(
             vgs=vgs, vds=vds, vsb=vsb,
             id=values["id"] * scale,
