@@ -11,9 +11,11 @@ SHELL := bash
 # Print how long a step took
 clock = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup netlists layouts test check signoff predict clean
+.PHONY: all setup tables size netlists layouts test check signoff predict clean
 
-all: netlists layouts
+# Sizing rewrites designs/integrator.json; the planted faults patch that file
+# and rebuild only the netlists and layouts, so they never resize.
+all: size netlists layouts
 
 # Build the virtual environment once per change of the package list.
 # The package itself is not installed, so that every command runs the
@@ -25,6 +27,17 @@ $(VENV)/installed: requirements.txt
 
 setup: $(VENV)/installed
 
+TABLES := build/tables/.built
+
+$(TABLES): $(VENV)/installed biaswright/tables.py biaswright/spice.py benches/tables/sweep.spice.j2
+	@$(call clock,$(PYTHON) -m biaswright.tables,tables)
+	@touch $@
+
+tables: $(TABLES)
+
+size: $(TABLES)
+	@$(call clock,$(PYTHON) -m biaswright.sizing --out $(DESIGN),size)
+
 netlists: setup
 	@$(call clock,$(PYTHON) -m biaswright.netlist --design $(DESIGN),netlists)
 
@@ -34,7 +47,7 @@ layouts: setup
 test: setup
 	@$(call clock,$(PYTHON) -m pytest -q,test)
 
-check: all test signoff
+check: all test signoff predict
 
 signoff: all
 	@for config in $(CONFIGS); do \
@@ -45,7 +58,7 @@ signoff: all
 	done
 
 predict: setup
-	$(PYTHON) -m biaswright.predict
+	@$(call clock,$(PYTHON) -m biaswright.predict,predict)
 
 clean:
 	rm -rf build

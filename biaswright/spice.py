@@ -63,9 +63,9 @@ def read_raw(path: Path) -> RawRead:
     return RawRead(str(path), traces_to_read="*", verbose=False)
 
 
-def executor(workers: int | None = None) -> Executor:
+def executor(workers: int | None = None, initializer=None, initargs=()) -> Executor:
     """A local process pool; any concurrent.futures executor will do in its place."""
-    return ProcessPoolExecutor(max_workers=workers or os.cpu_count())
+    return ProcessPoolExecutor(max_workers=workers or os.cpu_count(), initializer=initializer, initargs=initargs)
 
 
 def run_all(function, jobs: list, pool: Executor | None = None, label: str = "runs"):

@@ -16,7 +16,7 @@ The plan of bias-wright was read against the specification tables before any des
      - The DDA's DC gain falls short of 60 dB. The kit's NMOS has a gm/gds of only 20 to 35 near a VDS of 0.27 V at ss and 125 C, so short folding sinks carrying large cascode currents give 4 to 12 Mohm on the NMOS side. The CMFB's switched load then pulls the signal gain to 55 to 58 dB.
      - Blocks ``dda_gain``.
      - Long NMOS sinks and cascodes, sinks that carry mostly pair current with little cascode current, and a CMFB load 1/(fs Cs) at least five times Rout. Ai is shown at 62 dB at tt before a netlist is written.
-     - ``dda_ac`` at all 54 points after extraction in ``signoff run``; the run of 2026-12-22 gave 62.75 dB at worst. The hand sizing in ``doc/dda_sizing.md`` gives Ai and Af at tt and at the slow corner. Af misses its 60 dB stretch row at 46.5 dB. The engine's printout and the ``gain_check`` transient are not built yet.
+     - ``make size`` prints Ai and Af at tt and at the slow corner from the tables (64.42 dB and 61.11 dB for Ai) and refuses a candidate under 62 dB at tt (``tests/test_sizing.py``). ``dda_ac`` at all 54 points after extraction in ``signoff run``; the run of 2026-12-22 on the engine's sizing gave 61.78 dB at worst. Af is 49.7 dB at worst, short of the 54 dB of sizing rule 3 and of its 60 dB stretch row, because the gain-boosted cascodes are not built. The ``gain_check`` transient is not built yet.
    * - R2
      - The brown-out window fails in the 40-sample mismatch run. The kit draws every npn13G2's area with a sigma of 10%, so a 1:8 array puts a sigma of 21 to 29 mV on the trip against about 50 mV of margin.
      - Blocks ``asserted_below_mc`` and ``released_above_mc``.
@@ -26,7 +26,7 @@ The plan of bias-wright was read against the specification tables before any des
      - An area model free to choose fs would pick 2 or 4 MHz, and a DDA sized for a UGF of fs still passes the 1 MHz row with its feedback tail halved, so the planted fault is no longer caught.
      - Blocks the ``tail_mirror_halved`` fault.
      - fs stays at 1 MHz. gmf is sized for 1.3 times the UGF row with the ``dda_ac`` load, so a halved tail reads about 0.7 times the row. gmi comes from the noise budget, and the feedback gain comes from Rout, not from gmf.
-     - The ``tail_mirror_halved`` fault in ``signoff run``, which fails ``dda_ugf`` at 45 of 54 points after extraction (103 kHz at worst) while the design meets it at 1.333 MHz. The hand sizing gives the halved-tail UGF at the slow corner. The area model and the engine's printout are not built yet.
+     - ``make size`` prints the UGF at the slow corner with the feedback tail halved (0.259 MHz against 1.608 MHz whole) and lists a miss when it is not below the row (``tests/test_sizing.py``). The ``tail_mirror_halved`` fault in ``signoff run`` fails ``dda_ugf`` at 25 of 54 points after extraction (165 kHz at worst) while the design meets it at 1.758 MHz. The area model is not built yet.
    * - R4
      - The feedback node carries loads that no bench saw. A large feedback pair behind the input chopper acts as 1/(4 Cgg fch) against R, which moves the signal-to-DAC weight away from n. A bench that closes the loop, or that feeds C forward, misreads the UGF.
      - Blocks ``dda_ugf`` or the tail fault.
@@ -36,7 +36,7 @@ The plan of bias-wright was read against the specification tables before any des
      - The white-noise row is read at 20 kHz on the unchopped integrator, where flicker noise counts in full. Short sinks put the flicker corner near 300 kHz and the reading near 148 nV/rtHz.
      - Blocks ``white_noise``.
      - Noise at 20 kHz is computed with flicker included, the DDA's flicker corner is held at 2.5 kHz or below at the slow corner, sinks and sources are 4 to 8 um long, and the resistors' share is capped at 74 nV/rtHz.
-     - Not built yet: ``integ_noise`` and the engine's noise prediction.
+     - ``make size`` prints the noise at 20 kHz with flicker (54.2 nV/rtHz from the DDA, 56.9 nV/rtHz with the resistors) and the flicker corner, and refuses a candidate whose corner is over 2.5 kHz (``tests/test_sizing.py``). No candidate reaches it: the corner of the chosen sizing is 25.2 kHz and the least of any candidate 2.94 kHz, so the rule is listed as unmet in ``signoff/pending`` and ``doc/dda_sizing.md`` gives the three attempts. ``doc/engine_check.md`` holds the noise prediction against a separate ngspice run. ``integ_noise`` is not built yet.
    * - R6
      - An input common mode of 0 V fails at ff and 125 C, where the input devices need only 0.17 V to 0.23 V of VSG while the folding sink needs about 0.2 V. The output swing had been overstated.
      - Blocks ``dda_gain`` and ``dda_ugf`` at the low end of the range.

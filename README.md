@@ -14,7 +14,7 @@ Run the tests and the sign-off:
 
     make check
 
-Both set up a Python 3.11 virtual environment in `.venv` on first use. `make check` runs the unit tests and then `signoff run` on each block's configuration, and fails when a sign-off fails.
+Both set up a Python 3.11 virtual environment in `.venv` on first use, with every package pinned in `requirements.txt` to the version CI installs. `make check` runs the unit tests and then `signoff run` on each block's configuration, and fails when a sign-off fails.
 
 ## Required tools
 
@@ -35,11 +35,15 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 
 | Step | Reads | Writes | Command |
 |---|---|---|---|
-| Sizing | hand calculation (the engine follows) | `designs/integrator.json` | |
+| Device tables | the kit's MOS models at mos_tt, mos_ss and mos_ff, -20 C to 125 C | `build/tables/*.npz` | `make tables` |
+| Sizing | the tables, `signoff/integrator.limits.toml`, `biaswright/equations.py` | `designs/integrator.json`, `build/predict/integrator.json` | `make size` |
 | Netlists and benches | `designs/integrator.json`, `templates/`, `benches/` | `build/netlist/`, `build/bench/` | `make netlists` |
 | Layouts | `designs/integrator.json`, the kit's PCells | `build/gds/` | `make layouts` |
 | Tests | the package | | `make test` |
 | Sign-off | all of the above | `build/signoff/NAME/` | `make signoff` |
+| Predictions | `build/predict/NAME.json`, `build/signoff/NAME/spec/values.csv` | | `make predict` |
+
+`make` runs every step up to the layouts, and `make check` adds the tests, the sign-off and the predictions. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
 
 The specification tables in `signoff/*.limits.toml` are locked copies and are never edited. `signoff/integrator.toml` names the cells, benches and planted faults. `signoff/pending` lists every row and item that is not built or not met yet, with its reason, and CI prints it.
 
@@ -51,27 +55,28 @@ The specification tables in `signoff/*.limits.toml` are locked copies and are ne
 
 ## State of the blocks
 
-The run of `signoff run signoff/integrator.toml` of 2026-12-22 ends `SIGNOFF OPEN`. The DDA is clean in DRC and LVS, its extraction is written, and after extraction `dda_gain` (worst 62.75 dB) and `dda_ugf` (worst 1.333 MHz) are met at all 54 points. The three planted faults are caught:
+The DDA is sized by the engine. The run of `signoff run signoff/integrator.toml` of 2026-12-22 on that sizing ends `SIGNOFF OPEN`. The DDA is clean in DRC and LVS, its extraction is written, and after extraction `dda_gain` (worst 61.78 dB) and `dda_ugf` (worst 1.758 MHz) are met at all 54 points. The three planted faults are caught:
 
 | Fault | Patch | Fails |
 |---|---|---|
-| the feedback tail mirror halved | `tests/faults/tail_mirror_halved.patch` | `spec:dda_ugf` (103 kHz at the worst point) |
+| the feedback tail mirror halved | `tests/faults/tail_mirror_halved.patch` | `spec:dda_ugf` (165 kHz at the worst point) |
 | the ports `on` and `cmfb` shorted on Metal3 | `tests/faults/layout_short.patch` | `lvs` |
 | contacts 0.14 um apart in gate bars and guard rings | `tests/faults/cut_spacing.patch` | `drc` (Cnt.b) |
 
-The stretch row `dda_gain_feedback` is missed: 46.5 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. The integrator around the DDA, its benches `integ_noise` and `chopped`, and the brown-out monitor are not built yet; `signoff/pending` lists them with every other open item.
+The stretch row `dda_gain_feedback` is missed: 49.7 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (25.2 kHz, out of reach at the paper's point) and Af of 54 dB (49.1 dB in the tables). Both stay on the open list. The integrator around the DDA, its benches `integ_noise` and `chopped`, and the brown-out monitor are not built yet, and `signoff/pending` lists them with every other open item.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `biaswright/` | the Python package: sizing reader, netlister, layout generators |
+| `biaswright/` | the Python package: device tables, design equations, sizing reader, netlister, predictions |
+| `biaswright/sizing/` | the sizing engine: the DDA model from the tables and the sizing rules |
 | `biaswright/layout/` | kit devices, placement, the router, one generator per cell |
 | `templates/` | Jinja2 templates of the SPICE subcircuits |
-| `benches/` | templates of the ngspice benches that `signoff` runs, and the sizing decks |
+| `benches/` | templates of the ngspice benches that `signoff` runs, the table sweep and the engine's check deck |
 | `designs/` | sized parameters of each block |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, `tests/faults/` the planted-fault patches |
-| `doc/` | sizing notes and the design review table |
+| `doc/` | sizing notes, the engine check and the design review table |
 
 GDS files, waveforms, extracted netlists and every other output stay in `build/`, which is not committed.

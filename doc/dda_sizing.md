@@ -2,99 +2,100 @@
 
 The DDA is a fully differential folded cascode with two PMOS input pairs. The signal pair (MI1, MI2) and the feedback pair (MF1, MF2) each have their own PMOS tail mirrored from `ibias`, and both fold into the same NMOS sinks (MN1, MN2). NMOS cascodes (MC1, MC2) and PMOS cascodes (MP3, MP4) meet at the outputs, and the PMOS top sources (MP1, MP2) take their gate from `cmfb`. A rise of `ip` raises `op` and a rise of `fp` lowers it, so `ip` is the non-inverting signal input and `fp` the inverting feedback input.
 
-The sizes were found by hand from ngspice operating points of single devices and then held to the locked rows by the `dda_ac` testbench. They live in `designs/integrator.json`, which both `templates/dda.spice.j2` and the layout generator read. Nothing else may carry a size.
+The sizes are written by the sizing engine into `designs/integrator.json`, which both `templates/dda.spice.j2` and the layout generator read. Nothing else may carry a size. You rebuild them with:
+
+    make size
+
+which first builds the device tables (`make tables`) if they are missing or older than their sources. The engine refuses to write anything when a binding row fails at any of the 54 points in its tables, so an older sizing file is never replaced by a worse one. CI runs the same command on a clean clone and fails when the result differs from the committed file.
+
+## Device tables
+
+`biaswright/tables.py` runs one ngspice deck (`benches/tables/sweep.spice.j2`) for each of `sg13_lv_nmos` and `sg13_lv_pmos` at the corners mos_tt, mos_ss and mos_ff of `cornerMOSlv.lib` and at -20 C, 27 C and 125 C. Each deck holds a 10 um wide reference device for every length and source-bulk voltage and sweeps VGS and VDS in one nested DC analysis. The 18 decks run in parallel, one ngspice thread each, and take about 12 s on 8 cores. Tables go to `build/tables/*.npz`.
+
+| Axis | Values |
+|---|---|
+| L | 0.13, 0.2, 0.3, 0.5, 1, 2, 4, 8 and 10 um |
+| VGS | 0 V to 1.3 V in 10 mV |
+| VDS | 0.05 V to 1.3 V in 50 mV |
+| VSB | 0, 0.2, 0.4, 0.6 and 0.8 V |
+
+Note that the grid reaches further than the plan's in two places. The NMOS sinks and cascodes need the kit's longest device (10 um) for gain, and the input pairs sit in the supply's well, so their source-bulk voltage reaches 0.75 V at 1.3 V and a common mode of 0.2 V. PMOS voltages are stored as magnitudes.
+
+Each point holds ID, gm, gds, gmb, cgg (with both overlaps), cdd (with the drain overlap and junction), VDSAT and the drain noise current density. The noise comes from the model's own operating-point outputs, the white part (sid) once and the flicker part (sfl/f) at 1 kHz, 20 kHz and 1 MHz. `tests/test_tables.py` holds one table point to a plain ngspice operating point of the same device and the noise to a `.noise` run, and both agree within 0.1%.
+
+`Table.bias(L, W, ID, VDS, VSB)` finds the operating point of a device of any width at a given current, by scaling the reference device with W. Note that this misses narrow-width effects, which matter below a few micrometres. The 1 um wide diode MB4 reads about 40 mV higher in ngspice than in the tables.
+
+## Sizing rules
+
+The engine sizes in this order, every figure at the slow corner (ss, wcs passives, 125 C, 1.067 V) at both input common modes unless stated.
+
+1. The PMOS mirror unit (L = 2 um) runs at gm/ID = 12 at 1 uA. The NMOS sink unit (L = 10 um) is tried at gm/ID of 8, 10 and 12, the NMOS cascode at 14 with L = 10 um, the top source at 10 with L = 8 um and the PMOS cascode at 12 with L = 4 um.
+2. The sinks carry both pairs' current and 1 uA to 1.5 uA for each cascode branch, rounded up to whole units.
+3. The folding node is set midway between the saturation edges of the sink and the NMOS cascode, and the PMOS cascode node likewise between the top source and its cascode. The diodes MB4 and MB6 (L = 10 um) are sized to give those levels at 1 uA.
+4. The feedback pair takes the least tail and the least gmf that give 1.3 times the UGF row with the `dda_ac` load, with Cgg,f at most C/10 and 1/(4 Cgg,f fch) at least 10 R.
+5. The signal pair is tried at L of 1, 2, 4 and 8 um, gm/ID of 18, 20 and 22 and tails of 8 to 16 units. The engine keeps the candidate of least gate area that reaches Ai of 62 dB at tt and 60 dB at the slow corner, holds the DDA's noise at 20 kHz (flicker included) to 60 nV/rtHz, and leaves every device 30 mV above VDSAT.
+6. Cs is the largest multiple of 0.5 fF for which 1/(fs Cs) is at least five times the largest Rout of the 54 points.
+7. Every binding row is then checked at all 54 points from the tables.
+
+The gains come from a small-signal model of one side (`biaswright/equations.py`): the pair current enters the folding node, the NMOS cascode carries it to the output, and the output drives the `dda_ac` load. The gain is read at 1 Hz, as the testbench reads it, so the share of the current that the folding node loses is counted. Ai is therefore a little below gmi Rout.
+
+A candidate that breaks a rule is refused. The flicker corner rule is the exception described below.
 
 ## Sizing file
 
-`w_um` is the width of one unit over its `ng` fingers and `units` is the number of units in parallel, written as `m=` on the kit device. The mirrors of `bias_diode` draw its unit, and so do `bias_mpc` and `sink` with the unit of `bias_vbn`, so their currents are set by `units` alone. `designs/integrator.json` is checked on every load by `biaswright.design.load`, which refuses missing or mistyped keys, a finger narrower than 1.0 um, sizes off the 0.01 um grid, an odd unit count on either pair and a mirror that does not share its unit.
+| Instances | Key | Type | W/L (um) | ng | Units |
+|---|---|---|---|---|---|
+| MB0 | `bias_diode` | PMOS diode | 4.2/2 | 1 | 1 |
+| MB1, MB3 | `bias_n`, `bias_nc` | PMOS | 4.2/2 | 1 | 1 |
+| MTI | `tail_i` | PMOS | 4.2/2 | 1 | 8 |
+| MTF | `tail_f` | PMOS | 4.2/2 | 1 | 2 |
+| MI1, MI2 | `pair_i` | PMOS | 17.2/1 | 4 | 4 |
+| MF1, MF2 | `pair_f` | PMOS | 8.6/1 | 2 | 2 |
+| MN1, MN2 | `sink` | NMOS | 6.6/10 | 1 | 6 |
+| MC1, MC2 | `casc_n` | NMOS | 10.6/10 | 2 | 1 |
+| MP1, MP2 | `top` | PMOS | 10/8 | 2 | 1 |
+| MP3, MP4 | `casc_p` | PMOS | 8.5/4 | 1 | 1 |
+| MB2 | `bias_vbn` | NMOS diode | 6.6/10 | 1 | 1 |
+| MB4 | `bias_vbnc` | NMOS diode | 1/10 | 1 | 1 |
+| MB5 | `bias_mpc` | NMOS | 6.6/10 | 1 | 1 |
+| MB6 | `bias_pc` | PMOS diode | 1.9/10 | 1 | 1 |
 
-| Instances | Key | Type | W/L (um) | ng | Units | Current each |
-|---|---|---|---|---|---|---|
-| MB0 | `bias_diode` | PMOS diode | 4/2 | 1 | 1 | 1 uA |
-| MB1, MB3 | `bias_n`, `bias_nc` | PMOS | 4/2 | 1 | 1 | 1 uA |
-| MTI | `tail_i` | PMOS | 4/2 | 1 | 12 | 12 uA |
-| MTF | `tail_f` | PMOS | 4/2 | 1 | 2 | 2 uA |
-| MI1, MI2 | `pair_i` | PMOS | 20/2 | 4 | 6 | 6 uA |
-| MF1, MF2 | `pair_f` | PMOS | 3.5/1 | 1 | 2 | 1 uA |
-| MN1, MN2 | `sink` | NMOS | 5/10 | 1 | 8 | 8 uA |
-| MC1, MC2 | `casc_n` | NMOS | 10/10 | 2 | 1 | 1 uA |
-| MP1, MP2 | `top` | PMOS | 8/8 | 2 | 1 | 1 uA |
-| MP3, MP4 | `casc_p` | PMOS | 8/4 | 2 | 1 | 1 uA |
-| MB2 | `bias_vbn` | NMOS diode | 5/10 | 1 | 1 | 1 uA |
-| MB4 | `bias_vbnc` | NMOS diode | 1/10 | 1 | 1 | 1 uA |
-| MB5 | `bias_mpc` | NMOS | 5/10 | 1 | 1 | 1 uA |
-| MB6 | `bias_pc` | PMOS diode | 2/10 | 1 | 1 | 1 uA |
+`w_um` is the width of one unit over its `ng` fingers and `units` is the number of units in parallel, written as `m=` on the kit device. The mirrors of `bias_diode` draw its unit, and so do `bias_mpc` and `sink` with the unit of `bias_vbn`, so their currents are set by `units` alone. Each unit of 1 uA in a tail or sink is one unit device. The integrator values in the same file are R = 100 kohm and C = 20 pF at fs = 1 MHz, Cc = 100 fF, Cs = 9 fF with the CMFB refreshed at fs, 1 pF for the next stage, and Cgg,f = 81 fF (one feedback device at tt). `biaswright.design.load` checks the file on every load.
 
-In the netlist each instance carries an `X` in front of its name (`XMB0`), because the kit's devices are subcircuits.
+## Engine figures
 
-The integrator values in the same file are R = 100 kohm and C = 20 pF at fs = 1 MHz, Cc = 100 fF, Cs = 8 fF with the CMFB refreshed at fs, 1 pF for the next stage, and Cgg,f = 34 fF. Cgg,f is the gate capacitance of one feedback device (MF1 with both its units) at the typical operating point, well inside the bounds of C/10 and 1/(40 R fch) = 250 fF.
+`make size` of 2026-12-22 printed these figures from the tables.
 
-## Operating plan
-
-The sinks carry the pair currents (6 uA and 1 uA) and leave 1 uA for each cascode branch, which the CMFB matches with the top sources. The DDA draws 19.3 uA to 20.8 uA from `vdd` over the 54 points, `ibias` included, against a budget of about 30 uA.
-
-The output common mode is half the supply, so at 1.067 V each side of the output stack has 0.53 V. The NMOS side is the tight one, because the kit's NMOS reaches a gm/gds of only 35 to 50 even at L = 10 um. `bias_vbnc` is a narrow strong-inversion diode, so the folding node sits near 0.24 V at the slow corner and both the sink and the NMOS cascode keep 0.24 V to 0.29 V. Over the 54 points the sinks keep at least 28 mV above VDSAT and the top sources at least 32 mV. These two margins will move first if the bias levels change.
-
-## Device operating points
-
-Two decks hold every device of the DDA alone, at its planned current and its planned terminal voltages, and print its operating point:
-
-| Deck | Corner | Plan |
+| Figure | tt | Slow corner |
 |---|---|---|
-| `benches/sizing/dda_devices_tt.spice` | tt, 27 C | 1.2 V, output 0.6 V, folding node 0.19 V |
-| `benches/sizing/dda_devices_slow.spice` | ss, 125 C | 1.067 V, output 0.534 V, folding node 0.24 V |
+| Ai | 64.42 dB | 61.11 dB |
+| Af | 52.38 dB | 49.07 dB |
+| UGF | | 1.608 MHz |
+| UGF with the feedback tail halved | | 0.259 MHz |
+| DDA noise at 20 kHz, flicker included | | 54.2 nV/rtHz |
+| Noise at 20 kHz with the two resistors | | 56.9 nV/rtHz |
+| Flicker corner of the DDA | | 25.2 kHz |
+| Supply current, `ibias` included | 16.3 uA at most | |
 
-To run one, copy it into an empty folder together with the kit's `.spiceinit` and call `PDK=ihp-sg13g2 ngspice -b dda_devices_slow.spice`. Diodes take 1 uA from a current source. Every other device has its drain held at the plan through an ammeter, and the deck sweeps its gate to find the planned current before the final operating point. The decks carry the sizes of the committed sizing file, so you must edit them when a size changes.
+Two of the plan's sizing rules are not met. Both are printed by every run and stay on the open list.
 
-| Device | Current | gm/ID tt (1/V) | gm/gds tt | VDSAT tt (V) | gm/ID slow (1/V) | gm/gds slow | VDSAT slow (V) |
-|---|---|---|---|---|---|---|---|
-| MB0 | 1 uA | 14.8 | 219 | 0.142 | 12.0 | 217 | 0.178 |
-| MTI | 12 uA | 14.9 | 239 | 0.142 | 12.0 | 235 | 0.178 |
-| MTF | 2 uA | 14.9 | 227 | 0.142 | 12.0 | 222 | 0.178 |
-| MI1 | 6 uA | 23.8 | 531 | 0.113 | 18.7 | 366 | 0.147 |
-| MF1 | 1 uA | 21.9 | 293 | 0.118 | 17.3 | 211 | 0.152 |
-| MN1 | 8 uA | 14.7 | 38.1 | 0.148 | 10.9 | 34.3 | 0.194 |
-| MC1 | 1 uA | 18.6 | 51.5 | 0.129 | 13.8 | 37.3 | 0.171 |
-| MP1 | 1 uA | 11.3 | 106 | 0.169 | 9.3 | 75.7 | 0.209 |
-| MP3 | 1 uA | 14.7 | 275 | 0.144 | 11.9 | 155 | 0.181 |
-| MB2 | 1 uA | 14.8 | 45.0 | 0.147 | 10.9 | 37.4 | 0.194 |
-| MB4 | 1 uA | 7.8 | 53.0 | 0.230 | 5.8 | 48.8 | 0.305 |
-| MB5 | 1 uA | 14.8 | 59.2 | 0.145 | 10.9 | 41.9 | 0.193 |
-| MB6 | 1 uA | 5.7 | 483 | 0.291 | 4.7 | 467 | 0.350 |
+### Flicker corner
 
-## Hand calculation
+The plan keeps the DDA's flicker corner at 2.5 kHz or below at the slow corner. No candidate reaches it, so the engine writes the least-area candidate that keeps every other rule and prints the flicker rule as unmet. The corner of the chosen sizing is 25.2 kHz. Of this, 19.0 kHz comes from the signal pair, 4.7 kHz from the feedback pair, 1.2 kHz from the sinks and 0.3 kHz from the top sources. The noise row is not at risk, because the reading at 20 kHz with flicker included is 56.9 nV/rtHz against 105 nV/rtHz.
 
-The decks finish with the calculation below, from the same operating points.
+Three attempts were made with the engine's model (`biaswright/sizing/model.py`) on the tables of 2026-12-22.
 
-- gmi and gmf are the gm of MI1 and MF1, and n = gmi/gmf.
-- The NMOS side gives Rn = (1 + (gm + gmb)/gds of MC1) / (gds of MN1 + MI1 + MF1).
-- The PMOS side gives Rp = (1 + (gm + gmb)/gds of MP3) / gds of MP1.
-- The DDA alone has Rn in parallel with Rp. The CMFB adds 1/(fs Cs) = 125 Mohm on each output, which gives Rout.
-- Ai = gmi Rout and Af = gmf Rout.
-- Above the integrator corner 1/(2 pi RC) the capacitor C is a short, and the feedback current flows into R in parallel with the output capacitance Ct (the next stage, Cc, Cs, Cgg,f and the cascode drains). Part of it is lost in the folding node, because the cascode's input resistance (1 + R gds)/(gm + gmb) works against the folding node's own resistance. The gain from `fp`, `fn` levels off there at k, that share times gmf R, and falls through unity at sqrt(k^2 - 1) / (2 pi R Ct).
-- When k is below one, the gain falls through unity before the plateau instead, near gmf / (2 pi (C + Ct)), which is about a tenth of the row.
+| Attempt | Search | Least corner | Gate area |
+|---|---|---|---|
+| 1 | the engine's search, feedback pair of least gmf (L = 1 um, gm/ID 20) | 4.15 kHz | 42,273 um2 |
+| 2 | the same search with the feedback pair at gm/ID 22 (L = 1 um, Cgg,f 154 fF) | 2.94 kHz | 42,320 um2 |
+| 3 | the best of attempt 2 taken apart: signal pair at L = 8 um and gm/ID 22 on a 16 uA tail, sinks at gm/ID 12 | 2.94 kHz | 42,318 um2 |
 
-| Quantity | tt | Slow corner |
-|---|---|---|
-| gmi | 142.9 uS | 111.7 uS |
-| gmf | 21.9 uS | 17.3 uS |
-| n | 6.5 | 6.5 |
-| Rn, Rp | 17.1 Mohm, 3.0 Gohm | 14.8 Mohm, 1.5 Gohm |
-| Rout of the DDA alone | 17.0 Mohm | 14.6 Mohm |
-| Rout with 1/(fs Cs) | 14.9 Mohm | 13.1 Mohm |
-| Ai | 66.6 dB | 63.3 dB |
-| Af | 50.3 dB | 47.1 dB |
-| Mid-band gain k of the feedback port | 1.87 | 1.59 |
-| UGF | 2.20 MHz | 1.43 MHz |
-| gmf with the feedback tail halved | 12.8 uS | 9.9 uS |
-| k with the feedback tail halved | 1.10 | 0.91 |
-| UGF with the feedback tail halved | 0.62 MHz | about 0.1 MHz (k below 1, crossing before the plateau) |
+In attempt 3 the signal pair adds only 0.19 kHz, but the feedback pair adds 1.46 kHz, the sinks 1.11 kHz and the top sources 0.18 kHz, which together pass 2.5 kHz already. Its UGF also falls to 1.10 MHz, under the 1.3 MHz that rule 1 asks for, because the large signal pair loads the folding node. The feedback pair cannot grow, because Cgg,f is held to 250 fF at R = 100 kohm, and the sinks are held to gm/ID of 8 to 12. The rule is therefore out of reach at the paper's point with the plan's ranges. A smaller R from the area model widens the Cgg,f bound and is the first place to look again.
 
-The estimates read 5% to 10% above the testbench for the UGF, because the capacitance of the folding node is left out, and within 0.3 dB for the gains. Note that the UGF is not proportional to gmf here. Halving the feedback tail takes k below one at the slow corner, so the crossing drops below the plateau, to about a tenth of the row, rather than to 0.7 times the row.
+### Feedback gain
 
-## CMFB capacitor
-
-The DDA's own Rout spans 16.1 Mohm (ff_bcs, 125 C, 1.067 V) to 22.0 Mohm (tt, -20 C, 1.3 V) in the testbench. For 1/(fs Cs) to stay at least five times the largest of these with the refresh at fs = 1 MHz, Cs must be 9 fF or less. The sizing file takes 8 fF (125 Mohm, 5.7 times). This is practical but close to the floor. It is a cap_cmim of about 2.3 um square, and the parasitic capacitance of the CMFB switches adds to it, so the switches must be near minimum size and the drawn Cs reduced by their capacitance. If a later sizing raises Rout, the refresh must run at a divided clock instead of shrinking Cs further.
+Af is 49.07 dB at the slow corner in the tables and 49.7 dB at worst after extraction, short of the 54 dB (OSR 500) of sizing rule 3 and of the 60 dB stretch row. The plan reaches it with gain-boosted NMOS cascodes, which are not built yet.
 
 ## Testbench `dda_ac`
 
@@ -110,46 +111,23 @@ The DDA's own Rout spans 16.1 Mohm (ff_bcs, 125 C, 1.067 V) to 22.0 Mohm (tt, -2
 
 Runs that set no input common mode (the mismatch samples) use 0.3 V.
 
-## Results
+## Results after extraction
 
-The results below come from these commands, run from the project root:
+`make check` builds the layout, and `signoff run signoff/integrator.toml` extracts it with Magic and runs `dda_ac` on the extracted netlist. The run of 2026-12-22 on the engine's sizing (layout of 98.5 um by 86.2 um, 8,491 um2) gave:
 
-    .venv/bin/python -m biaswright.netlist
-    signoff sim signoff/integrator.toml dda_ac --schematic
+| Row | Limit | Worst of 54 points | Where |
+|---|---|---|---|
+| `dda_gain` | at least 60 dB | 61.78 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
+| `dda_ugf` | at least 1 MHz | 1.758 MHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
+| `dda_gain_feedback` (stretch) | at least 60 dB | 49.7 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
+| `offset_sigma` (stretch) | at most 2 mV | 0.47 mV | tt, 20 samples |
 
-| Row | Limit | Worst of 54 points | Where | Margin |
-|---|---|---|---|---|
-| `dda_gain` | at least 60 dB | 62.75 dB | ff_bcs, 125 C, 1.067 V, 0.2 V | 2.75 dB |
-| `dda_ugf` | at least 1 MHz | 1.360 MHz | ff_bcs, 125 C, 1.067 V, 0.2 V | 36% |
-| `dda_gain_feedback` (stretch) | at least 60 dB | 46.5 dB | ff_bcs, 125 C, 1.067 V, 0.2 V | missed |
-| `offset_sigma` (stretch) | at most 2 mV | 0.28 mV | tt, 20 samples | met |
-
-The phase margin is 98 degrees or more at every point. These are schematic figures; the figures after extraction are those of the last `signoff run`.
-
-| Point | `gain_db` | `gain_fb_db` | `ugf_hz` | `phase_margin_deg` |
-|---|---|---|---|---|
-| tt, 27 C, 1.2 V, 0.2 V | 66.38 | 50.07 | 2.02 MHz | 104 |
-| tt, 27 C, 1.2 V, 0.4 V | 66.59 | 50.31 | 2.06 MHz | 104 |
-| ss_wcs, 125 C, 1.067 V, 0.2 V | 63.06 | 46.83 | 1.362 MHz | 112 |
-| ss_wcs, 125 C, 1.067 V, 0.4 V | 63.24 | 47.04 | 1.371 MHz | 112 |
-
-### After layout and extraction
-
-`make check` builds the layout, and `signoff run signoff/integrator.toml` extracts it with Magic and runs `dda_ac` on the extracted netlist. The run of 2026-12-22 on this sizing (layout of 98.5 um by 78.2 um, 7,703 um2, 510 fF of wiring) gave:
-
-| Row | Limit | Worst of 54 points | Where | Schematic |
-|---|---|---|---|---|
-| `dda_gain` | at least 60 dB | 62.75 dB | ff_bcs, 125 C, 1.067 V, 0.2 V | 62.75 dB |
-| `dda_ugf` | at least 1 MHz | 1.333 MHz | ff_bcs, 125 C, 1.067 V, 0.2 V | 1.360 MHz |
-| `dda_gain_feedback` (stretch) | at least 60 dB | 46.5 dB | ff_bcs, 125 C, 1.067 V, 0.2 V | 46.5 dB |
-| `offset_sigma` (stretch) | at most 2 mV | 0.30 mV | tt, 20 samples | 0.28 mV |
-
-The wiring costs 2% of the UGF at the worst point and nothing of the gain. `signoff` does not report the missed stretch row as a failure and refuses a pending row for it, so the miss stands here and in every run's notes.
+`make predict` of the same run compares the engine's figures with these at every point. The gain differs by 12% (1.0 dB) at most and the UGF by 9.8% at most, so neither is a miss. The noise and the supply current are not measured by the sign-off yet, and `doc/engine_check.md` compares them once with a separate ngspice run.
 
 ## Planted fault
 
-`tests/faults/tail_mirror_halved.patch` halves `tail_f.units` from 2 to 1. Applied to a copy of the project and rebuilt with the commands above, it leaves `dda_gain` met and fails `dda_ugf` at 44 of the 54 points. At the slow corner the gain from `fp`, `fn` levels off below one, so it falls through unity at 134 kHz (0.2 V) and 130 kHz (0.4 V), against the hand estimate of about 0.1 MHz. Only cold points still cross above 1 MHz, the highest at 1.085 MHz. After extraction, in the `faults` check of the run above, it fails `dda_ugf` at 45 of the 54 points, the lowest at 103 kHz.
+`tests/faults/tail_mirror_halved.patch` halves `tail_f.units` from 2 to 1. The engine predicts 0.259 MHz at the slow corner for it, where ngspice gives 0.417 MHz on the schematic. The engine's model is least accurate there, because the gain of the feedback port levels off below unity, but both figures lie far below the row. In the `faults` check of the run above it fails `dda_ugf` at 25 of the 54 points, the lowest at 165 kHz (ff_bcs, 125 C, 1.067 V, 0.4 V). Only cold points still cross above 1 MHz.
 
-## Open points
+## Hand sizing that the engine replaced
 
-Af is 46.5 dB to 52 dB, short of the 54 dB that the sizing rules ask for and of the 60 dB stretch row. Af = gmf Rout, gmf is fixed by the UGF row, and Rout is held near 15 Mohm by the NMOS cascodes, which this topology cannot boost. Rout of 30 Mohm needs gain-boosted NMOS cascodes or much less sink current, and the latter would cost gmi. The noise of this sizing has not been checked here. Each input device has 240 um2 of gate and each sink 400 um2, but the flicker corner must still be shown by `integ_noise`.
+The first sizing was found by hand from single-device operating points. It used a 12 uA signal tail and sinks of 8 uA, and gave 62.75 dB and 1.333 MHz at worst after extraction, Af of 46.5 dB and a layout of 7,703 um2. The engine's sizing draws about 4 uA less, has 1.0 dB less gain margin and a faster UGF, and its layout is 10% larger because the sinks and NMOS cascodes are wider.
