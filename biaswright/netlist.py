@@ -9,6 +9,7 @@ import jinja2
 
 from biaswright import ROOT
 from biaswright.design import DesignError, load
+from biaswright.spice import environment
 
 GENERATOR = "biaswright.netlist"
 
@@ -64,16 +65,6 @@ def context(design: dict, source: Path) -> dict:
         "r_length_um": rppd_length(integrator["r_ohm"]),
         "r_cmfb_ohm": 1.0 / (integrator["cmfb_clock_hz"] * integrator["cs_f"]),
     }
-
-
-def environment() -> jinja2.Environment:
-    return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(ROOT)),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
 
 
 def render(design_path, out_dir) -> list[Path]:

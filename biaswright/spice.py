@@ -6,10 +6,11 @@ import shutil
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
 from pathlib import Path
 
+import jinja2
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from biaswright import kit
+from biaswright import ROOT, kit
 
 # The kit's decks are plain ngspice; spicelib's default compatibility mode
 # would reinterpret their parameter expressions.
@@ -20,6 +21,17 @@ ERROR_LINES = re.compile(r"^\s*(error|.*could not find|.*singular matrix|.*times
 
 class SpiceError(RuntimeError):
     pass
+
+
+def environment() -> jinja2.Environment:
+    """Deck and netlist templates, found from the project root."""
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(ROOT)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
 
 
 def run(deck: Path) -> Path:

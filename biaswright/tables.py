@@ -8,7 +8,6 @@ import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from biaswright import ROOT, spice
@@ -59,13 +58,7 @@ def jobs() -> list[tuple[str, str, int]]:
 # Sweeps
 
 def deck(kind: str, corner: str, temp: int) -> str:
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(ROOT)),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
-    template = environment.get_template("benches/tables/sweep.spice.j2")
+    template = spice.environment().get_template("benches/tables/sweep.spice.j2")
     return template.render(
         generator=GENERATOR,
         kind=kind,
