@@ -1,7 +1,7 @@
 """DDA sizing rules"""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from biaswright import equations
 from biaswright.sizing import model
@@ -46,21 +46,13 @@ class SizingError(ValueError):
     pass
 
 
-@dataclass
-class Candidate:
-    devices: dict
-    integrator: dict
-    slow: list = field(default_factory=list)
-    tt: list = field(default_factory=list)
-    misses: list = field(default_factory=list)
+# Keys drawn twice, once for each side
+SIDES = ("pair_i", "pair_f", "sink", "casc_n", "top", "casc_p")
 
-    @property
-    def gate_area(self) -> float:
-        area = 0.0
-        for key, device in self.devices.items():
-            count = 2 if key in ("pair_i", "pair_f", "sink", "casc_n", "top", "casc_p") else 1
-            area += count * device["w_um"] * device["units"] * device["l_um"]
-        return area
+
+def gate_area(devices: dict) -> float:
+    return sum((2 if key in SIDES else 1) * device["w_um"] * device["units"] * device["l_um"]
+               for key, device in devices.items())
 
 
 def device(kind: str, width: float, length: float, units: int = 1) -> dict:
@@ -252,6 +244,7 @@ def integrator_values(limits: model.Limits, fs: float = 1e6, gain: float = 0.5, 
         "r_ohm": resistance,
         "c_f": round(equations.time_constant(fs, gain) / resistance, 15),
         "cc_f": 1e-13,
+        # Cs and Cgg,f stand in until the sizing sets them
         "cs_f": 8e-15,
         "cmfb_clock_hz": fs,
         "cggf_f": 3.4e-14,
@@ -286,7 +279,7 @@ def _judge_all(pool, jobs: list) -> list:
 
 
 def size(tables: dict, limits: model.Limits, pool) -> Sizing:
-    nmos, pmos, vdd = slow_tables(tables, limits)
+    _, pmos, _ = slow_tables(tables, limits)
     integrator = integrator_values(limits)
     bound = cggf_bound(integrator)
 
@@ -332,7 +325,7 @@ def size(tables: dict, limits: model.Limits, pool) -> Sizing:
         if result["problems"]:
             continue
         broken = refusals(result, limits)
-        area = Candidate(devices, integrator).gate_area
+        area = gate_area(devices)
         ranked.append((broken, area, devices, result))
     if not ranked:
         raise SizingError("no signal pair and sink has an operating point at tt and at the slow corner")
