@@ -1,8 +1,9 @@
 """Sizing file reader"""
 
-import json
 import math
 from pathlib import Path
+
+from biaswright import read_json
 
 # sizing key: device type
 DEVICES = {
@@ -125,19 +126,7 @@ def load(path) -> dict:
     path = Path(path)
     check = _Checker(path)
 
-    # Read and parse the file
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such sizing file") from None
-    except OSError as error:
-        raise DesignError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        design = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path}: not valid JSON (line {error.lineno}, column {error.colno}: {error.msg})") from None
-    if not isinstance(design, dict):
-        check.fail("(top)", "must be an object")
+    design = read_json(path, DesignError, "sizing")
 
     # Check the top level and the integrator
     check.string(design, "generator", "")

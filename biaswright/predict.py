@@ -2,12 +2,11 @@
 
 import argparse
 import csv
-import json
 import math
 import sys
 from pathlib import Path
 
-from biaswright import ROOT
+from biaswright import ROOT, read_json
 
 MISS = 0.25
 TEXT_KEYS = ("row", "figure", "unit", "where")
@@ -19,19 +18,7 @@ class PredictError(ValueError):
 
 
 def read_predictions(path: Path, block: str) -> list:
-    # Read and parse the file
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PredictError(f"{path}: no such prediction file") from None
-    except OSError as error:
-        raise PredictError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise PredictError(f"{path}: not valid JSON (line {error.lineno}, column {error.colno}: {error.msg})") from None
-    if not isinstance(data, dict):
-        raise PredictError(f"{path}: must hold an object")
+    data = read_json(path, PredictError, "prediction")
 
     # Check the top level
     for key in ("generator", "block", "predictions"):

@@ -64,7 +64,7 @@ def report(sizing: dda.Sizing, limits: model.Limits) -> None:
           f"with the feedback tail halved {sizing.halved_ugf_hz / 1e6:.3f} MHz (row {limits.ugf_hz / 1e6:g} MHz)")
     print(f"R5: noise at 20 kHz with flicker {figures['dda_noise_nv']:.1f} nV/rtHz from the DDA, "
           f"{figures['noise_nv']:.1f} nV/rtHz with the resistors; flicker corner {figures['flicker_corner_hz'] / 1e3:.2f} kHz")
-    parts = model.flicker_parts(min(figures["slow"], key=lambda result: -result.flicker_corner_hz))
+    parts = model.flicker_parts(max(figures["slow"], key=lambda result: result.flicker_corner_hz))
     print("R5: flicker corner by device " + ", ".join(f"{name} {value / 1e3:.2f} kHz" for name, value in parts.items()))
     best = sizing.best_flicker
     print(f"size: the least flicker corner of any candidate is {best['flicker_corner_hz'] / 1e3:.2f} kHz "

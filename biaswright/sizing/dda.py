@@ -7,7 +7,7 @@ from biaswright import equations
 from biaswright.sizing import model
 from biaswright.tables import TableError, load_all
 
-IBIAS = 1e-6
+IBIAS = model.IBIAS
 
 # Unit families: every mirror draws the unit of the diode that sets its gate
 PMOS_UNIT = {"l_um": 2.0, "gm_id": 12.0}

@@ -19,6 +19,7 @@ CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 # Frequencies of the AC model
 FREQUENCIES = np.logspace(0, 9, 1801)
 NOISE_HZ = 2e4
+IBIAS = 1e-6
 
 
 class ModelError(ValueError):
@@ -122,9 +123,9 @@ def _diode(table, device: dict, current: float, vsb: float = 0.0) -> float:
     for _ in range(30):
         new = table.vgs_for(device["l_um"], _width(device), current, max(vgs, 0.05), vsb)
         if abs(new - vgs) < 1e-6:
-            break
+            return new
         vgs = new
-    return vgs
+    raise ModelError(f"a diode of W/L = {_width(device):g}/{device['l_um']:g} um at {current * 1e6:.3g} uA does not settle")
 
 
 def _settle(update, start: float, name: str) -> float:
@@ -148,14 +149,13 @@ def evaluate(sizes: dict, integrator: dict, point: Point, tables: dict, tail_f_u
     pmos = tables[("pmos", point.process, point.temp)]
     vdd, vicm = point.vdd, point.vicm
     vout = vdd / 2
-    ibias = 1e-6
     result = Result(point, {}, {}, {}, {})
     try:
-        _solve(result, sizes, nmos, pmos, vdd, vicm, vout, ibias, tail_f_units)
+        _solve(result, sizes, nmos, pmos, vdd, vicm, vout, IBIAS, tail_f_units)
     except (TableError, ModelError) as error:
         result.problems.append(f"no operating point: {error}")
         return result
-    _small_signal(result, sizes, integrator, point)
+    _small_signal(result, integrator, point)
     return result
 
 
@@ -239,7 +239,7 @@ def _solve(result, sizes, nmos, pmos, vdd, vicm, vout, ibias, tail_f_units):
     result.idd_ua = 1e6 * (ibias + mirrors + i_mb5 + i_tail_i + i_tail_f + 2 * i_casc)
 
 
-def _small_signal(result: Result, sizes: dict, integrator: dict, point: Point):
+def _small_signal(result: Result, integrator: dict, point: Point):
     ops = result.devices
     sink, casc_n, top, casc_p = ops["sink"], ops["casc_n"], ops["top"], ops["casc_p"]
     pair_i, pair_f = ops["pair_i"], ops["pair_f"]
