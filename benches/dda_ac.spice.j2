@@ -24,7 +24,8 @@ Vin in in_dc dc 0 ac 0.5 180
 Vfp fp cm_in dc 0 ac 0
 Vfn fn cm_in dc 0 ac 0 180
 
-Xdut vdd vss ip in fp fn op on cmfb ibias dda
+* output chopper held in its straight phase; the replica level is not used here
+Xdut vdd vss ip in fp fn op on cmfb ibias vtop vdd vss dda
 
 * integrator C into the replica feedback nodes
 XCp xp op cap_cmim w={{ c_side_um }}u l={{ c_side_um }}u

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from biaswright import read_json
 
-# sizing key: device type
+# sizing key: device type, for each cell
 DEVICES = {
     "bias_diode": "pmos",
     "bias_n": "pmos",
@@ -22,7 +22,17 @@ DEVICES = {
     "bias_mpc": "nmos",
     "sink": "nmos",
     "casc_n": "nmos",
+    "replica": "pmos",
+    "bias_rep": "nmos",
+    "switch_n": "nmos",
+    "switch_p": "pmos",
 }
+
+CHOPPER_DEVICES = {"switch_n": "nmos", "switch_p": "pmos"}
+
+CMFB_DEVICES = {"switch_n": "nmos", "switch_p": "pmos", "inverter_n": "nmos", "inverter_p": "pmos"}
+
+CELL_DEVICES = {"dda": DEVICES, "chopper": CHOPPER_DEVICES, "cmfb": CMFB_DEVICES}
 
 # Mirrors draw the unit of the device that sets their gate.
 SHARED_UNITS = {
@@ -32,11 +42,14 @@ SHARED_UNITS = {
     "tail_f": "bias_diode",
     "bias_mpc": "bias_vbn",
     "sink": "bias_vbn",
+    "bias_rep": "bias_vbn",
+    "replica": "top",
 }
 
 EVEN_UNITS = ("pair_i", "pair_f")
 
 INTEGRATOR_KEYS = ("fs_hz", "r_ohm", "c_f", "cc_f", "cs_f", "cmfb_clock_hz", "cggf_f", "cload_f")
+INTEGRATOR_COUNTS = ("r_segments", "c_units")
 
 MIN_FINGER_UM = 1.0
 GRID_UM = 0.01
@@ -92,6 +105,8 @@ class _Checker:
 def _check_integrator(check: _Checker, integrator: dict):
     for key in INTEGRATOR_KEYS:
         check.number(integrator, key, "integrator")
+    for key in INTEGRATOR_COUNTS:
+        check.integer(integrator, key, "integrator")
     vicm, name = check.get(integrator, "vicm_v", "integrator")
     if not isinstance(vicm, list) or len(vicm) != 2:
         check.fail(name, "must be a list of two voltages")
@@ -100,11 +115,12 @@ def _check_integrator(check: _Checker, integrator: dict):
             check.fail(name, f"must hold numbers, not {type(value).__name__}")
 
 
-def _check_device(check: _Checker, devices: dict, key: str):
-    entry, prefix = check.get(devices, key, "dda.devices")
+def _check_device(check: _Checker, devices: dict, cell: str, key: str):
+    entry, prefix = check.get(devices, key, f"{cell}.devices")
     kind = check.string(entry, "type", prefix)
-    if kind != DEVICES[key]:
-        check.fail(f"{prefix}.type", f"must be {DEVICES[key]}, not {kind}")
+    expected = CELL_DEVICES[cell][key]
+    if kind != expected:
+        check.fail(f"{prefix}.type", f"must be {expected}, not {kind}")
     width = check.number(entry, "w_um", prefix)
     length = check.number(entry, "l_um", prefix)
     fingers = check.integer(entry, "ng", prefix)
@@ -118,7 +134,7 @@ def _check_device(check: _Checker, devices: dict, key: str):
         check.fail(f"{prefix}.w_um", f"finger width {finger:g} um is not a multiple of {GRID_UM} um")
     if not _on_grid(length):
         check.fail(f"{prefix}.l_um", f"{length:g} um is not a multiple of {GRID_UM} um")
-    if key in EVEN_UNITS and units % 2:
+    if cell == "dda" and key in EVEN_UNITS and units % 2:
         check.fail(f"{prefix}.units", f"must be even for the common-centroid pair, not {units}")
 
 
@@ -133,19 +149,21 @@ def load(path) -> dict:
     integrator, _ = check.get(design, "integrator", "")
     _check_integrator(check, integrator)
 
-    # Check every device
-    dda, _ = check.get(design, "dda", "")
-    check.number(dda, "ibias_a", "dda")
-    devices, _ = check.get(dda, "devices", "dda")
-    if not isinstance(devices, dict):
-        check.fail("dda.devices", "must be an object")
-    for key in DEVICES:
-        _check_device(check, devices, key)
-    unknown = sorted(set(devices) - set(DEVICES))
-    if unknown:
-        check.fail("dda.devices", f"unknown sizing keys {', '.join(unknown)}")
+    # Check every device of every cell
+    for cell, expected in CELL_DEVICES.items():
+        entry, _ = check.get(design, cell, "")
+        devices, _ = check.get(entry, "devices", cell)
+        if not isinstance(devices, dict):
+            check.fail(f"{cell}.devices", "must be an object")
+        for key in expected:
+            _check_device(check, devices, cell, key)
+        unknown = sorted(set(devices) - set(expected))
+        if unknown:
+            check.fail(f"{cell}.devices", f"unknown sizing keys {', '.join(unknown)}")
+    check.number(design["dda"], "ibias_a", "dda")
 
     # Check the units that mirrors share
+    devices = design["dda"]["devices"]
     for key, master in SHARED_UNITS.items():
         for field in ("w_um", "l_um", "ng"):
             if devices[key][field] != devices[master][field]:

@@ -1,4 +1,4 @@
-"""DDA netlist and bench writer"""
+"""Netlist and bench writer"""
 
 import argparse
 import math
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from biaswright import ROOT
+from biaswright import ROOT, cells
 from biaswright.design import DesignError, load
 from biaswright.spice import environment
 
@@ -16,7 +16,9 @@ GENERATOR = "biaswright.netlist"
 # template and its output under the build folder
 RENDERS = (
     ("templates/dda.spice.j2", "netlist/dda.spice"),
+    ("templates/integrator.spice.j2", "netlist/integrator.spice"),
     ("benches/dda_ac.spice.j2", "bench/dda_ac.spice"),
+    ("benches/integ_noise.spice.j2", "bench/integ_noise.spice"),
 )
 
 # cap_cmim at typical: area and edge capacitance
@@ -54,6 +56,13 @@ def context(design: dict, source: Path) -> dict:
     return {
         "generator": GENERATOR,
         "source": str(source),
+        "design": design,
+        "cells": cells,
+        "bulk": cells.BULK,
+        "resistor_nets": cells.resistor_nets,
+        "cmfb_sides": {key: cmim_side(integrator[key]) for key in ("cc_f", "cs_f")},
+        "c_unit_side_um": cmim_side(integrator["c_f"] / integrator["c_units"]),
+        "r_segment_um": rppd_length(integrator["r_ohm"] / integrator["r_segments"]),
         "ibias_a": design["dda"]["ibias_a"],
         "devices": design["dda"]["devices"],
         "integrator": integrator,
@@ -83,7 +92,7 @@ def render(design_path, out_dir) -> list[Path]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m biaswright.netlist", description="Write the DDA netlist and its bench.")
+    parser = argparse.ArgumentParser(prog="python -m biaswright.netlist", description="Write the netlists and the benches.")
     parser.add_argument("--design", default=str(ROOT / "designs" / "integrator.json"))
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)

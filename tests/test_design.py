@@ -25,6 +25,7 @@ def test_committed_file_loads():
     design = load(COMMITTED)
     print(f"loaded {COMMITTED.name}: {len(design['dda']['devices'])} sizing keys")
     assert set(design["dda"]["devices"]) == set(DEVICES)
+    assert set(design["chopper"]["devices"]) == {"switch_n", "switch_p"}
     assert design["integrator"]["cmfb_clock_hz"] == design["integrator"]["fs_hz"]
 
 
@@ -47,6 +48,11 @@ def test_garbled_json(tmp_path):
     ("dda", "ibias_a"),
     ("dda", "devices", "tail_f"),
     ("dda", "devices", "sink", "units"),
+    ("dda", "devices", "replica"),
+    ("integrator", "r_segments"),
+    ("chopper",),
+    ("chopper", "devices", "switch_p"),
+    ("cmfb", "devices", "inverter_n", "w_um"),
 ])
 def test_missing_key(tmp_path, drop):
     design = committed()
@@ -67,6 +73,10 @@ def test_missing_key(tmp_path, drop):
     (("dda", "devices", "top", "units"), True, "must be an integer"),
     (("dda", "devices", "sink", "type"), "pmos", "must be nmos"),
     (("dda", "devices"), [], "must be an object"),
+    (("integrator", "c_units"), 16.0, "must be an integer"),
+    (("integrator", "c_units"), 0, "must be at least 1"),
+    (("chopper", "devices", "switch_n", "type"), "pmos", "must be nmos"),
+    (("cmfb", "devices"), {}, "cmfb.devices.switch_n: missing"),
 ])
 def test_wrong_type(tmp_path, path, value, message):
     design = committed()
@@ -86,6 +96,8 @@ def test_wrong_type(tmp_path, path, value, message):
     ("sink", "l_um", 9.999, "not a multiple of 0.01 um"),
     ("tail_i", "l_um", 4.0, "must equal bias_diode's"),
     ("sink", "w_um", 6.0, "must equal bias_vbn's"),
+    ("replica", "l_um", 4.0, "must equal top's"),
+    ("bias_rep", "w_um", 3.3, "must equal bias_vbn's"),
 ])
 def test_layout_rules(tmp_path, key, field, value, message):
     design = committed()
@@ -102,3 +114,10 @@ def test_halved_feedback_tail_still_loads(tmp_path):
     halved = copy.deepcopy(design)
     halved["dda"]["devices"]["tail_f"]["units"] = tail["units"] // 2
     load(write(tmp_path, halved))
+
+
+def test_unknown_key_in_a_cell(tmp_path):
+    design = committed()
+    design["chopper"]["devices"]["switch_x"] = dict(design["chopper"]["devices"]["switch_n"])
+    with pytest.raises(DesignError, match="chopper.devices: unknown sizing keys switch_x"):
+        load(write(tmp_path, design))

@@ -1,83 +1,131 @@
-"""DDA netlist and bench writer tests"""
+"""Netlist and bench writer tests"""
 
 import re
 
 import pytest
 
-from biaswright import ROOT
+from biaswright import ROOT, cells
 from biaswright.design import load
 from biaswright.netlist import cmim_side, main, render, rppd_length
 
 DESIGN = ROOT / "designs" / "integrator.json"
-PORTS = "vdd vss ip in fp fn op on cmfb ibias".split()
-
-# instance: sizing key
-INSTANCES = {
-    "MB0": "bias_diode", "MB1": "bias_n", "MB3": "bias_nc", "MTI": "tail_i", "MTF": "tail_f",
-    "MI1": "pair_i", "MI2": "pair_i", "MF1": "pair_f", "MF2": "pair_f",
-    "MP1": "top", "MP2": "top", "MP3": "casc_p", "MP4": "casc_p",
-    "MB6": "bias_pc", "MB2": "bias_vbn", "MB4": "bias_vbnc", "MB5": "bias_mpc",
-    "MN1": "sink", "MN2": "sink", "MC1": "casc_n", "MC2": "casc_n",
-}
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    cell, bench = render(DESIGN, out)
-    print(f"rendered {cell.name} and {bench.name} into {out}")
-    return cell.read_text(), bench.read_text()
+    paths = render(DESIGN, out)
+    print(f"rendered {', '.join(path.name for path in paths)} into {out}")
+    return {path.stem: path.read_text() for path in paths}
 
 
-def devices(cell: str) -> dict:
+def subcircuits(text: str) -> dict:
+    """Each subcircuit's ports and its instance lines."""
     found = {}
-    for line in cell.splitlines():
-        if line.startswith("X"):
-            name, *nets, model = line.split()[:6]
-            params = dict(item.split("=") for item in line.split()[6:])
-            found[name[1:]] = (nets, model, params)
+    name = None
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            name, *ports = line.split()[1:]
+            found[name] = (ports, [])
+        elif line.startswith(".ends"):
+            name = None
+        elif name and line.startswith("X"):
+            found[name][1].append(line.split())
+    return found
+
+
+def mos_lines(lines: list) -> dict:
+    found = {}
+    for words in lines:
+        if words[5].startswith("sg13_lv_"):
+            params = dict(item.split("=") for item in words[6:])
+            found[words[0][1:]] = (words[1:5], words[5], params)
     return found
 
 
 def test_outputs_name_the_generator(built):
-    for text in built:
+    for text in built.values():
         assert text.startswith("* ")
         assert "biaswright.netlist" in text.splitlines()[1]
 
 
-def test_subcircuit_ports_in_order(built):
-    cell, _ = built
-    header = next(line for line in cell.splitlines() if line.startswith(".subckt"))
-    assert header.split()[1:] == ["dda"] + PORTS
-    assert cell.rstrip().endswith(".ends dda")
+@pytest.mark.parametrize("cell, source", [("dda", "dda"), ("chopper", "integrator"), ("cmfb", "integrator"),
+                                          ("integrator", "integrator")])
+def test_subcircuit_ports_in_order(built, cell, source):
+    ports, _ = subcircuits(built[source])[cell]
+    expected = {"dda": cells.DDA_PORTS, "chopper": cells.CHOPPER_PORTS, "cmfb": cells.CMFB_PORTS,
+                "integrator": cells.INTEGRATOR_PORTS}[cell]
+    assert ports == expected
 
 
-def test_every_device_is_written(built):
-    cell, _ = built
-    found = devices(cell)
-    assert set(found) == set(INSTANCES)
-
-
-def test_units_become_m(built):
-    cell, _ = built
-    sizing = load(DESIGN)["dda"]["devices"]
-    for name, (nets, model, params) in devices(cell).items():
-        unit = sizing[INSTANCES[name]]
+@pytest.mark.parametrize("cell, source, table", [("dda", "dda", cells.DDA), ("chopper", "integrator", cells.CHOPPER),
+                                                 ("cmfb", "integrator", cells.CMFB)])
+def test_every_transistor_follows_the_table(built, cell, source, table):
+    sizing = load(DESIGN)[cell]["devices"]
+    found = mos_lines(subcircuits(built[source])[cell][1])
+    assert set(found) == set(table)
+    for name, (nets, model, params) in found.items():
+        key, drain, gate, source_net = table[name]
+        unit = sizing[key]
+        assert nets == [drain, gate, source_net, cells.BULK[unit["type"]]], name
         assert model == f"sg13_lv_{unit['type']}"
         assert params["m"] == str(unit["units"]), name
         assert params["w"] == f"{unit['w_um']}u"
         assert params["l"] == f"{unit['l_um']}u"
         assert params["ng"] == str(unit["ng"])
-        assert nets[3] == ("vdd" if unit["type"] == "pmos" else "vss"), name
 
 
-def test_bench_instantiates_the_cell(built):
-    _, bench = built
+def test_integrator_passives(built):
+    design = load(DESIGN)["integrator"]
+    lines = subcircuits(built["integrator"])["integrator"][1]
+    resistors = [words for words in lines if words[-3] == "rppd"]
+    capacitors = [words for words in lines if words[-3] == "cap_cmim"]
+    assert len(resistors) == 2 * design["r_segments"]
+    assert len(capacitors) == 2 * design["c_units"]
+
+    # Each string runs from the feedback input to the feedback node
+    for name, (start, end) in cells.RESISTORS.items():
+        string = [words for words in resistors if words[0].startswith(f"X{name}_")]
+        assert string[0][1] == start and string[-1][2] == end
+        for before, after in zip(string, string[1:]):
+            assert before[2] == after[1]
+    for name, (top, bottom) in cells.CAPACITORS.items():
+        units = [words for words in capacitors if words[0].startswith(f"X{name}_")]
+        assert all(words[1:3] == [top, bottom] for words in units)
+
+
+def test_integrator_instances(built):
+    lines = subcircuits(built["integrator"])["integrator"][1]
+    calls = {words[0]: (words[-1], words[1:-1]) for words in lines if not words[-1].startswith(("l=", "w="))}
+    for name, (cell, nets) in cells.INTEGRATOR.items():
+        assert calls[name] == (cell, nets)
+
+
+def test_no_multiplier_on_own_subcircuits(built):
+    for text in built.values():
+        for line in text.splitlines():
+            if line.startswith("X") and line.split()[-1] in ("dda", "chopper", "cmfb", "integrator"):
+                assert "m=" not in line
+
+
+def test_dda_bench_instantiates_the_cell(built):
+    bench = built["dda_ac"]
     call = next(line for line in bench.splitlines() if line.startswith("Xdut"))
-    assert call.split()[1:] == PORTS + ["dda"]
+    assert call.split()[1:] == ["vdd", "vss", "ip", "in", "fp", "fn", "op", "on", "cmfb", "ibias", "vtop",
+                                "vdd", "vss", "dda"]
     for figure in ("gain_db", "gain_fb_db", "ugf_hz", "phase_margin_deg", "offset_mv"):
         assert re.search(rf"\b{figure}\b", bench), figure
     assert "{vdd}" in bench and "{vicm}" in bench
+    assert ".subckt" not in bench
+
+
+def test_noise_bench_instantiates_the_integrator(built):
+    bench = built["integ_noise"]
+    call = next(line for line in bench.splitlines() if line.startswith("Xdut"))
+    assert call.split()[-1] == "integrator"
+    assert len(call.split()) == len(cells.INTEGRATOR_PORTS) + 2
+    for figure in ("white_nv", "flicker_corner_hz", "idd_ua"):
+        assert re.search(rf"\blet {figure}\b", bench), figure
     assert ".subckt" not in bench
 
 
@@ -89,8 +137,8 @@ def test_passive_sizes():
 
 def test_command_line(tmp_path, capsys):
     assert main(["--design", str(DESIGN), "--out", str(tmp_path)]) == 0
-    assert (tmp_path / "netlist" / "dda.spice").is_file()
-    assert (tmp_path / "bench" / "dda_ac.spice").is_file()
+    for path in ("netlist/dda.spice", "netlist/integrator.spice", "bench/dda_ac.spice", "bench/integ_noise.spice"):
+        assert (tmp_path / path).is_file(), path
     assert "wrote" in capsys.readouterr().out
 
 

@@ -47,7 +47,8 @@ XRfn fn_drive fn vss rppd w={{ r_width_um }}u l={{ r_length_um }}u
 Rfp_short fp_drive fp 1m
 Rfn_short fn_drive fn 1m
 
-Xdut vdd vss ip in fp fn op on cmfb ibias dda
+* output chopper held in its straight phase
+Xdut vdd vss ip in fp fn op on cmfb ibias vtop vdd vss dda
 
 * integrator C into the replica feedback nodes
 XCp xp op cap_cmim w={{ c_side_um }}u l={{ c_side_um }}u

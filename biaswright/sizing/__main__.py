@@ -6,27 +6,33 @@ import sys
 from pathlib import Path
 
 from biaswright import ROOT, spice
-from biaswright.design import DEVICES, DesignError, load
+from biaswright.design import CELL_DEVICES, DEVICES, DesignError, load
 from biaswright.sizing import dda, model
 from biaswright.tables import DEFAULT_DIR, TableError, load_all
 
 GENERATOR = "biaswright.sizing"
 
 
-def design_text(sizing: dict, integrator: dict) -> str:
+def design_text(sizing: dict, integrator: dict, cells: dict) -> str:
     """The sizing file, one device a line, so that a patch of one device stays one line."""
     lines = ["{", f'  "generator": "{GENERATOR} from the device tables in build/tables (make size); do not edit",']
     lines.append('  "integrator": {')
     items = [f'    "{key}": {json.dumps(value)}' for key, value in integrator.items()]
     lines.append(",\n".join(items))
     lines.append("  },")
-    lines.append('  "dda": {')
-    lines.append(f'    "ibias_a": {dda.IBIAS:g},')
-    lines.append('    "devices": {')
-    entries = [f'      "{key}": {json.dumps(sizing[key])}' for key in DEVICES]
-    lines.append(",\n".join(entries))
-    lines.append("    }")
-    lines.append("  }")
+    sections = [("dda", DEVICES, sizing, f'    "ibias_a": {dda.IBIAS:g},')]
+    sections += [(cell, CELL_DEVICES[cell], cells[cell], None) for cell in ("chopper", "cmfb")]
+    blocks = []
+    for name, keys, devices, extra in sections:
+        block = [f'  "{name}": {{']
+        if extra:
+            block.append(extra)
+        block.append('    "devices": {')
+        block.append(",\n".join(f'      "{key}": {json.dumps(devices[key])}' for key in keys))
+        block.append("    }")
+        block.append("  }")
+        blocks.append("\n".join(block))
+    lines.append(",\n".join(blocks))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -70,6 +76,14 @@ def report(sizing: dda.Sizing, limits: model.Limits) -> None:
     print(f"size: the least flicker corner of any candidate is {best['flicker_corner_hz'] / 1e3:.2f} kHz "
           f"(gate area {best['gate_area_um2']:.0f} um2)")
     print(f"size: supply current {figures['idd_ua']:.1f} uA at most at tt and the slow corner")
+    switch = sizing.switch_figures
+    print(f"size: input chopper {sizing.cells['chopper']['switch_n']['w_um']:g} um switches, "
+          f"{switch['chopper_ohm'] / 1e3:.2f} kohm at the slow corner, {switch['chopper_noise_nv']:.1f} nV/rtHz from both")
+    print(f"size: output chopper NMOS {sizing.devices['switch_n']['w_um']:g} um, PMOS {sizing.devices['switch_p']['w_um']:g} um; "
+          f"CMFB switches {sizing.cells['cmfb']['switch_n']['w_um']:g} um")
+    print(f"size: R in {integrator['r_segments']} rppd segments, C in {integrator['c_units']} cap_cmim units")
+    offsets = [1e3 * (result.nodes["vtop"] - result.nodes["cmfb"]) for result in figures["slow"]]
+    print(f"S2: the replica sets the CMFB level {min(offsets):+.1f} to {max(offsets):+.1f} mV from the top sources' gate at the slow corner")
     for miss in (sizing.halved_miss, sizing.feedback_miss):
         if miss:
             print(f"miss: {miss}")
@@ -113,7 +127,7 @@ def main(argv=None) -> int:
     # Write the sizing file and the predictions
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(design_text(sizing.devices, sizing.integrator))
+    out.write_text(design_text(sizing.devices, sizing.integrator, sizing.cells))
     try:
         load(out)
     except DesignError as error:

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from biaswright import equations
-from biaswright.sizing import model
+from biaswright.sizing import model, switches
 from biaswright.tables import TableError, load_all
 
 IBIAS = model.IBIAS
@@ -233,6 +233,8 @@ class Sizing:
     halved_ugf_hz: float
     halved_miss: str | None
     feedback_miss: str | None
+    cells: dict
+    switch_figures: dict
     considered: int
     best_flicker: dict
 
@@ -350,6 +352,23 @@ def size(tables: dict, limits: model.Limits, pool) -> Sizing:
     integrator["cs_f"] = math.floor(1 / (CMFB_FACTOR * integrator["cmfb_clock_hz"] * rout) / 0.5e-15) * 0.5e-15
     integrator["cs_f"] = round(integrator["cs_f"], 18)
 
+    # Replica, switches and passive units
+    slow = [model.evaluate(devices, integrator, point, tables) for point in model.corner_points(limits, "ss_wcs")]
+    levels = {
+        "fa": max(result.nodes["fa"] for result in slow),
+        "pa": min(result.nodes["pa"] for result in slow),
+        "cmfb": max(result.nodes["cmfb"] for result in slow),
+    }
+    cascode = min(result.currents["casc"] for result in slow)
+    devices["replica"], devices["bias_rep"] = switches.replica(devices, devices["sink"]["units"] * IBIAS
+                                                               - (devices["tail_i"]["units"] + tail_f) / 2 * IBIAS, IBIAS)
+    try:
+        sized = switches.size(tables, limits, levels, integrator["cs_f"], integrator["cmfb_clock_hz"], cascode)
+    except (switches.SwitchError, TableError) as error:
+        raise SizingError(str(error)) from None
+    devices.update(sized.inner)
+    integrator.update(switches.passive_units(integrator["r_ohm"], integrator["c_f"]))
+
     # Every point with the final capacitors
     final = figures(devices, integrator, limits, tables)
     results = [model.evaluate(devices, integrator, point, tables) for point in limits.points]
@@ -366,6 +385,8 @@ def size(tables: dict, limits: model.Limits, pool) -> Sizing:
         halved_miss=halved_tail_miss(halved_ugf, limits),
         feedback_miss=feedback_gain_miss(final["af_slow_db"]),
         considered=len(ranked),
+        cells={"chopper": sized.chopper, "cmfb": sized.cmfb},
+        switch_figures=sized.figures,
         best_flicker={"flicker_corner_hz": best_flicker[3]["flicker_corner_hz"], "gate_area_um2": best_flicker[1],
                       "pair_i": best_flicker[2]["pair_i"], "sink": best_flicker[2]["sink"]},
     )

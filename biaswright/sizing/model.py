@@ -234,9 +234,16 @@ def _solve(result, sizes, nmos, pmos, vdd, vicm, vout, ibias, tail_f_units):
     }
     result.margins = {name: op.vds - op.vdsat for name, op in ops.items()}
 
-    # Supply current: ibias diode, the three bias mirrors, both tails and both top sources
+    # Replica of a top source, the CMFB's reference level
+    i_replica = 0.0
+    if "bias_rep" in d:
+        i_replica = nmos.at(d["bias_rep"]["l_um"], vbn, vdd - vsg_top, 0.0, _width(d["bias_rep"])).id
+        nodes["vtop"] = vdd - _diode(pmos, d["replica"], i_replica)
+        result.currents["replica"] = i_replica
+
+    # Supply current: ibias diode, the bias mirrors, the replica, both tails and both top sources
     mirrors = mirror(d["bias_n"], vdd - vbn) + mirror(d["bias_nc"], vdd - vbnc)
-    result.idd_ua = 1e6 * (ibias + mirrors + i_mb5 + i_tail_i + i_tail_f + 2 * i_casc)
+    result.idd_ua = 1e6 * (ibias + mirrors + i_mb5 + i_replica + i_tail_i + i_tail_f + 2 * i_casc)
 
 
 def _small_signal(result: Result, integrator: dict, point: Point):
