@@ -11,7 +11,7 @@ SHELL := bash
 # Print how long a step took
 clock = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup tables size netlists layouts test check signoff predict clean
+.PHONY: all setup tables size netlists layouts test check signoff predict gain-check clean
 
 # Sizing rewrites designs/integrator.json; the planted faults patch that file
 # and rebuild only the netlists and layouts, so they never resize.
@@ -41,8 +41,10 @@ size: $(TABLES)
 netlists: setup
 	@$(call clock,$(PYTHON) -m biaswright.netlist --design $(DESIGN),netlists)
 
+CELLS := dda chopper cmfb integrator
+
 layouts: setup
-	@$(call clock,$(PYTHON) -m biaswright.layout.dda --design $(DESIGN),layouts)
+	@$(call clock,for cell in $(CELLS); do $(PYTHON) -m biaswright.layout.$$cell --design $(DESIGN) || exit 1; done,layouts)
 
 test: setup
 	@$(call clock,$(PYTHON) -m pytest -q,test)
@@ -59,6 +61,12 @@ signoff: all
 
 predict: setup
 	@$(call clock,$(PYTHON) -m biaswright.predict,predict)
+
+# Transients of the whole integrator with its clocks running, against dda_ac
+# on the schematic; writes doc/gain_check.md. Takes about five minutes.
+gain-check: netlists
+	@signoff sim signoff/integrator.toml dda_ac --schematic --corner tt > /dev/null
+	@$(call clock,$(PYTHON) -m biaswright.gain_check,gain-check)
 
 clean:
 	rm -rf build

@@ -196,3 +196,111 @@ def test_failed_generator_leaves_no_layout(tmp_path, monkeypatch):
     monkeypatch.setattr(dda, "dda", fail)
     assert dda.main(["--out", str(out)]) == 1
     assert not out.exists()
+
+
+def shielded_case(blocked: bool):
+    pins = [
+        ("clk", [("Metal1", bar(1.0, 2.0, 3.0))]),
+        ("clk", [("Metal1", bar(12.0, 13.0, 3.0))]),
+        ("vss", [("Metal1", box(0.5, 0.355, 14.5, 0.645))]),
+    ]
+    if not blocked:
+        pins += [("sig", [("Metal1", bar(5.0, 6.0, 6.5))]), ("sig", [("Metal1", bar(9.0, 10.0, 6.5))])]
+    layout, cell = layout_with(pins)
+    router = Router(box(0, 0, 15, 8))
+    for net, shapes in pins:
+        router.add_pin(net, shapes)
+    if blocked:
+        # walls across the whole area leave a corridor one track wide around the clock's row
+        for y1, y2 in ((1.0, 2.35), (3.65, 9.0)):
+            for layer in LAYERS:
+                router.add_blockage(layer, box(3.0, y1, 10.0, y2), None)
+        for layer in LAYERS:
+            router.add_blockage(layer, box(3.0, -1.0, 10.0, 1.0), "vss")
+    router.shield("clk")
+    return layout, cell, router, pins
+
+
+def test_shielded_net_has_shield_wires_on_both_sides():
+    print("routing a clock with a vss shield")
+    layout, cell, router, pins = shielded_case(blocked=False)
+    router.route(["clk", "sig", "vss"])
+    router.draw(cell)
+
+    clock = router.routes["clk"]
+    shield = router.routes["vss"]
+    shield_nodes = {node for edge in shield.edges for node in edge}
+    assert clock.edges
+    for a, b in clock.edges:
+        across = a[1] != b[1]
+        for offset in (1, -1):
+            sides = [(n[0], n[1], n[2] + offset) if across else (n[0], n[1] + offset, n[2]) for n in (a, b)]
+            assert all(side in shield_nodes or side in clock.nodes for side in sides), f"edge {a} {b} bare on side {offset}"
+
+    l2n, metals = extract(layout, cell)
+    clock_id = net_at(l2n, metals, "Metal1", pins[0][1][0][1])
+    assert clock_id == net_at(l2n, metals, "Metal1", pins[1][1][0][1])
+    ground_id = net_at(l2n, metals, "Metal1", pins[2][1][0][1])
+    assert ground_id != clock_id
+    # every shield wire is tied to the ground pin
+    for a, b in shield.edges:
+        point = db.DPoint((router._point(a).x + router._point(b).x) / 2 * tech.DBU, (router._point(a).y + router._point(b).y) / 2 * tech.DBU)
+        probed = l2n.probe_net(metals[a[0]], point)
+        assert probed is not None and probed.cluster_id == ground_id, f"shield wire at {point} floats"
+    check_spacing(layout, cell)
+
+
+def test_net_that_cannot_be_shielded_fails():
+    print("routing a clock through a corridor with no room for its shield")
+    _, _, router, _ = shielded_case(blocked=True)
+    with pytest.raises(RoutingError, match="clk"):
+        router.route(["clk", "vss"])
+
+
+def test_shield_without_a_shield_pin_fails():
+    router = Router(box(0, 0, 10, 6))
+    router.add_pin("clk", [("Metal1", bar(1.0, 2.0, 3.0))])
+    router.add_pin("clk", [("Metal1", bar(7.0, 8.0, 3.0))])
+    router.shield("clk", "gnd")
+    with pytest.raises(RoutingError, match="no pin to tie"):
+        router.route(["clk"])
+
+
+def test_shield_of_itself_and_shield_chains_fail():
+    router = Router(box(0, 0, 10, 6))
+    with pytest.raises(RoutingError, match="itself"):
+        router.shield("vss", "vss")
+    router.shield("clk", "vss")
+    with pytest.raises(RoutingError, match="both shielded and a shield"):
+        router.shield("vss", "gnd")
+
+
+def test_shield_net_routes_after_the_nets_it_shields():
+    router = Router(box(0, 0, 10, 6))
+    router.shield("clk", "vss")
+    assert router._in_shield_order(["vss", "a", "clk", "b"]) == ["a", "clk", "vss", "b"]
+    assert router._in_shield_order(["clk", "vss"]) == ["clk", "vss"]
+
+
+def test_shielded_nets_route_first(monkeypatch):
+    pins = [
+        ("a", [("Metal1", bar(1.0, 2.0, 1.0))]),
+        ("a", [("Metal1", bar(8.0, 9.0, 1.0))]),
+        ("clk", [("Metal1", bar(1.0, 2.0, 4.0))]),
+        ("clk", [("Metal1", bar(8.0, 9.0, 4.0))]),
+        ("vss", [("Metal1", bar(4.0, 6.0, 6.5))]),
+    ]
+    router = Router(box(0, 0, 10, 7))
+    for net, shapes in pins:
+        router.add_pin(net, shapes)
+    router.shield("clk")
+    seen = []
+    original = Router._route_net
+
+    def record(self, net):
+        seen.append(net)
+        return original(self, net)
+
+    monkeypatch.setattr(Router, "_route_net", record)
+    router.route(["a", "vss", "clk"])
+    assert seen[:3] == ["clk", "vss", "a"]

@@ -36,6 +36,36 @@ def common_centroid(first: str, second: str, units: int) -> list[list[str]]:
     return pattern
 
 
+def capacitor_array(first: str, second: str, units: int, columns: int) -> list[list[str]]:
+    """Rows of ABBA quads, every other row swapped, with no dummies.
+
+    MIM units need no dummies for their etch, and every unit counts towards the
+    die, so the array ends in live units. The rows alternate so that each
+    capacitor has as many units on the array's edge as the other.
+    """
+    if units < 2 or units % 2:
+        raise PlacementError(f"a capacitor array needs an even number of units per capacitor, not {units}")
+    if columns < 4 or columns % 4:
+        raise PlacementError(f"a capacitor array needs a multiple of 4 columns, not {columns}")
+    if (2 * units) % columns:
+        raise PlacementError(f"{2 * units} units do not fill rows of {columns}")
+    row = [first, second, second, first] * (columns // 4)
+    swapped = [second if name == first else first for name in row]
+    pattern = [list(row if index % 2 == 0 else swapped) for index in range(2 * units // columns)]
+    check_centroid(pattern, dummy_ends=False)
+    return pattern
+
+
+def interleave(first: str, second: str, segments: int) -> list[str]:
+    """One row of two resistor strings in ABBA quads, with a dummy at each end."""
+    if segments < 2 or segments % 2:
+        raise PlacementError(f"interleaved strings need an even number of segments each, not {segments}")
+    row = ([first, second, second, first] * segments)[: 2 * segments]
+    pattern = [DUMMY, *row, DUMMY]
+    check_centroid([pattern])
+    return pattern
+
+
 def interdigitate(counts: dict[str, int]) -> list[str]:
     """One row in which each device's units are spread evenly, mirror-symmetric where the counts allow."""
     for name, count in counts.items():
@@ -75,15 +105,15 @@ def centroids(pattern: list[list[str]]) -> dict[str, tuple[float, float]]:
     return {name: (sx / n, sy / n) for name, (sx, sy, n) in sums.items()}
 
 
-def check_centroid(pattern: list[list[str]], tolerance: float = 1e-9) -> None:
-    """Fail unless every device shares one centroid and every row ends in dummies."""
+def check_centroid(pattern: list[list[str]], tolerance: float = 1e-9, dummy_ends: bool = True) -> None:
+    """Fail unless every device shares one centroid and, with dummy_ends, every row ends in dummies."""
     if not pattern or any(not row for row in pattern):
         raise PlacementError("empty pattern")
     widths = {len(row) for row in pattern}
     if len(widths) != 1:
         raise PlacementError(f"rows of unequal length {sorted(widths)}")
     for index, row in enumerate(pattern):
-        if row[0] != DUMMY or row[-1] != DUMMY:
+        if dummy_ends and (row[0] != DUMMY or row[-1] != DUMMY):
             raise PlacementError(f"row {index} does not end in dummies: {' '.join(row)}")
     points = centroids(pattern)
     if len(points) < 2:

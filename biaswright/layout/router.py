@@ -12,6 +12,13 @@ everything the net has reached so far to the nearest pin it has not. When a
 net cannot be routed, it moves to the front of the order and all nets are
 routed again, a bounded number of times. Nothing is drawn unless every net
 routed.
+
+A shielded net routes only where the tracks on both sides of each of its
+segments are free for its shield net. Those side tracks become wires of the
+shield net, and each run of them is a pin that the shield net must reach, so
+a shield that cannot be tied down fails the routing like any other pin.
+Shielded nets start at the front of the order, because each needs three free
+tracks where other nets need one, and always route before their shield nets.
 """
 
 import heapq
@@ -82,8 +89,19 @@ class Router:
         self.pins: list[Pin] = []
         self.stubs: dict[str, tuple[int, list]] = {}
         self.routes: dict[str, Route] = {}
+        self.shielded: dict[str, str] = {}
 
     # Input
+
+    def shield(self, net: str, shield_net: str = "vss") -> None:
+        """Route net between wires of shield_net on the neighbouring tracks of its own layer."""
+        if net == shield_net:
+            raise RoutingError(f"net {net} cannot shield itself")
+        if net in self.shielded.values() or shield_net in self.shielded:
+            raise RoutingError(f"net {net} or {shield_net} is both shielded and a shield")
+        if self.shielded.get(net, shield_net) != shield_net:
+            raise RoutingError(f"net {net} is already shielded by {self.shielded[net]}")
+        self.shielded[net] = shield_net
 
     def add_blockage(self, layer: str, box: db.DBox, net: str | None = None) -> None:
         """Metal or via already drawn; net None blocks every net."""
@@ -152,6 +170,10 @@ class Router:
                 self.net_ids[net] = len(self.net_ids) + 1
         for pin in self.pins:
             self.net_ids.setdefault(pin.net, len(self.net_ids) + 1)
+        for net, shield_net in self.shielded.items():
+            self.net_ids.setdefault(net, len(self.net_ids) + 1)
+            self.net_ids.setdefault(shield_net, len(self.net_ids) + 1)
+        self.id_nets = {net_id: net for net, net_id in self.net_ids.items()}
 
         self.label = np.zeros((len(LAYERS), self.nx, self.ny), dtype=np.int32)
         self.via_block = np.zeros((len(VIAS), self.nx, self.ny), dtype=bool)
@@ -195,6 +217,9 @@ class Router:
 
     # Search
 
+    def _on_grid(self, node: tuple) -> bool:
+        return 0 <= node[1] < self.nx and 0 <= node[2] < self.ny
+
     def _usable(self, net_id: int, node: tuple) -> bool:
         layer, i, j = node
         if not (0 <= i < self.nx and 0 <= j < self.ny):
@@ -208,6 +233,21 @@ class Router:
     def _via_free(self, layer: int, i: int, j: int) -> bool:
         """A via between layer and layer + 1 at node (i, j) keeps its spacing to drawn vias."""
         return not self.via_block[layer, i, j]
+
+    def _sides_free(self, net_id: int, shield_id: int, route: Route, a: tuple, b: tuple) -> bool:
+        """Both ends of the step from a to b have a node for a shield wire, or the net's own metal, on either side."""
+        for node in (a, b):
+            for offset in (1, -1):
+                side = _side(a, b, node, offset)
+                if side in route.nodes:
+                    continue
+                if not self._on_grid(side):
+                    return False
+                if self.label[side] == net_id:
+                    continue
+                if not self._usable(shield_id, side):
+                    return False
+        return True
 
     def _search(self, net_id: int, route: Route, target: set) -> list | None:
         """Cheapest path from the route's nodes to any target node, as a list of nodes."""
@@ -224,6 +264,7 @@ class Router:
         # A path that arrives by a via leaves on that layer before the next via:
         # a lone via pad is under the minimum metal area. The state carries
         # whether the node was entered by a via.
+        shield_id = self.net_ids.get(self.shielded.get(self.id_nets[net_id]))
         stacked = {(node[1], node[2]) for node in route.vias}
         heap = []
         cost = {}
@@ -259,6 +300,8 @@ class Router:
             for nxt, step, is_via in moves:
                 if not self._usable(net_id, nxt):
                     continue
+                if shield_id is not None and not is_via and not self._sides_free(net_id, shield_id, route, node, nxt):
+                    continue
                 next_state = (nxt, is_via)
                 total = spent + step
                 if total < cost.get(next_state, total + 1):
@@ -267,11 +310,58 @@ class Router:
                     heapq.heappush(heap, (total + guess(nxt), total, next_state))
         return None
 
+    def _shield_pieces(self, net: str) -> list[Pin]:
+        """Each connected run of shield wire of a shield net, as a pin."""
+        edges = self.shield_wires.get(net, set())
+        parent = {}
+
+        def find(node):
+            while parent.setdefault(node, node) != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
+
+        for a, b in edges:
+            parent[find(a)] = find(b)
+        groups: dict[tuple, set] = {}
+        for node in parent:
+            groups.setdefault(find(node), set()).add(node)
+        pieces = []
+        for nodes in groups.values():
+            layer = next(iter(nodes))[0]
+            box = db.Box()
+            for node in nodes:
+                box += db.Box(self._point(node), self._point(node))
+            pieces.append(Pin(net, [(LAYERS[layer], box)], nodes))
+        return sorted(pieces, key=lambda pin: min(pin.nodes))
+
+    def _lay_shield(self, net: str, route: Route) -> str | None:
+        """Claim the tracks beside every segment of a routed net for its shield net."""
+        net_id = self.net_ids[net]
+        shield_net = self.shielded[net]
+        shield_id = self.net_ids[shield_net]
+        edges = set()
+        for a, b in route.edges:
+            for offset in (1, -1):
+                ends = [_side(a, b, node, offset) for node in (a, b)]
+                if any(end in route.nodes or (self._on_grid(end) and self.label[end] == net_id) for end in ends):
+                    continue
+                if not all(self._on_grid(end) and self._usable(shield_id, end) for end in ends):
+                    where = self._point(a).to_dtype(tech.DBU)
+                    return f"net {net}: no room for its {shield_net} shield beside {where} on {LAYERS[a[0]]}"
+                edges.add((min(ends), max(ends)))
+        for edge in edges:
+            for node in edge:
+                self.occupied[node] = shield_id
+        self.shield_wires.setdefault(shield_net, set()).update(edges)
+        return None
+
     def _route_net(self, net: str) -> str | None:
         """Route one net; return the reason it failed, or None."""
         net_id = self.net_ids[net]
-        pins = [pin for pin in self.pins if pin.net == net]
+        pins = [pin for pin in self.pins if pin.net == net] + self._shield_pieces(net)
         route = Route()
+        route.edges |= self.shield_wires.get(net, set())
         route.nodes |= pins[0].nodes
         for node in pins[0].nodes:
             self.occupied[node] = net_id
@@ -298,7 +388,20 @@ class Router:
             for node in pin.nodes:
                 self.occupied[node] = net_id
         self.routes[net] = route
+        if net in self.shielded:
+            return self._lay_shield(net, route)
         return None
+
+    def _in_shield_order(self, nets: list[str]) -> list[str]:
+        """Move each shield net behind the last net it shields."""
+        ordered = list(nets)
+        for shield_net in dict.fromkeys(self.shielded.values()):
+            shielded = [net for net in ordered if self.shielded.get(net) == shield_net]
+            if not shielded or shield_net not in ordered:
+                continue
+            ordered.remove(shield_net)
+            ordered.insert(max(ordered.index(net) for net in shielded) + 1, shield_net)
+        return ordered
 
     def route(self, order: list[str]) -> None:
         """Route every net in the given order; raise RoutingError if any net fails."""
@@ -309,11 +412,17 @@ class Router:
         if missing:
             raise RoutingError(f"nets with pins but no place in the order: {', '.join(missing)}")
         nets = [net for net in nets if net in known]
+        for net, shield_net in self.shielded.items():
+            if net in known and shield_net not in known:
+                raise RoutingError(f"net {net} is shielded by {shield_net}, which has no pin to tie the shield to")
+        nets = [net for net in nets if net in self.shielded] + [net for net in nets if net not in self.shielded]
+        nets = self._in_shield_order(nets)
         attempts = self.attempts if self.attempts is not None else len(nets)
         failures = []
         for _ in range(max(attempts, 1)):
             self.routes = {}
             self.occupied = {}
+            self.shield_wires = {}
             # pins are reserved for their own net before any net routes
             for pin in self.pins:
                 for node in pin.nodes:
@@ -329,6 +438,7 @@ class Router:
                 return
             nets.remove(failed)
             nets.insert(0, failed)
+            nets = self._in_shield_order(nets)
         self.routes = {}
         raise RoutingError(f"gave up after {attempts} orders; last: {failures[-1]}")
 
@@ -358,6 +468,14 @@ class Router:
     def wire_length(self) -> dict[str, float]:
         """Drawn wire of each net in um, vias not counted."""
         return {net: len(route.edges) * self.pitch * tech.DBU for net, route in self.routes.items()}
+
+
+def _side(a: tuple, b: tuple, node: tuple, offset: int) -> tuple:
+    """The node beside node, offset tracks across the direction from a to b."""
+    layer, i, j = node
+    if a[1] != b[1]:
+        return (layer, i, j + offset)
+    return (layer, i + offset, j)
 
 
 def _distance(a: set, b: set) -> int:
