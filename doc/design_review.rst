@@ -16,7 +16,7 @@ The plan of bias-wright was read against the specification tables before any des
      - The DDA's DC gain falls short of 60 dB. The kit's NMOS has a gm/gds of only 20 to 35 near a VDS of 0.27 V at ss and 125 C, so short folding sinks carrying large cascode currents give 4 to 12 Mohm on the NMOS side. The CMFB's switched load then pulls the signal gain to 55 to 58 dB.
      - Blocks ``dda_gain``.
      - Long NMOS sinks and cascodes, sinks that carry mostly pair current with little cascode current, and a CMFB load 1/(fs Cs) at least five times Rout. Ai is shown at 62 dB at tt before a netlist is written.
-     - ``make size`` prints Ai and Af at tt and at the slow corner from the tables (64.42 dB and 61.11 dB for Ai) and refuses a candidate under 62 dB at tt (``tests/test_sizing.py``). ``dda_ac`` at all 54 points after extraction in ``signoff run``; the run of 2026-12-22 on the engine's sizing gave 61.78 dB at worst. Af is 49.7 dB at worst, short of the 54 dB of sizing rule 3 and of its 60 dB stretch row, because the gain-boosted cascodes are not built. The ``gain_check`` transient is not built yet.
+     - ``make size`` prints Ai and Af at tt and at the slow corner from the tables (64.42 dB and 61.11 dB for Ai) and refuses a candidate under 62 dB at tt (``tests/test_sizing.py``). ``dda_ac`` at all 54 points after extraction in ``signoff run``; the run of 2026-12-22 on the engine's sizing with the whole integrator drawn gave 61.75 dB at worst. Af is 49.7 dB at worst, short of the 54 dB of sizing rule 3 and of its 60 dB stretch row, because the gain-boosted cascodes are not built. The ``gain_check`` transient (``make gain-check``, ``doc/gain_check.md``) measures Ai with the CMFB and the choppers clocked at tt: 63.85 dB against 65.27 dB in ``dda_ac`` at 0.2 V. The CMFB accounts for 0.63 dB and the choppers for 0.79 dB, so the check misses its 1 dB tolerance. ``doc/integrator.md`` gives three attempts on the choppers' share.
    * - R2
      - The brown-out window fails in the 40-sample mismatch run. The kit draws every npn13G2's area with a sigma of 10%, so a 1:8 array puts a sigma of 21 to 29 mV on the trip against about 50 mV of margin.
      - Blocks ``asserted_below_mc`` and ``released_above_mc``.
@@ -26,22 +26,22 @@ The plan of bias-wright was read against the specification tables before any des
      - An area model free to choose fs would pick 2 or 4 MHz, and a DDA sized for a UGF of fs still passes the 1 MHz row with its feedback tail halved, so the planted fault is no longer caught.
      - Blocks the ``tail_mirror_halved`` fault.
      - fs stays at 1 MHz. gmf is sized for 1.3 times the UGF row with the ``dda_ac`` load, so a halved tail reads about 0.7 times the row. gmi comes from the noise budget, and the feedback gain comes from Rout, not from gmf.
-     - ``make size`` prints the UGF at the slow corner with the feedback tail halved (0.259 MHz against 1.608 MHz whole) and lists a miss when it is not below the row (``tests/test_sizing.py``). The ``tail_mirror_halved`` fault in ``signoff run`` fails ``dda_ugf`` at 25 of 54 points after extraction (165 kHz at worst) while the design meets it at 1.758 MHz. The area model is not built yet.
+     - ``make size`` prints the UGF at the slow corner with the feedback tail halved (0.259 MHz against 1.608 MHz whole) and lists a miss when it is not below the row (``tests/test_sizing.py``). The ``tail_mirror_halved`` fault in ``signoff run`` fails ``dda_ugf`` at 25 of 54 points after extraction (162 kHz at worst) while the design meets it at 1.748 MHz. The area model is not built yet.
    * - R4
      - The feedback node carries loads that no bench saw. A large feedback pair behind the input chopper acts as 1/(4 Cgg fch) against R, which moves the signal-to-DAC weight away from n. A bench that closes the loop, or that feeds C forward, misreads the UGF.
      - Blocks ``dda_ugf`` or the tail fault.
      - ``dda_ac`` breaks the loop at the feedback gates. Each output drives C into a replica node with R to the DAC level and the feedback gate capacitance to AC ground. Cgg,f is held to C/10 at most and 1/(4 Cgg,f fch) to ten times R or more.
-     - ``dda_ac`` as built. The chopper and the ``gain_check`` transient that compares the weight with n are not built yet.
+     - ``dda_ac`` as built. The feedback chopper is built, and the ``gain_check`` transient with every clock running gives a weight of the signal input against the feedback input of 4.131 at 0.2 V and 4.127 at 0.4 V, against n = 4.000 from ``dda_ac``, within its 10% tolerance.
    * - R5
      - The white-noise row is read at 20 kHz on the unchopped integrator, where flicker noise counts in full. Short sinks put the flicker corner near 300 kHz and the reading near 148 nV/rtHz.
      - Blocks ``white_noise``.
      - Noise at 20 kHz is computed with flicker included, the DDA's flicker corner is held at 2.5 kHz or below at the slow corner, sinks and sources are 4 to 8 um long, and the resistors' share is capped at 74 nV/rtHz.
-     - ``make size`` prints the noise at 20 kHz with flicker (54.2 nV/rtHz from the DDA, 56.9 nV/rtHz with the resistors) and the flicker corner, and refuses a candidate whose corner is over 2.5 kHz (``tests/test_sizing.py``). No candidate reaches it: the corner of the chosen sizing is 25.2 kHz and the least of any candidate 2.94 kHz, so the rule is listed as unmet in ``signoff/pending`` and ``doc/dda_sizing.md`` gives the three attempts. ``doc/engine_check.md`` holds the noise prediction against a separate ngspice run. ``integ_noise`` is not built yet.
+     - ``make size`` prints the noise at 20 kHz with flicker (54.2 nV/rtHz from the DDA, 56.9 nV/rtHz with the resistors) and the flicker corner, and refuses a candidate whose corner is over 2.5 kHz (``tests/test_sizing.py``). No candidate reaches it: the corner of the chosen sizing is 25.2 kHz and the least of any candidate 2.94 kHz, so the rule is listed as unmet in ``signoff/pending`` and ``doc/dda_sizing.md`` gives the three attempts. ``doc/engine_check.md`` holds the noise prediction against a separate ngspice run. ``integ_noise`` at all 54 points after extraction gives 57.98 nV/rtHz at worst (ss_wcs, 125 C, 1.067 V, 0.4 V), and ``make predict`` holds the engine's noise to it within 6.7% at every point.
    * - R6
      - An input common mode of 0 V fails at ff and 125 C, where the input devices need only 0.17 V to 0.23 V of VSG while the folding sink needs about 0.2 V. The output swing had been overstated.
      - Blocks ``dda_gain`` and ``dda_ugf`` at the low end of the range.
      - The input range is 0.2 V to 0.4 V, and every row runs at both ends.
-     - ``dda_ac`` at ``vicm`` of 0.2 V and 0.4 V in ``signoff run``. ``integ_noise`` is not built yet.
+     - ``dda_ac`` and ``integ_noise`` at ``vicm`` of 0.2 V and 0.4 V in ``signoff run``, every row met at both ends after extraction.
    * - R7
      - The own extraction wrote to the path where ``signoff extract`` writes Magic's netlist, so a comparison would read one netlist against itself.
      - Blocks the own extraction and its cross-check.
@@ -79,16 +79,16 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - The monitor's item in ``signoff/pending`` carries this rule until the monitor is built.
    * - S2
      - No block makes the CMFB's reference level. The switched capacitors settle the output common mode at ``vcm`` plus the difference between the top sources' gate voltage and the level Cs is charged to. The top sources' gate sits at VDD - VSG, which moves from 0.64 V to 1.02 V over supply and corners, so no fixed input level holds the outputs inside their 0.15 V of swing.
-     - Not built yet.
+     - Built.
      - ``dda`` generates the level with a diode-connected replica of the top source at the same current density and brings it to the CMFB. The output common mode is checked with the CMFB running at every corner.
-     - The CMFB and integrator items in ``signoff/pending`` carry this rule until the CMFB is built.
+     - ``dda`` has the replica (MB7, MB8) and brings the level out as ``vtop``, which the integrator wires to Cs and to its port ``vbn``. ``make gain-check`` reads the output common mode with the CMFB running at all 54 points: -34.7 mV to +39.4 mV from ``vcm``, outside the 30 mV that its report allows at some cold points with a high supply and at ff and 125 C. About half of it is the replica's own error and the rest lies in the CMFB. The miss is listed in ``doc/gain_check.md`` and ``doc/integrator.md``.
    * - S3
      - An output chopper at the high-impedance outputs loads each with 1/(2 fch Cpar). At 1 MHz even 30 fF gives 17 Mohm, so Rout and both gains fall well below the plan, and ``dda_ac`` without a chopper load cannot show it.
-     - Not built yet.
+     - Built.
      - The output chopper demodulates at the low-impedance sources of the NMOS and PMOS cascodes. Cc stays off chopped nodes, and any chopper load that remains at the outputs is added to ``dda_ac``.
-     - The integrator items in ``signoff/pending`` carry this rule until the choppers are built.
+     - The output chopper is drawn inside ``dda`` at the NMOS and PMOS cascode sources, and no chopper switches the outputs, so ``dda_ac`` needs no added load. ``dda_ac`` holds it in its straight phase. With the choppers clocked, ``gain_check`` finds Ai 0.79 dB lower than with them held, a share that ``dda_ac`` cannot show (R1).
    * - S4
      - A CMFB sized for a divided refresh clock while ``ph1`` and ``ph2`` run at fs loads each output with 1/(fs Cs) at fs. With Cs = 50 fF at 1 MHz the load is 20 Mohm, and ``dda_gain`` at the slow corner (ss, 125 C, 1.067 V, 0.2 V) falls to 58.8 dB on the schematic.
      - Fixed.
-     - The CMFB refresh is fixed at fs (``cmfb_clock_hz`` in ``designs/integrator.json``), and Cs is 8 fF, so 1/(fs Cs) is 125 Mohm, 5.7 times the DDA's largest Rout. ``dda_ac`` loads the outputs with that same value.
+     - The CMFB refresh is fixed at fs (``cmfb_clock_hz`` in ``designs/integrator.json``), and Cs is 9 fF from the engine, so 1/(fs Cs) is 111 Mohm, at least five times the DDA's largest Rout in the tables. ``dda_ac`` loads the outputs with that same value.
      - ``dda_gain`` at all 54 points in ``signoff run``.

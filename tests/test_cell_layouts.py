@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from biaswright import cells, design, netlist
-from biaswright.layout import cell, chopper, cmfb, passives, placement, tech
+from biaswright.layout import cell, chopper, cmfb, placement, tech
 from biaswright.layout.router import RoutingError
 
 DESIGN = "designs/integrator.json"
@@ -137,7 +137,7 @@ def test_chopper_rows_hold_one_clock_each(sizing):
 
 def test_cmfb_draws_four_cmim_of_the_schematic_sides(sizing):
     generator = cmfb.Generator.first_routed(sizing)
-    mim = db.Region(generator.top.begin_shapes_rec(passives.layer(generator.layout, "MIM"))).merged()
+    mim = db.Region(generator.top.begin_shapes_rec(tech.layer(generator.layout, "MIM"))).merged()
     sides = sorted(round(polygon.bbox().width() * tech.DBU, 3) for polygon in mim.each())
     expected = sorted(netlist.cmim_side(sizing["integrator"][key]) for key, _, _ in cells.CMFB_CAPS.values())
     assert sides == expected

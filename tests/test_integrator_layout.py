@@ -18,7 +18,7 @@ PLATE_LAYERS = ["Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "
 
 def extract(layout, cell):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    regions = {name: l2n.make_layer(passives.layer(layout, name), name) for name in PLATE_LAYERS + ["Vmim"]}
+    regions = {name: l2n.make_layer(tech.layer(layout, name), name) for name in PLATE_LAYERS + ["Vmim"]}
     for name in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
         l2n.connect(regions[name])
     for below, cut, above in (("Metal4", "Via4", "Metal5"), ("Metal5", "TopVia1", "TopMetal1"), ("TopMetal1", "TopVia2", "TopMetal2")):

@@ -13,7 +13,7 @@ def fresh_layout():
 
 
 def merged(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(passives.layer(layout, name))).merged()
+    return db.Region(cell.begin_shapes_rec(tech.layer(layout, name))).merged()
 
 
 @pytest.mark.parametrize("side", [2.4, 8.11, 28.81])
@@ -102,4 +102,4 @@ def test_via_stack_going_down_or_unknown_fails():
 
 def test_unknown_layer_fails():
     with pytest.raises(ValueError, match="not known"):
-        passives.layer(fresh_layout(), "Metal9")
+        tech.layer(fresh_layout(), "Metal9")

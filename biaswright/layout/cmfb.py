@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 from biaswright import cells, netlist
-from biaswright.layout import passives, placement
+from biaswright.layout import passives, placement, tech
 from biaswright.layout.cell import PITCH, CellGenerator, SizingError, run, snap
 
 DUMMY = placement.DUMMY
@@ -41,10 +41,10 @@ CAP_ROW_GAP = 1.0
 # Via stacks on a capacitor's inner side, in um. The top plate's stack keeps
 # the wide Metal5 spacing from the bottom plate, because its Metal5 pad is a
 # different net.
-_, _, _, TOPVIA1_BELOW, TOPVIA1_ABOVE = passives.CUT_RULES["TopVia1"]
-TOP_STACK_OFFSET = passives.METAL5_WIDE_SPACE + TOPVIA1_BELOW / 2
+_, _, _, TOPVIA1_BELOW, TOPVIA1_ABOVE = tech.CUT_RULES["TopVia1"]
+TOP_STACK_OFFSET = tech.METAL5_WIDE_SPACE + TOPVIA1_BELOW / 2
 TOPMETAL1_WIDTH = TOPVIA1_ABOVE
-TAB_HALF = passives.CUT_RULES["Via4"][4] / 2
+TAB_HALF = tech.CUT_RULES["Via4"][4] / 2
 BOTTOM_STACK_DROP = 1.5
 
 
@@ -101,7 +101,7 @@ class Generator(CellGenerator):
         _, bottom_plate = unit.terminals["bottom"][0]
         top_plate = top_plate.moved(db.DVector(x, y))
         bottom_plate = bottom_plate.moved(db.DVector(x, y))
-        mim = db.DBox(x, y, x + unit.width, y + unit.height).enlarged(-passives.MIM_METAL5_ENCLOSURE - passives.METAL5_WIDE_SPACE / 2)
+        mim = db.DBox(x, y, x + unit.width, y + unit.height).enlarged(-tech.MIM_METAL5_ENCLOSURE - tech.METAL5_WIDE_SPACE / 2)
 
         # Take the top plate out on TopMetal1 to a stack beside the bottom plate
         edge = bottom_plate.right if side < 0 else bottom_plate.left
@@ -110,7 +110,7 @@ class Generator(CellGenerator):
         top_stack = passives.via_stack(self.top, db.DPoint(top_x, top_y), "Metal4", "TopMetal1")
         half = TOPMETAL1_WIDTH / 2
         strap = db.DBox(min(top_plate.center().x, top_x), top_y - half, max(top_plate.center().x, top_x), top_y + half)
-        self.top.shapes(passives.layer(self.layout, "TopMetal1")).insert(strap)
+        self.top.shapes(tech.layer(self.layout, "TopMetal1")).insert(strap)
 
         # Reach the bottom plate through a Metal5 tab below the top stack
         bottom_x = _away(edge - side * PITCH / 2, -side)
@@ -119,7 +119,7 @@ class Generator(CellGenerator):
             raise SizingError(f"{name}: cap_cmim of {self.sides[name]:g} um is too small for its two via stacks")
         bottom_stack = passives.via_stack(self.top, db.DPoint(bottom_x, bottom_y), "Metal4", "Metal5")
         tab = db.DBox(min(edge, bottom_x), bottom_y - TAB_HALF, max(edge, bottom_x), bottom_y + TAB_HALF)
-        self.top.shapes(passives.layer(self.layout, "Metal5")).insert(tab)
+        self.top.shapes(tech.layer(self.layout, "Metal5")).insert(tab)
 
         self.caps[name] = (mim, top_stack["Metal4"], bottom_stack["Metal4"])
         return unit.height

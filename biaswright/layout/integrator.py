@@ -1,14 +1,13 @@
 """Integrator layout generator."""
 
-import argparse
 import importlib
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-from biaswright import cells, design, netlist
+from biaswright import cells, netlist
 from biaswright.layout import devices, passives, placement, tech
+from biaswright.layout.cell import run
 from biaswright.layout.router import Router, RoutingError
 
 NAME = "integrator"
@@ -135,7 +134,7 @@ class Generator:
     # Units and blocks
 
     def draw(self, layer_name: str, box: db.DBox) -> None:
-        self.top.shapes(passives.layer(self.layout, layer_name)).insert(box)
+        self.top.shapes(tech.layer(self.layout, layer_name)).insert(box)
 
     def capacitor_array(self, columns: int = 8) -> db.DBox:
         """The CP and CN units in a common-centroid array with their plate straps; returns its outline."""
@@ -177,7 +176,7 @@ class Generator:
 
         # Drop Via4 cuts from each unit's bottom plate onto its own strap
         (_, plate), = unit.terminals["bottom"]
-        half = passives.CUT_RULES["Via4"][0] / 2
+        half = tech.CUT_RULES["Via4"][0] / 2
         for row_index, column, name, trans in placed:
             net = plates[name][1]
             slot = 0 if net == first_bottom else 1
@@ -207,8 +206,8 @@ class Generator:
 
         # Drop TopVia2 cuts from each strap onto the top plates of its own net
         (_, top_plate), = unit.terminals["top"]
-        size = passives.CUT_RULES["TopVia2"][0]
-        enclosure = passives.CUT_RULES["TopVia2"][1]
+        size = tech.CUT_RULES["TopVia2"][0]
+        enclosure = tech.CUT_RULES["TopVia2"][1]
         for row_index, column, name, trans in placed:
             net = plates[name][0]
             slot = 0 if net == first_top else 1
@@ -412,7 +411,7 @@ class Generator:
             raise LayoutError(f"ports without a label: {', '.join(missing)}")
         for net, (layer_name, point) in self.ports_at.items():
             self.draw(f"{layer_name}.pin", _box(point, 2 * PORT_HALF, 2 * PORT_HALF))
-            self.top.shapes(passives.layer(self.layout, f"{layer_name}.text")).insert(db.DText(net, db.DTrans(point)))
+            self.top.shapes(tech.layer(self.layout, f"{layer_name}.text")).insert(db.DText(net, db.DTrans(point)))
 
 
 def integrator(sizing: dict) -> tuple[db.Layout, db.Cell]:
@@ -424,27 +423,7 @@ def integrator(sizing: dict) -> tuple[db.Layout, db.Cell]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Write the integrator layout")
-    parser.add_argument("--design", default="designs/integrator.json")
-    parser.add_argument("--out", default="build/gds/integrator.gds")
-    args = parser.parse_args(argv)
-
-    # Remove an older layout first, so that a failed run leaves none to be signed off
-    out = Path(args.out)
-    out.unlink(missing_ok=True)
-    print(f"{NAME}: drawing from {args.design}")
-    try:
-        sizing = design.load(args.design)
-        layout, top = integrator(sizing)
-    except (ValueError, RuntimeError, RoutingError) as error:
-        print(f"{NAME}: failed: {error}", file=sys.stderr)
-        return 1
-
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    box = top.dbbox()
-    print(f"{NAME}: {box.width():.1f} um x {box.height():.1f} um = {box.area():.0f} um2, written to {out}")
-    return 0
+    return run(NAME, integrator, argv)
 
 
 if __name__ == "__main__":

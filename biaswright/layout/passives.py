@@ -4,60 +4,14 @@ import klayout.db as db
 
 from biaswright.layout import devices, tech
 
-# Upper metals and the devices' own layers: (number, datatype)
-LAYERS = {
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "Metal5.pin": (67, 2),
-    "Metal5.text": (67, 25),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopMetal1.pin": (126, 2),
-    "TopMetal1.text": (126, 25),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-    "TopMetal2.pin": (134, 2),
-    "TopMetal2.text": (134, 25),
-    "MIM": (36, 0),
-    "Vmim": (129, 0),
-    "PolyRes": (128, 0),
-}
-
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-
-# Rules in um from the kit's layout rules
-MIM_MIN_SIDE = 1.14
-MIM_MAX_AREA = 5625.0
-MIM_METAL5_ENCLOSURE = 0.6
-METAL5_WIDE_SPACE = 0.6
-RPPD_MIN_WIDTH = 0.5
-RPPD_MIN_LENGTH = 0.5
-
-# cut: size, enclosure below, enclosure above, least pad below, least pad above
-CUT_RULES = {
-    "Via1": (0.19, 0.05, 0.05, 0.30, 0.39),
-    "Via2": (0.19, 0.05, 0.05, 0.39, 0.39),
-    "Via3": (0.19, 0.05, 0.05, 0.39, 0.39),
-    "Via4": (0.19, 0.05, 0.05, 0.39, 0.39),
-    "TopVia1": (0.42, 0.10, 0.42, 0.62, 1.64),
-    "TopVia2": (0.90, 0.50, 0.50, 1.90, 2.00),
-}
 
 # The rppd ends are 0.3 um high Metal1 bars; their centres sit this far outside the body
 RPPD_END_CENTRE = 0.28
 
 RESISTOR_PITCH = 2.0
 GRID = 0.5
-
-
-def layer(layout: db.Layout, name: str) -> int:
-    if name in tech.LAYERS:
-        return tech.layer(layout, name)
-    if name not in LAYERS:
-        raise ValueError(f"layer {name!r} is not known")
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
 
 
 def _on_grid(value: float, what: str) -> int:
@@ -68,7 +22,7 @@ def _on_grid(value: float, what: str) -> int:
 
 
 def _pieces(layout: db.Layout, cell: db.Cell, name: str) -> list[db.Box]:
-    region = db.Region(cell.begin_shapes_rec(layer(layout, name))).merged()
+    region = db.Region(cell.begin_shapes_rec(tech.layer(layout, name))).merged()
     return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.bottom, box.left))
 
 
@@ -91,10 +45,10 @@ def _wrap(layout: db.Layout, name: str, pcell: db.Cell, offset: db.Vector) -> tu
 def cmim(layout: db.Layout, side: float) -> devices.Device:
     """A square cap_cmim; terminals 'top' (TopMetal1) and 'bottom' (Metal5)."""
     side_nm = _on_grid(side, "cap_cmim side")
-    if side < MIM_MIN_SIDE:
-        raise ValueError(f"cap_cmim side {side:g} um is below the kit's minimum of {MIM_MIN_SIDE} um")
-    if side * side > MIM_MAX_AREA:
-        raise ValueError(f"cap_cmim of {side:g} um square is over the kit's largest MIM of {MIM_MAX_AREA:g} um2")
+    if side < tech.MIM_MIN_SIDE:
+        raise ValueError(f"cap_cmim side {side:g} um is below the kit's minimum of {tech.MIM_MIN_SIDE} um")
+    if side * side > tech.MIM_MAX_AREA:
+        raise ValueError(f"cap_cmim of {side:g} um square is over the kit's largest MIM of {tech.MIM_MAX_AREA:g} um2")
     devices.load_kit()
     devices._prepare(layout)
     text = f"{side_nm / 1000:g}u"
@@ -112,7 +66,7 @@ def cmim(layout: db.Layout, side: float) -> devices.Device:
         raise RuntimeError(f"cmim PCell of {side:g} um is broken: it lacks a plate or its vias")
 
     # Leave half the wide Metal5 spacing around the bottom plate
-    margin = tech.um(MIM_METAL5_ENCLOSURE + METAL5_WIDE_SPACE / 2)
+    margin = tech.um(tech.MIM_METAL5_ENCLOSURE + tech.METAL5_WIDE_SPACE / 2)
     offset = db.Vector(margin - mim[0].left, margin - mim[0].bottom)
     cell, _ = _wrap(layout, f"cmim_{side_nm}n", pcell, offset)
     width = (side_nm + 2 * margin) * layout.dbu
@@ -137,10 +91,10 @@ def rppd(layout: db.Layout, width: float, length: float, pitch: float = RESISTOR
     """
     width_nm = _on_grid(width, "rppd width")
     length_nm = _on_grid(length, "rppd length")
-    if width < RPPD_MIN_WIDTH:
-        raise ValueError(f"rppd width {width:g} um is below the kit's minimum of {RPPD_MIN_WIDTH} um")
-    if length < RPPD_MIN_LENGTH:
-        raise ValueError(f"rppd length {length:g} um is below the kit's minimum of {RPPD_MIN_LENGTH} um")
+    if width < tech.RPPD_MIN_WIDTH:
+        raise ValueError(f"rppd width {width:g} um is below the kit's minimum of {tech.RPPD_MIN_WIDTH} um")
+    if length < tech.RPPD_MIN_LENGTH:
+        raise ValueError(f"rppd length {length:g} um is below the kit's minimum of {tech.RPPD_MIN_LENGTH} um")
     pitch_nm = _on_grid(pitch, "rppd pitch")
     grid_nm = tech.um(GRID)
     if pitch_nm % (2 * grid_nm):
@@ -183,7 +137,7 @@ def rppd(layout: db.Layout, width: float, length: float, pitch: float = RESISTOR
     name = f"rppd_w{width_nm}n_l{length_nm}n_p{pitch_nm}n"
     cell, fresh = _wrap(layout, name, pcell, offset)
     if fresh and extension != upper_end:
-        cell.shapes(layer(layout, "Metal1")).insert(extension)
+        cell.shapes(tech.layer(layout, "Metal1")).insert(extension)
     dbu = layout.dbu
     return devices.Device(
         cell=cell,
@@ -208,16 +162,16 @@ def via_stack(cell: db.Cell, centre: db.DPoint, low: str, high: str) -> dict[str
     pads: dict[str, float] = {}
     for index in range(first, last):
         cut = CUTS[index]
-        size, _, _, below, above = CUT_RULES[cut]
+        size, _, _, below, above = tech.CUT_RULES[cut]
         half = size / 2
-        cell.shapes(layer(layout, cut)).insert(db.DBox(centre.x - half, centre.y - half, centre.x + half, centre.y + half))
+        cell.shapes(tech.layer(layout, cut)).insert(db.DBox(centre.x - half, centre.y - half, centre.x + half, centre.y + half))
         pads[STACK[index]] = max(pads.get(STACK[index], 0.0), below)
         pads[STACK[index + 1]] = max(pads.get(STACK[index + 1], 0.0), above)
     drawn = {}
     for name, pad in pads.items():
         half = pad / 2
         box = db.DBox(centre.x - half, centre.y - half, centre.x + half, centre.y + half)
-        cell.shapes(layer(layout, name)).insert(box)
+        cell.shapes(tech.layer(layout, name)).insert(box)
         drawn[name] = box
     return drawn
 
@@ -225,4 +179,4 @@ def via_stack(cell: db.Cell, centre: db.DPoint, low: str, high: str) -> dict[str
 def cut_pitch(cut: str) -> float:
     """Centre-to-centre distance of two cuts of one kind at their minimum spacing."""
     spacing = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 0.42, "TopVia2": 1.06}
-    return CUT_RULES[cut][0] + spacing[cut]
+    return tech.CUT_RULES[cut][0] + spacing[cut]

@@ -27,6 +27,21 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "PolyRes": (128, 0),
 }
 
 # Rules in um, from the kit's layout rules
@@ -61,11 +76,31 @@ PSD_SPACE = 0.31
 PSD_GATE_ENCLOSURE = 0.30
 NWELL_TIE_ENCLOSURE = 0.24
 
+# MIM, rppd and upper-metal rules in um
+MIM_MIN_SIDE = 1.14
+MIM_MAX_AREA = 5625.0
+MIM_METAL5_ENCLOSURE = 0.6
+METAL5_WIDE_SPACE = 0.6
+RPPD_MIN_WIDTH = 0.5
+RPPD_MIN_LENGTH = 0.5
+
+# cut: size, enclosure below, enclosure above, least pad below, least pad above
+CUT_RULES = {
+    "Via1": (0.19, 0.05, 0.05, 0.30, 0.39),
+    "Via2": (0.19, 0.05, 0.05, 0.39, 0.39),
+    "Via3": (0.19, 0.05, 0.05, 0.39, 0.39),
+    "Via4": (0.19, 0.05, 0.05, 0.39, 0.39),
+    "TopVia1": (0.42, 0.10, 0.42, 0.62, 1.64),
+    "TopVia2": (0.90, 0.50, 0.50, 1.90, 2.00),
+}
+
 ROUTING_LAYERS = ["Metal1", "Metal2", "Metal3"]
 VIA_BETWEEN = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
 
 
 def layer(layout: db.Layout, name: str) -> int:
+    if name not in LAYERS:
+        raise ValueError(f"layer {name!r} is not known")
     number, datatype = LAYERS[name]
     return layout.layer(number, datatype)
 

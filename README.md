@@ -2,7 +2,7 @@
 
 bias-wright sizes and lays out the 1.2 V acquisition front end of a sensor chip on IHP SG13G2. It writes the netlists and the layouts of each block from one sizing file, so the schematic and the layout always describe the same devices, and it hands both to `signoff`, which runs the kit's DRC and LVS, extracts the parasitics and holds the benches to the specification tables.
 
-The first block is the DDA-based continuous-time R-C integrator of the delta-sigma front end (Delta-Sigma Modulator based Compact Sensor Signal Acquisition Front-end System, Section III.A and Section IV.A), which also serves as the instrumentation amplifier. Its core cell, the fully differential DDA, is built and signed off now. The brown-out and power-on-reset monitor comes later.
+The first block is the DDA-based continuous-time R-C integrator of the delta-sigma front end (Delta-Sigma Modulator based Compact Sensor Signal Acquisition Front-end System, Section III.A and Section IV.A), which also serves as the instrumentation amplifier. The whole integrator (the DDA, its choppers, the switched-capacitor CMFB, the feedback resistors and the integrating capacitors) is built and laid out, and `doc/integrator.md` describes it. The brown-out and power-on-reset monitor comes later.
 
 ## Commands
 
@@ -42,28 +42,29 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 | Tests | the package | | `make test` |
 | Sign-off | all of the above | `build/signoff/NAME/` | `make signoff` |
 | Predictions | `build/predict/NAME.json`, `build/signoff/NAME/spec/values.csv` | | `make predict` |
+| Clocked gain check | the netlists, `dda_ac` on the schematic at tt | `doc/gain_check.md` | `make gain-check` |
 
 `make` runs every step up to the layouts, and `make check` adds the tests, the sign-off and the predictions. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
 
 The specification tables in `signoff/*.limits.toml` are locked copies and are never edited. `signoff/integrator.toml` names the cells, benches and planted faults. `signoff/pending` lists every row and item that is not built or not met yet, with its reason, and CI prints it.
 
-## The DDA layout
+## Layouts
 
-`biaswright/layout/dda.py` draws the DDA from the sizing file in four guard-ringed groups, from the bottom up: the PMOS top sources and cascodes, the NMOS sinks and cascodes, and one PMOS well that holds both input pairs and the tail and bias mirrors. Each transistor is a row of equal unit cells built on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` PCells. The signal pair and the feedback pair are each placed in two rows in common centroid (ABBA over BAAB) with a dummy at each row end, and the mirrors are interdigitated. The ports are Metal3 stubs labelled on `Metal3.pin` and `Metal3.text`, inputs along the top edge and outputs along the bottom.
+`biaswright/layout/` holds one generator per cell (`dda.py`, `chopper.py`, `cmfb.py` and `integrator.py`), all reading the same sizing file and the same instance tables in `biaswright/cells.py` as the netlist templates. Each transistor is a row of equal unit cells built on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` PCells, each MOS group sits in a guard ring of its type, and the capacitors and resistors come from the kit's `cmim` and `rppd` PCells (`passives.py`). In the DDA the signal pair and the feedback pair are each placed in two rows in common centroid (ABBA over BAAB) with a dummy at each row end, and the mirrors are interdigitated. The integrator places the other three cells whole beside a common-centroid array of the two integrating capacitors and the two interleaved resistor strings. Ports are Metal3 stubs labelled on `Metal3.pin` and `Metal3.text` in each top cell.
 
-`biaswright/layout/router.py` joins the terminals on a 0.5 um grid on Metal1 to Metal4 (Metal2 and Metal4 across, Metal3 up and down, Metal1 for short hops into pins). Wires are drawn at the minimum width and vias with a pad on both metals, so wires of different nets on neighbouring grid nodes always keep the spacing rule; a node is taken away from a net that would come too near other metal. A net that cannot route moves to the front and all nets route again, at most once per net; if that fails, the generator writes nothing and removes an older `build/gds/dda.gds`.
+`biaswright/layout/router.py` joins the terminals on a 0.5 um grid on Metal1 to Metal4. Wires are drawn at the minimum width and vias with a pad on both metals, so wires of different nets on neighbouring grid nodes always keep the spacing rule; a node is taken away from a net that would come too near other metal. A clock net is routed only where the tracks on both sides are free, and those tracks become VSS shield wires. A net that cannot route moves to the front and all nets route again, at most once per net; if that fails, the generator writes nothing and removes an older layout.
 
 ## State of the blocks
 
-The DDA is sized by the engine. The run of `signoff run signoff/integrator.toml` of 2026-12-22 on that sizing ends `SIGNOFF OPEN`. The DDA is clean in DRC and LVS, its extraction is written, and after extraction `dda_gain` (worst 61.78 dB) and `dda_ugf` (worst 1.758 MHz) are met at all 54 points. The three planted faults are caught:
+The integrator is sized by the engine. The run of `signoff run signoff/integrator.toml` of 2026-12-22 on that sizing ends `SIGNOFF OPEN`, because the brown-out monitor and other items on the open list are not built. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC and LVS and extracted, and after extraction every binding row of the integrator is met at all 54 points: `dda_gain` 61.75 dB and `dda_ugf` 1.748 MHz at worst, `white_noise` 57.98 nV/rtHz and `supply_current` 18.09 uA at worst, and an area of 46,569 um2. The three planted faults are caught:
 
 | Fault | Patch | Fails |
 |---|---|---|
-| the feedback tail mirror halved | `tests/faults/tail_mirror_halved.patch` | `spec:dda_ugf` (165 kHz at the worst point) |
-| the ports `on` and `cmfb` shorted on Metal3 | `tests/faults/layout_short.patch` | `lvs` |
+| the feedback tail mirror halved | `tests/faults/tail_mirror_halved.patch` | `spec:dda_ugf` |
+| the DDA ports `on` and `cmfb` shorted on Metal3 | `tests/faults/layout_short.patch` | `lvs` |
 | contacts 0.14 um apart in gate bars and guard rings | `tests/faults/cut_spacing.patch` | `drc` (Cnt.b) |
 
-The stretch row `dda_gain_feedback` is missed: 49.7 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (25.2 kHz, out of reach at the paper's point) and Af of 54 dB (49.1 dB in the tables). Both stay on the open list. The integrator around the DDA, its benches `integ_noise` and `chopped`, and the brown-out monitor are not built yet, and `signoff/pending` lists them with every other open item.
+The stretch row `dda_gain_feedback` is missed: 49.7 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (25.2 kHz, out of reach at the paper's point) and Af of 54 dB (49.1 dB in the tables). Both stay on the open list. `make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. The chopped noise testbench and the brown-out monitor are not built yet, and `signoff/pending` lists them with every other open item.
 
 ## Folders
 
@@ -71,12 +72,12 @@ The stretch row `dda_gain_feedback` is missed: 49.7 dB at worst against 60 dB. `
 |---|---|
 | `biaswright/` | the Python package: device tables, design equations, sizing reader, netlister, predictions |
 | `biaswright/sizing/` | the sizing engine: the DDA model from the tables and the sizing rules |
-| `biaswright/layout/` | kit devices, placement, the router, one generator per cell |
+| `biaswright/layout/` | kit devices and passives, placement, the router, one generator per cell |
 | `templates/` | Jinja2 templates of the SPICE subcircuits |
-| `benches/` | templates of the ngspice benches that `signoff` runs, the table sweep and the engine's check deck |
+| `benches/` | templates of the ngspice testbenches that `signoff` runs, the table sweep, the engine's check deck and the clocked gain check |
 | `designs/` | sized parameters of each block |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, `tests/faults/` the planted-fault patches |
-| `doc/` | sizing notes, the engine check and the design review table |
+| `doc/` | the integrator guide, sizing notes, the engine check, the gain check and the design review table |
 
 GDS files, waveforms, extracted netlists and every other output stay in `build/`, which is not committed.

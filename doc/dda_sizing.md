@@ -1,6 +1,6 @@
 # DDA sizing
 
-The DDA is a fully differential folded cascode with two PMOS input pairs. The signal pair (MI1, MI2) and the feedback pair (MF1, MF2) each have their own PMOS tail mirrored from `ibias`, and both fold into the same NMOS sinks (MN1, MN2). NMOS cascodes (MC1, MC2) and PMOS cascodes (MP3, MP4) meet at the outputs, and the PMOS top sources (MP1, MP2) take their gate from `cmfb`. A rise of `ip` raises `op` and a rise of `fp` lowers it, so `ip` is the non-inverting signal input and `fp` the inverting feedback input.
+The DDA is a fully differential folded cascode with two PMOS input pairs. The signal pair (MI1, MI2) and the feedback pair (MF1, MF2) each have their own PMOS tail mirrored from `ibias`, and both fold into the same NMOS sinks (MN1, MN2). NMOS cascodes (MC1, MC2) and PMOS cascodes (MP3, MP4) meet at the outputs, and the PMOS top sources (MP1, MP2) take their gate from `cmfb`. A rise of `ip` raises `op` and a rise of `fp` lowers it, so `ip` is the non-inverting signal input and `fp` the inverting feedback input. The output chopper sits at the cascode sources (MSN1 to MSN4 and MSP1 to MSP4), and a replica of a top source (MB7 fed by MB8) makes the CMFB's level `vtop`. `doc/integrator.md` describes both.
 
 The sizes are written by the sizing engine into `designs/integrator.json`, which both `templates/dda.spice.j2` and the layout generator read. Nothing else may carry a size. You rebuild them with:
 
@@ -59,8 +59,12 @@ A candidate that breaks a rule is refused. The flicker corner rule is the except
 | MB4 | `bias_vbnc` | NMOS diode | 1/10 | 1 | 1 |
 | MB5 | `bias_mpc` | NMOS | 6.6/10 | 1 | 1 |
 | MB6 | `bias_pc` | PMOS diode | 1.9/10 | 1 | 1 |
+| MB7 | `replica` | PMOS diode | 10/8 | 2 | 1 |
+| MB8 | `bias_rep` | NMOS | 6.6/10 | 1 | 1 |
+| MSN1 to MSN4 | `switch_n` | NMOS switch | 1/0.13 | 1 | 1 |
+| MSP1 to MSP4 | `switch_p` | PMOS switch | 1/0.13 | 1 | 1 |
 
-`w_um` is the width of one unit over its `ng` fingers and `units` is the number of units in parallel, written as `m=` on the kit device. The mirrors of `bias_diode` draw its unit, and so do `bias_mpc` and `sink` with the unit of `bias_vbn`, so their currents are set by `units` alone. Each unit of 1 uA in a tail or sink is one unit device. The integrator values in the same file are R = 100 kohm and C = 20 pF at fs = 1 MHz, Cc = 100 fF, Cs = 9 fF with the CMFB refreshed at fs, 1 pF for the next stage, and Cgg,f = 81 fF (one feedback device at tt). `biaswright.design.load` checks the file on every load.
+`w_um` is the width of one unit over its `ng` fingers and `units` is the number of units in parallel, written as `m=` on the kit device. The mirrors of `bias_diode` draw its unit, and so do `bias_mpc`, `bias_rep` and `sink` with the unit of `bias_vbn`, so their currents are set by `units` alone. `replica` draws the unit of `top`. Each unit of 1 uA in a tail or sink is one unit device. The integrator values in the same file are R = 100 kohm in 8 rppd segments and C = 20 pF in 16 cap_cmim units at fs = 1 MHz, Cc = 100 fF, Cs = 9 fF with the CMFB refreshed at fs, 1 pF for the next stage, and Cgg,f = 81 fF (one feedback device at tt). The sections `chopper` and `cmfb` hold the switches of those cells. `biaswright.design.load` checks the file on every load.
 
 ## Engine figures
 
@@ -75,7 +79,7 @@ A candidate that breaks a rule is refused. The flicker corner rule is the except
 | DDA noise at 20 kHz, flicker included | | 54.2 nV/rtHz |
 | Noise at 20 kHz with the two resistors | | 56.9 nV/rtHz |
 | Flicker corner of the DDA | | 25.2 kHz |
-| Supply current, `ibias` included | 16.3 uA at most | |
+| Supply current, `ibias` and the replica included | 17.4 uA at most | |
 
 Two of the plan's sizing rules are not met. Both are printed by every run and stay on the open list.
 
@@ -113,20 +117,20 @@ Runs that set no input common mode (the mismatch samples) use 0.3 V.
 
 ## Results after extraction
 
-`make check` builds the layout, and `signoff run signoff/integrator.toml` extracts it with Magic and runs `dda_ac` on the extracted netlist. The run of 2026-12-22 on the engine's sizing (layout of 98.5 um by 86.2 um, 8,491 um2) gave:
+`make check` builds the layout, and `signoff run signoff/integrator.toml` extracts it with Magic and runs `dda_ac` on the extracted netlist with the output chopper held in its straight phase. The run of 2026-12-22 on the engine's sizing, with the replica and the output chopper drawn (layout of 93.5 um by 76.2 um, 7,125 um2), gave:
 
 | Row | Limit | Worst of 54 points | Where |
 |---|---|---|---|
-| `dda_gain` | at least 60 dB | 61.78 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
-| `dda_ugf` | at least 1 MHz | 1.758 MHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
+| `dda_gain` | at least 60 dB | 61.75 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
+| `dda_ugf` | at least 1 MHz | 1.748 MHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
 | `dda_gain_feedback` (stretch) | at least 60 dB | 49.7 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
-| `offset_sigma` (stretch) | at most 2 mV | 0.47 mV | tt, 20 samples |
+| `offset_sigma` (stretch) | at most 2 mV | 0.45 mV | tt, 20 samples |
 
-`make predict` of the same run compares the engine's figures with these at every point. The gain differs by 12% (1.0 dB) at most and the UGF by 9.8% at most, so neither is a miss. The noise and the supply current are not measured by the sign-off yet, and `doc/engine_check.md` compares them once with a separate ngspice run.
+`make predict` of the same run compares the engine's figures with these and with `integ_noise` at every point. The gain differs by 12.1% (1.0 dB) at most, the UGF by 9.4%, the noise at 20 kHz by 6.7% and the supply current by 0.6%, so none is a miss.
 
 ## Planted fault
 
-`tests/faults/tail_mirror_halved.patch` halves `tail_f.units` from 2 to 1. The engine predicts 0.259 MHz at the slow corner for it, where ngspice gives 0.417 MHz on the schematic. The engine's model is least accurate there, because the gain of the feedback port levels off below unity, but both figures lie far below the row. In the `faults` check of the run above it fails `dda_ugf` at 25 of the 54 points, the lowest at 165 kHz (ff_bcs, 125 C, 1.067 V, 0.4 V). Only cold points still cross above 1 MHz.
+`tests/faults/tail_mirror_halved.patch` halves `tail_f.units` from 2 to 1. The engine predicts 0.259 MHz at the slow corner for it, where ngspice gives 0.417 MHz on the schematic. The engine's model is least accurate there, because the gain of the feedback port levels off below unity, but both figures lie far below the row. In the `faults` check of the run above it fails `dda_ugf` at 25 of the 54 points, the lowest at 162 kHz (ff_bcs, 125 C, 1.067 V, 0.4 V). Only cold points still cross above 1 MHz.
 
 ## Hand sizing that the engine replaced
 

@@ -1,6 +1,6 @@
 # Sizing engine check
 
-The sizing engine (`biaswright/sizing/model.py`) predicts the DDA of `designs/integrator.json` from the device tables in `build/tables`. It gives the DC gain of the signal pair, the UGF of the feedback pair into the `dda_ac` load, the supply current from `vdd` with `ibias` included, and the input-referred noise at 20 kHz with flicker, for the DDA alone and with the two integrator resistors. The sign-off simulates the gain and the UGF again, but not the current or the noise. This check simulates all of these figures in ngspice at two points and compares them with the engine, closely enough to catch a factor of 2 or a swapped port.
+The sizing engine (`biaswright/sizing/model.py`) predicts the DDA of `designs/integrator.json` from the device tables in `build/tables`. It gives the DC gain of the signal pair, the UGF of the feedback pair into the `dda_ac` load, the supply current from `vdd` with `ibias` included, and the input-referred noise at 20 kHz with flicker, for the DDA alone and with the two integrator resistors. The sign-off simulates the gain and the UGF again in `dda_ac`, and the current and the noise of the whole integrator in `integ_noise`. This check simulates all of these figures in ngspice at two points and compares them with the engine, closely enough to catch a factor of 2 or a swapped port.
 
 ## Running the check
 
@@ -41,23 +41,34 @@ The error is the engine figure over the ngspice figure, less one, and the differ
 
 ## Results
 
-The run of 2026-12-22 with the command above passed all eight comparisons. The points are tt (27 C, 1.2 V, input common mode 0.2 V, typical passives) and the slow corner ss_wcs (125 C, 1.067 V, 0.4 V, worst-case rppd and cap_cmim). The rows marked "not checked" are printed for diagnosis only.
+The run of 2026-12-22 with the command above, on the DDA with its replica and output chopper (held in its straight phase), passed all eight comparisons. The points are tt (27 C, 1.2 V, input common mode 0.2 V, typical passives) and the slow corner ss_wcs (125 C, 1.067 V, 0.4 V, worst-case rppd and cap_cmim). The rows marked "not checked" are printed for diagnosis only.
 
 | Point | Figure | Engine | ngspice | Error | Tolerance |
 |---|---|---|---|---|---|
 | tt | Signal gain | 64.42 dB | 65.27 dB | -0.85 dB | 1.5 dB |
-| tt | UGF | 2.383 MHz | 2.644 MHz | -9.9% | 25% |
-| tt | Supply current | 16.08 uA | 16.12 uA | -0.2% | 10% |
+| tt | UGF | 2.383 MHz | 2.633 MHz | -9.5% | 25% |
+| tt | Supply current | 17.25 uA | 17.27 uA | -0.1% | 10% |
 | tt | Noise at 20 kHz | 44.89 nV/rtHz | 44.15 nV/rtHz | +1.7% | 25% |
 | tt | DDA noise alone at 20 kHz | 42.52 nV/rtHz | 41.73 nV/rtHz | +1.9% | not checked |
 | tt | Resistor noise at 20 kHz | 14.39 nV/rtHz | 14.39 nV/rtHz | -0.0% | not checked |
-| ss_wcs | Signal gain | 61.24 dB | 62.18 dB | -0.94 dB | 1.5 dB |
-| ss_wcs | UGF | 1.608 MHz | 1.785 MHz | -9.9% | 25% |
-| ss_wcs | Supply current | 16.24 uA | 16.28 uA | -0.2% | 10% |
+| ss_wcs | Signal gain | 61.24 dB | 62.19 dB | -0.96 dB | 1.5 dB |
+| ss_wcs | UGF | 1.608 MHz | 1.774 MHz | -9.4% | 25% |
+| ss_wcs | Supply current | 17.36 uA | 17.38 uA | -0.1% | 10% |
 | ss_wcs | Noise at 20 kHz | 56.94 nV/rtHz | 55.79 nV/rtHz | +2.1% | 25% |
 | ss_wcs | DDA noise alone at 20 kHz | 54.22 nV/rtHz | 52.95 nV/rtHz | +2.4% | not checked |
 | ss_wcs | Resistor noise at 20 kHz | 17.39 nV/rtHz | 17.56 nV/rtHz | -1.0% | not checked |
 
-At 1 kHz ngspice gives 145.8 nV/rtHz at tt and 177.5 nV/rtHz at the slow corner. The engine puts the flicker corner of the DDA at 29.8 kHz and 24.9 kHz, and flicker still dominates the 20 kHz figure.
+At 1 kHz ngspice gives 145.7 nV/rtHz at tt and 177.5 nV/rtHz at the slow corner. The engine puts the flicker corner of the DDA at 29.8 kHz and 24.9 kHz, and flicker still dominates the 20 kHz figure.
 
 The engine reads the gain and the UGF low at both points. It places the folding node lower than ngspice does, because it scales the narrow `bias_vbnc` diode (W = 1 um) from the 10 um reference devices of the tables and finds too low a VGS for it. The sinks then have more gds in the engine than in ngspice, which lowers Rout and the share of the feedback current that reaches the output. The error is on the safe side for both rows. For the same reason the VDSAT margin that the engine reports is pessimistic for the sinks and optimistic for the NMOS cascodes.
+
+## Switch on-resistance
+
+The engine sizes the input choppers from the on-resistance of a transmission gate at a VDS of 50 mV, read from the tables at the slow corner. A plain ngspice operating point of one transmission gate (1 um NMOS and PMOS, 0.13 um long) at mos_ss, 125 C and 1.067 V, with 50 mV across it and its source at the input common mode, gives the figures below.
+
+| Input common mode | Engine | ngspice | Error |
+|---|---|---|---|
+| 0.2 V | | 1.76 kohm | |
+| 0.4 V (the worst) | 4.32 kohm | 4.77 kohm | -9.4% |
+
+The engine reads low because it scales the 10 um reference device down to 1 um. The rule of 15 nV/rtHz for the two series switches still holds with the ngspice figure (14.5 nV/rtHz).
