@@ -56,7 +56,7 @@ The specification tables in `signoff/*.limits.toml` are locked copies and are ne
 
 ## State of the blocks
 
-The integrator is sized by the engine. The run of `signoff run signoff/integrator.toml` of 2026-12-22 on that sizing ends `SIGNOFF OPEN`, because the brown-out monitor and other items on the open list are not built. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC and LVS and extracted, and after extraction every binding row of the integrator is met at all 54 points: `dda_gain` 61.75 dB and `dda_ugf` 1.748 MHz at worst, `white_noise` 57.98 nV/rtHz and `supply_current` 18.09 uA at worst, and an area of 46,569 um2. The three planted faults are caught:
+The integrator is sized by the engine. The CI run of `signoff run signoff/integrator.toml` of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing, and `inband_noise` among them is not measured yet. The brown-out monitor has its own configuration to come. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC and LVS and extracted, and after extraction every binding row of the integrator is met at all 54 points: `dda_gain` 61.75 dB and `dda_ugf` 1.748 MHz at worst, `white_noise` 57.98 nV/rtHz and `supply_current` 18.09 uA at worst, and an area of 46,569 um2. The three planted faults are caught:
 
 | Fault | Patch | Fails |
 |---|---|---|

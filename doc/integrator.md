@@ -80,7 +80,7 @@ Note that the shields have gaps. The Metal3 port stubs of the clock nets inside 
 
 ## Results after extraction
 
-`signoff run signoff/integrator.toml` of 2026-12-22 on this sizing extracts all four cells with Magic and runs both testbenches at all 54 points on the extracted netlists. The four cells are clean in DRC and LVS, and every planted fault is caught.
+`signoff run signoff/integrator.toml` of 2026-12-22 on this sizing extracts all four cells with Magic and runs both testbenches at all 54 points on the extracted netlists. The four cells are clean in DRC and LVS, every planted fault is caught, and the run ends `SIGNOFF PASS`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -93,7 +93,7 @@ Note that the shields have gaps. The Metal3 port stubs of the clock nets inside 
 | `dda_gain_feedback` (stretch) | at least 60 dB | 49.71 dB, missed | ff_bcs, 125 C, 1.067 V, 0.2 V |
 | `offset_sigma` (stretch) | at most 2 mV | 0.45 mV | tt, 20 samples |
 
-`make predict` of the same run holds the engine's figures to these at every point: gain within 12.1%, UGF within 9.4%, noise within 6.7% and supply current within 0.6%. The flicker corner that `integ_noise` prints is 16 kHz to 23 kHz on the schematic, against the plan's 2.5 kHz, which the sizing does not reach.
+`make predict` of the same run holds the engine's figures to these at every point: gain within 12.1%, UGF within 9.4%, noise within 6.7% and supply current within 0.6%. The flicker corner that `integ_noise` prints after extraction is 15.5 kHz to 24.2 kHz over the 54 points, against the plan's 2.5 kHz, which the sizing does not reach. As a second calculation, a least-squares fit of a white floor plus a 1/f part to the spectrum from 300 Hz to 20 kHz at the worst noise point (ss_wcs, 125 C, 1.067 V, 0.4 V) gives 15.93 kHz and a floor of 43.3 nV/rtHz, where the testbench's two-point figure is 15.88 kHz.
 
 ## Clocked operation
 
