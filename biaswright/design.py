@@ -138,6 +138,25 @@ def _check_device(check: _Checker, devices: dict, cell: str, key: str):
         check.fail(f"{prefix}.units", f"must be even for the common-centroid pair, not {units}")
 
 
+def _check_cell(check: _Checker, design: dict, cell: str) -> dict:
+    entry, _ = check.get(design, cell, "")
+    devices, _ = check.get(entry, "devices", cell)
+    if not isinstance(devices, dict):
+        check.fail(f"{cell}.devices", "must be an object")
+    expected = CELL_DEVICES[cell]
+    for key in expected:
+        _check_device(check, devices, cell, key)
+    unknown = sorted(set(devices) - set(expected))
+    if unknown:
+        check.fail(f"{cell}.devices", f"unknown sizing keys {', '.join(unknown)}")
+    return devices
+
+
+def cell_devices(design, cell: str) -> dict:
+    """One cell's devices from a sizing already in memory, checked as load checks them."""
+    return _check_cell(_Checker(Path("sizing")), design, cell)
+
+
 def load(path) -> dict:
     path = Path(path)
     check = _Checker(path)
@@ -150,16 +169,8 @@ def load(path) -> dict:
     _check_integrator(check, integrator)
 
     # Check every device of every cell
-    for cell, expected in CELL_DEVICES.items():
-        entry, _ = check.get(design, cell, "")
-        devices, _ = check.get(entry, "devices", cell)
-        if not isinstance(devices, dict):
-            check.fail(f"{cell}.devices", "must be an object")
-        for key in expected:
-            _check_device(check, devices, cell, key)
-        unknown = sorted(set(devices) - set(expected))
-        if unknown:
-            check.fail(f"{cell}.devices", f"unknown sizing keys {', '.join(unknown)}")
+    for cell in CELL_DEVICES:
+        _check_cell(check, design, cell)
     check.number(design["dda"], "ibias_a", "dda")
 
     # Check the units that mirrors share

@@ -173,7 +173,7 @@ def test_generator_refuses_a_garbled_device(sizing, name, field, value):
 
 @pytest.mark.parametrize("name", sorted(GENERATORS))
 def test_generator_refuses_a_missing_section_or_key(sizing, name):
-    with pytest.raises(cell.SizingError, match=f"{name}.devices"):
+    with pytest.raises(cell.SizingError, match=f"sizing: {name}: missing"):
         GENERATORS[name].Generator({key: value for key, value in sizing.items() if key != name})
     bad = copy.deepcopy(sizing)
     del bad[name]["devices"]["switch_p"]
@@ -192,9 +192,9 @@ def test_cmfb_refuses_a_garbled_capacitor(sizing, key, value):
 
 
 def test_one_unit_is_enough_and_none_is_refused(sizing):
-    cell.check_sizing(garbled(sizing, "chopper", "switch_n", "units", 1), "chopper", cells.CHOPPER)
+    cell.check_sizing(garbled(sizing, "chopper", "switch_n", "units", 1), "chopper")
     with pytest.raises(cell.SizingError):
-        cell.check_sizing(garbled(sizing, "chopper", "switch_n", "units", 0), "chopper", cells.CHOPPER)
+        cell.check_sizing(garbled(sizing, "chopper", "switch_n", "units", 0), "chopper")
 
 
 def test_a_missing_unit_in_a_row_fails_the_placement(sizing, monkeypatch):

@@ -16,8 +16,6 @@ PITCH = 0.5
 STACK_GAP = 1.0
 PORT_HALF = 0.1
 
-SIZING_FIELDS = {"type": str, "w_um": (int, float), "l_um": (int, float), "ng": int, "units": int}
-
 
 class SizingError(ValueError):
     pass
@@ -27,29 +25,12 @@ def snap(value: float) -> float:
     return round(value / PITCH) * PITCH
 
 
-def check_sizing(sizing, section: str, instances: dict) -> dict:
-    """The devices of one cell's section, refused unless every key its instances use is complete."""
-    if not isinstance(sizing, dict):
-        raise SizingError(f"sizing is a {type(sizing).__name__}, not an object")
-    entry = sizing.get(section)
-    table = entry.get("devices") if isinstance(entry, dict) else None
-    if not isinstance(table, dict):
-        raise SizingError(f"sizing has no object {section}.devices")
-
-    for key in sorted({instance[0] for instance in instances.values()}):
-        device = table.get(key)
-        where = f"{section}.devices.{key}"
-        if not isinstance(device, dict):
-            raise SizingError(f"{where} is missing or not an object")
-        for field, kinds in SIZING_FIELDS.items():
-            value = device.get(field)
-            if isinstance(value, bool) or not isinstance(value, kinds):
-                raise SizingError(f"{where}.{field} is {value!r}")
-        if device["type"] not in cells.BULK:
-            raise SizingError(f"{where}.type is {device['type']!r}, neither nmos nor pmos")
-        if device["units"] < 1 or device["ng"] < 1 or device["w_um"] <= 0 or device["l_um"] <= 0:
-            raise SizingError(f"{where} has a size or count below one: {device}")
-    return table
+def check_sizing(sizing, section: str) -> dict:
+    """The devices of one cell's section, refused as the sizing reader refuses them."""
+    try:
+        return design.cell_devices(sizing, section)
+    except design.DesignError as error:
+        raise SizingError(str(error)) from None
 
 
 class CellGenerator:
@@ -69,7 +50,7 @@ class CellGenerator:
     port_spacing = 3.0
 
     def __init__(self, sizing: dict, spacing: int = 0):
-        self.sizing = check_sizing(sizing, self.name, self.instances)
+        self.sizing = check_sizing(sizing, self.name)
         self.margin, self.ring_margin, self.group_gap = self.spacings[spacing]
         self.layout = db.Layout()
         self.layout.dbu = tech.DBU

@@ -39,9 +39,9 @@ def common_centroid(first: str, second: str, units: int) -> list[list[str]]:
 def capacitor_array(first: str, second: str, units: int, columns: int) -> list[list[str]]:
     """Rows of ABBA quads, every other row swapped, with no dummies.
 
-    MIM units need no dummies for their etch, and every unit counts towards the
-    die, so the array ends in live units. The rows alternate so that each
-    capacitor has as many units on the array's edge as the other.
+    The array ends in live units to save die area, at some cost in matching
+    at the edge. The rows alternate so that each capacitor has as many units
+    on the array's edge as the other.
     """
     if units < 2 or units % 2:
         raise PlacementError(f"a capacitor array needs an even number of units per capacitor, not {units}")
