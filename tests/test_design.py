@@ -108,11 +108,12 @@ def test_layout_rules(tmp_path, key, field, value, message):
 
 
 def test_halved_feedback_tail_still_loads(tmp_path):
+    # The planted fault doubles the diode and every other mirror, so only
+    # the feedback tail's ratio is halved and the units stay shared.
     design = committed()
-    tail = design["dda"]["devices"]["tail_f"]
-    assert tail["units"] % 2 == 0
     halved = copy.deepcopy(design)
-    halved["dda"]["devices"]["tail_f"]["units"] = tail["units"] // 2
+    for key in ("bias_diode", "bias_n", "bias_nc", "tail_i"):
+        halved["dda"]["devices"][key]["units"] *= 2
     load(write(tmp_path, halved))
 
 

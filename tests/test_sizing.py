@@ -19,7 +19,7 @@ def limits():
 def passing() -> dict:
     return {
         "ai_tt_db": 65.0, "ai_slow_db": 61.5, "ugf_slow_hz": 1.6e6, "cggf_f": 80e-15, "cggf_bound_f": 250e-15,
-        "dda_noise_nv": 50.0, "margin_v": 0.05, "flicker_corner_hz": 2.0e3,
+        "dda_noise_nv": 50.0, "noise_nv": 80.0, "margin_v": 0.05, "flicker_corner_hz": 2.0e3,
     }
 
 
@@ -33,6 +33,7 @@ def test_a_candidate_within_every_rule_passes(limits):
     ("ugf_slow_hz", 1.299e6, "UGF at the slow corner is 1.299 MHz, under 1.3 times the row"),
     ("cggf_f", 251e-15, "Cgg,f is 251 fF, over the bound of 250 fF"),
     ("dda_noise_nv", 60.1, "DDA noise at 20 kHz is 60.1 nV/rtHz, over 60"),
+    ("noise_nv", 94.6, "with the resistors is 94.6 nV/rtHz, over 0.9 times the row"),
     ("margin_v", 0.029, "only 29 mV above VDSAT"),
     ("flicker_corner_hz", 2501.0, "flicker corner is 2.50 kHz, over 2.5 kHz"),
 ])
@@ -45,9 +46,26 @@ def test_a_candidate_just_past_a_rule_is_refused(limits, key, value, text):
 
 @pytest.mark.parametrize("key, value", [
     ("ai_tt_db", 62.0), ("ai_slow_db", 60.0), ("ugf_slow_hz", 1.3e6), ("flicker_corner_hz", 2500.0),
+    ("noise_nv", 94.5),
 ])
 def test_a_candidate_at_a_limit_passes(limits, key, value):
     assert dda.refusals(dict(passing(), **{key: value}), limits) == []
+
+
+def test_a_faster_clock_asks_for_a_ugf_of_fs(limits):
+    figures = dict(passing(), ugf_slow_hz=2.59e6)
+    found = dda.refusals(figures, limits, fs=2e6)
+    print(found)
+    assert len(found) == 1 and "under 1.3 times fs" in found[0]
+    assert dda.refusals(dict(passing(), ugf_slow_hz=2.6e6), limits, fs=2e6) == []
+    assert dda.refusals(dict(passing(), ugf_slow_hz=1.3e6), limits, fs=0.5e6) == []
+
+
+def test_a_faster_clock_divides_the_cmfb_refresh(limits):
+    assert dda.integrator_values(limits, 1e6)["cmfb_clock_hz"] == 1e6
+    assert dda.integrator_values(limits, 0.5e6)["cmfb_clock_hz"] == 0.5e6
+    assert dda.integrator_values(limits, 4e6)["cmfb_clock_hz"] == 1e6
+    assert dda.integrator_values(limits, 1e6, resistance=1e6)["c_f"] == pytest.approx(2e-12)
 
 
 def test_a_halved_tail_that_still_meets_the_row_is_a_miss(limits):

@@ -73,8 +73,19 @@ def test_replica_at_the_top_source_density():
     assert top["units"] == 1 and mirror["units"] == 1
     top, mirror = switches.replica(devices, 1.5e-6, 1e-6)
     assert top["units"] == 2 and mirror["units"] == 3
-    with pytest.raises(switches.SwitchError, match="too little"):
+    top, mirror = switches.replica(devices, 1.25e-6, 1e-6)
+    assert top["units"] == 4 and mirror["units"] == 5
+    # 1.51 is within 2% of 3/2 and 1.34 of 4/3; 1.1 is 9% from every
+    # count, so one copy does
+    assert switches.replica(devices, 1.51e-6, 1e-6)[0]["units"] == 2
+    assert switches.replica(devices, 1.34e-6, 1e-6)[0]["units"] == 3
+    top, mirror = switches.replica(devices, 1.1e-6, 1e-6)
+    print(top["units"], mirror["units"])
+    assert (top["units"], mirror["units"]) == (1, 1)
+    with pytest.raises(switches.SwitchError, match="no replica"):
         switches.replica(devices, 0.2e-6, 1e-6)
+    with pytest.raises(switches.SwitchError, match="within 10%"):
+        switches.replica(devices, 1.113e-6, 1e-6)
 
 
 @pytest.mark.parametrize("resistance, capacitance, segments, units", [

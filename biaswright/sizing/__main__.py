@@ -91,12 +91,37 @@ def report(sizing: dda.Sizing, limits: model.Limits) -> None:
         print(f"unmet: {text}")
 
 
+def write(sizing: dda.Sizing, out: Path, predict: Path) -> int:
+    """Write the sizing file and the predictions, or nothing when the sizing fails a row or does not load."""
+    limits = sizing.limits
+    failures = dda.row_failures(sizing, limits)
+    if failures:
+        for text in failures:
+            print(f"size: row unmet in the tables: {text}", file=sys.stderr)
+        print("size: refused, nothing written", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(design_text(sizing.devices, sizing.integrator, sizing.cells))
+    try:
+        load(out)
+    except DesignError as error:
+        out.unlink()
+        print(f"size: the sizing does not load: {error}", file=sys.stderr)
+        return 1
+    predict.parent.mkdir(parents=True, exist_ok=True)
+    predict.write_text(json.dumps(predictions(sizing), indent=1) + "\n")
+    print(f"size: wrote {out} and {predict}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m biaswright.sizing", description="Size the DDA from the device tables.")
     parser.add_argument("--tables", default=str(DEFAULT_DIR))
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "integrator.limits.toml"))
     parser.add_argument("--out", default=str(ROOT / "designs" / "integrator.json"))
     parser.add_argument("--predict", default=str(ROOT / "build" / "predict" / "integrator.json"))
+    parser.add_argument("--fs", type=float, default=1e6)
+    parser.add_argument("--resistance", type=float, default=1e5)
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
 
@@ -112,33 +137,12 @@ def main(argv=None) -> int:
     # Size, then hold every binding row at every point
     try:
         with spice.executor(args.workers, dda.load_tables, (Path(args.tables),)) as pool:
-            sizing = dda.size(tables, limits, pool)
+            sizing = dda.size(tables, limits, pool, fs=args.fs, resistance=args.resistance)
     except (dda.SizingError, TableError) as error:
         print(f"size: refused: {error}", file=sys.stderr)
         return 1
     report(sizing, limits)
-    failures = dda.row_failures(sizing, limits)
-    if failures:
-        for text in failures:
-            print(f"size: row unmet in the tables: {text}", file=sys.stderr)
-        print("size: refused, nothing written", file=sys.stderr)
-        return 1
-
-    # Write the sizing file and the predictions
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(design_text(sizing.devices, sizing.integrator, sizing.cells))
-    try:
-        load(out)
-    except DesignError as error:
-        out.unlink()
-        print(f"size: the sizing does not load: {error}", file=sys.stderr)
-        return 1
-    predict = Path(args.predict)
-    predict.parent.mkdir(parents=True, exist_ok=True)
-    predict.write_text(json.dumps(predictions(sizing), indent=1) + "\n")
-    print(f"size: wrote {out} and {predict}")
-    return 0
+    return write(sizing, Path(args.out), Path(args.predict))
 
 
 if __name__ == "__main__":

@@ -9,8 +9,10 @@ from biaswright.tables import TableError, load_all
 
 IBIAS = model.IBIAS
 
-# Unit families: every mirror draws the unit of the diode that sets its gate
-PMOS_UNIT = {"l_um": 2.0, "gm_id": 12.0}
+# Unit families: every mirror draws the unit of the diode that sets its gate.
+# The PMOS unit carries half of ibias, so that a tail can be set in steps of
+# 0.5 uA and gmf can come close to its rule.
+PMOS_UNIT = {"l_um": 2.0, "gm_id": 12.0, "current": IBIAS / 2}
 NMOS_UNIT = {"l_um": 10.0, "gm_id": (8.0, 10.0, 12.0)}
 CASC_N = {"l_um": 10.0, "gm_id": 14.0}
 TOP = {"l_um": 8.0, "gm_id": 10.0}
@@ -21,7 +23,7 @@ BIAS_DIODE_L_UM = 10.0
 PAIR_GM_ID = (18.0, 20.0, 22.0)
 PAIR_I_L_UM = (1.0, 2.0, 4.0, 8.0)
 PAIR_F_L_UM = (0.5, 1.0, 2.0, 4.0)
-TAIL_I_UNITS = (8, 10, 12, 14, 16)
+TAIL_I_UNITS = (16, 20, 24, 28, 32)
 
 # Rules
 UGF_FACTOR = 1.3
@@ -30,6 +32,8 @@ GAIN_SLOW_DB = 60.0
 FEEDBACK_GAIN_DB = 20 * math.log10(500)
 FLICKER_CORNER_HZ = 2.5e3
 DDA_NOISE_NV = 60.0
+NOISE_MARGIN = 0.9
+CMFB_CLOCK_MAX_HZ = 1e6
 CMFB_FACTOR = 5.0
 CASCODE_CURRENT = 1e-6
 MARGIN_V = 0.03
@@ -86,11 +90,11 @@ def units_and_biases(tables: dict, limits: model.Limits, sink_gm_id: float, pair
     vout = vdd / 2
     devices = {}
 
-    # PMOS mirror unit at IBIAS
-    width = width_for(pmos, PMOS_UNIT["l_um"], PMOS_UNIT["gm_id"], IBIAS, 0.3)
+    # PMOS mirror unit at half of IBIAS
+    width = width_for(pmos, PMOS_UNIT["l_um"], PMOS_UNIT["gm_id"], PMOS_UNIT["current"], 0.3)
     unit = device("pmos", width, PMOS_UNIT["l_um"])
     for key in ("bias_diode", "bias_n", "bias_nc"):
-        devices[key] = dict(unit)
+        devices[key] = dict(unit, units=round(IBIAS / PMOS_UNIT["current"]))
     devices["tail_i"] = dict(unit, units=pairs["tail_i_units"])
     devices["tail_f"] = dict(unit, units=pairs["tail_f_units"])
 
@@ -99,9 +103,9 @@ def units_and_biases(tables: dict, limits: model.Limits, sink_gm_id: float, pair
     unit = device("nmos", width, NMOS_UNIT["l_um"])
     devices["bias_vbn"] = dict(unit)
     devices["bias_mpc"] = dict(unit)
-    pair_current = (pairs["tail_i_units"] + pairs["tail_f_units"]) / 2
-    devices["sink"] = dict(unit, units=math.ceil(pair_current + CASCODE_CURRENT / IBIAS - 1e-9))
-    cascode = (devices["sink"]["units"] - pair_current) * IBIAS
+    pair_current = side_current(pairs["tail_i_units"] + pairs["tail_f_units"])
+    devices["sink"] = dict(unit, units=math.ceil((pair_current + CASCODE_CURRENT) / IBIAS - 1e-9))
+    cascode = devices["sink"]["units"] * IBIAS - pair_current
 
     # Cascodes and top sources at the cascode current
     sink = nmos.bias(NMOS_UNIT["l_um"], devices["sink"]["w_um"] * devices["sink"]["units"],
@@ -133,6 +137,11 @@ def units_and_biases(tables: dict, limits: model.Limits, sink_gm_id: float, pair
     return devices
 
 
+def side_current(tail_units: float) -> float:
+    """Current of one side of a pair whose tail has this many PMOS units."""
+    return tail_units * PMOS_UNIT["current"] / 2
+
+
 def pair(table, length: float, gm_id: float, current: float, units: int = 2) -> dict:
     width = width_for(table, length, gm_id, current, 0.4, 0.3)
     return device("pmos", width, length, units)
@@ -140,20 +149,29 @@ def pair(table, length: float, gm_id: float, current: float, units: int = 2) -> 
 
 # Rules on one candidate
 
-def refusals(figures: dict, limits: model.Limits) -> list[str]:
+def ugf_rule(limits: model.Limits, fs: float) -> float:
+    """Rule 1 over the clock: 1.3 times the row, or times fs where fs is faster."""
+    return UGF_FACTOR * max(limits.ugf_hz, fs)
+
+
+def refusals(figures: dict, limits: model.Limits, fs: float = 1e6) -> list[str]:
     """Every sizing rule that a candidate breaks, from its figures at tt and at the slow corner."""
     found = []
     if figures["ai_tt_db"] < GAIN_TT_DB:
         found.append(f"Ai at tt is {figures['ai_tt_db']:.2f} dB, under {GAIN_TT_DB:g} dB")
     if figures["ai_slow_db"] < GAIN_SLOW_DB:
         found.append(f"Ai at the slow corner is {figures['ai_slow_db']:.2f} dB, under {GAIN_SLOW_DB:g} dB")
-    if figures["ugf_slow_hz"] < UGF_FACTOR * limits.ugf_hz:
+    if figures["ugf_slow_hz"] < ugf_rule(limits, fs):
+        base = "the row" if fs <= limits.ugf_hz else "fs"
         found.append(f"the UGF at the slow corner is {figures['ugf_slow_hz'] / 1e6:.3f} MHz, "
-                     f"under {UGF_FACTOR:g} times the row")
+                     f"under {UGF_FACTOR:g} times {base}")
     if figures["cggf_f"] > figures["cggf_bound_f"]:
         found.append(f"Cgg,f is {figures['cggf_f'] * 1e15:.0f} fF, over the bound of {figures['cggf_bound_f'] * 1e15:.0f} fF")
     if figures["dda_noise_nv"] > DDA_NOISE_NV:
         found.append(f"the DDA noise at 20 kHz is {figures['dda_noise_nv']:.1f} nV/rtHz, over {DDA_NOISE_NV:g}")
+    if figures["noise_nv"] > NOISE_MARGIN * limits.noise_nv:
+        found.append(f"the noise at 20 kHz with the resistors is {figures['noise_nv']:.1f} nV/rtHz, "
+                     f"over {NOISE_MARGIN:g} times the row")
     if figures["margin_v"] < MARGIN_V:
         found.append(f"a device keeps only {1e3 * figures['margin_v']:.0f} mV above VDSAT, under {1e3 * MARGIN_V:.0f} mV")
     if figures["flicker_corner_hz"] > FLICKER_CORNER_HZ:
@@ -237,10 +255,16 @@ class Sizing:
     switch_figures: dict
     considered: int
     best_flicker: dict
+    limits: model.Limits
 
 
 def integrator_values(limits: model.Limits, fs: float = 1e6, gain: float = 0.5, resistance: float = 1e5) -> dict:
-    """The paper's point: RC = Ts/G, Cc of 100 fF, 1 pF for the next stage, CMFB refreshed at fs."""
+    """A point of RC = Ts/G with Cc of 100 fF and 1 pF for the next stage.
+
+    The CMFB is refreshed at fs up to 1 MHz and at a divided clock above,
+    so that Cs keeps its size at a faster clock.
+    """
+    divider = max(1, math.ceil(fs / CMFB_CLOCK_MAX_HZ - 1e-9))
     return {
         "fs_hz": fs,
         "r_ohm": resistance,
@@ -248,7 +272,7 @@ def integrator_values(limits: model.Limits, fs: float = 1e6, gain: float = 0.5, 
         "cc_f": 1e-13,
         # Cs and Cgg,f stand in until the sizing sets them
         "cs_f": 8e-15,
-        "cmfb_clock_hz": fs,
+        "cmfb_clock_hz": fs / divider,
         "cggf_f": 3.4e-14,
         "cload_f": 1e-12,
         "vicm_v": sorted({point.vicm for point in limits.points}),
@@ -280,32 +304,38 @@ def _judge_all(pool, jobs: list) -> list:
     return list(pool.map(_judge, jobs, chunksize=max(1, len(jobs) // 64)))
 
 
-def size(tables: dict, limits: model.Limits, pool) -> Sizing:
+def size(tables: dict, limits: model.Limits, pool, fs: float = 1e6, resistance: float = 1e5) -> Sizing:
     _, pmos, _ = slow_tables(tables, limits)
-    integrator = integrator_values(limits)
+    integrator = integrator_values(limits, fs, resistance=resistance)
     bound = cggf_bound(integrator)
+    target = ugf_rule(limits, fs)
 
     # Feedback pair: least tail and least gmf that meet the UGF rule within the Cgg,f bound, then the largest gate
-    provisional = {"tail_i_units": 12, "pair_i": pair(pmos, 2.0, 20.0, 6e-6, 6)}
-    options = []
-    for length in PAIR_F_L_UM:
-        for gm_id in PAIR_GM_ID:
-            for tail in range(1, 7):
-                pair_f = pair(pmos, length, gm_id, tail / 2 * IBIAS)
+    provisional = {"tail_i_units": 24, "pair_i": pair(pmos, 2.0, 20.0, 6e-6, 6)}
+    tails = 12 * math.ceil(target / ugf_rule(limits, limits.ugf_hz) - 1e-9)
+    feedback = []
+    for tail in range(1, 1 + tails):
+        # Judge one tail at a time; the least tail that has an option wins
+        options = []
+        for length in PAIR_F_L_UM:
+            for gm_id in PAIR_GM_ID:
+                pair_f = pair(pmos, length, gm_id, side_current(tail))
                 devices = units_and_biases(tables, limits, NMOS_UNIT["gm_id"][1],
                                            dict(provisional, tail_f_units=tail, pair_f=pair_f))
-                loaded = dict(integrator, cggf_f=feedback_cgg(tables, limits, pair_f, tail / 2 * IBIAS))
-                options.append((tail, loaded, devices))
-    judged = _judge_all(pool, [(devices, loaded, limits) for _, loaded, devices in options])
-    feedback = [
-        (tail, result["ugf_slow_hz"], -devices["pair_f"]["w_um"] * devices["pair_f"]["l_um"], devices["pair_f"])
-        for (tail, _, devices), result in zip(options, judged)
-        if not result["problems"] and result["ugf_slow_hz"] >= UGF_FACTOR * limits.ugf_hz and result["cggf_f"] <= bound
-    ]
+                loaded = dict(integrator, cggf_f=feedback_cgg(tables, limits, pair_f, side_current(tail)))
+                options.append((loaded, devices))
+        judged = _judge_all(pool, [(devices, loaded, limits) for loaded, devices in options])
+        feedback = [
+            (tail, result["ugf_slow_hz"], -devices["pair_f"]["w_um"] * devices["pair_f"]["l_um"], devices["pair_f"])
+            for (_, devices), result in zip(options, judged)
+            if not result["problems"] and result["ugf_slow_hz"] >= target and result["cggf_f"] <= bound
+        ]
+        if feedback:
+            break
     if not feedback:
         raise SizingError("no feedback pair meets the UGF rule within the Cgg,f bound")
     tail_f, _, _, pair_f = min(feedback, key=lambda entry: entry[:3])
-    integrator["cggf_f"] = feedback_cgg(tables, limits, pair_f, tail_f / 2 * IBIAS)
+    integrator["cggf_f"] = feedback_cgg(tables, limits, pair_f, side_current(tail_f))
 
     # Signal pair and sinks: least gate area that keeps every rule
     options = []
@@ -313,7 +343,7 @@ def size(tables: dict, limits: model.Limits, pool) -> Sizing:
         for length in PAIR_I_L_UM:
             for gm_id in PAIR_GM_ID:
                 for tail in TAIL_I_UNITS:
-                    current = tail / 2 * IBIAS
+                    current = side_current(tail)
                     width = width_for(pmos, length, gm_id, current, 0.4, 0.3)
                     pair_i = device("pmos", width, length, _pair_units(width))
                     pairs = {"tail_i_units": tail, "tail_f_units": tail_f, "pair_i": pair_i, "pair_f": pair_f}
@@ -326,7 +356,7 @@ def size(tables: dict, limits: model.Limits, pool) -> Sizing:
     for devices, result in zip(options, judged):
         if result["problems"]:
             continue
-        broken = refusals(result, limits)
+        broken = refusals(result, limits, fs)
         area = gate_area(devices)
         ranked.append((broken, area, devices, result))
     if not ranked:
@@ -360,8 +390,8 @@ def size(tables: dict, limits: model.Limits, pool) -> Sizing:
         "cmfb": max(result.nodes["cmfb"] for result in slow),
     }
     cascode = min(result.currents["casc"] for result in slow)
-    devices["replica"], devices["bias_rep"] = switches.replica(devices, devices["sink"]["units"] * IBIAS
-                                                               - (devices["tail_i"]["units"] + tail_f) / 2 * IBIAS, IBIAS)
+    cascode_design = devices["sink"]["units"] * IBIAS - side_current(devices["tail_i"]["units"] + tail_f)
+    devices["replica"], devices["bias_rep"] = switches.replica(devices, cascode_design, IBIAS)
     try:
         sized = switches.size(tables, limits, levels, integrator["cs_f"], integrator["cmfb_clock_hz"], cascode)
     except (switches.SwitchError, TableError) as error:
@@ -379,7 +409,7 @@ def size(tables: dict, limits: model.Limits, pool) -> Sizing:
         devices=devices,
         integrator=integrator,
         figures=final,
-        unmet=refusals(final, limits),
+        unmet=refusals(final, limits, fs),
         results=results,
         halved_ugf_hz=halved_ugf,
         halved_miss=halved_tail_miss(halved_ugf, limits),
@@ -389,6 +419,7 @@ def size(tables: dict, limits: model.Limits, pool) -> Sizing:
         switch_figures=sized.figures,
         best_flicker={"flicker_corner_hz": best_flicker[3]["flicker_corner_hz"], "gate_area_um2": best_flicker[1],
                       "pair_i": best_flicker[2]["pair_i"], "sink": best_flicker[2]["sink"]},
+        limits=limits,
     )
 
 

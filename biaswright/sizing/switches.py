@@ -28,6 +28,12 @@ CMFB_PARASITIC_F = 5e-15
 INVERTER_N = {"w_um": 1.0, "l_um": SWITCH_L_UM}
 INVERTER_P = {"w_um": 2.0, "l_um": SWITCH_L_UM}
 
+# Replica of a top source: at most four copies, density within 2% where it
+# can be and within 10% at worst
+REPLICA_COPIES = 4
+REPLICA_ERROR = 0.02
+REPLICA_LIMIT = 0.1
+
 # Unit passives: rppd segments and cap_cmim units are kept short and square
 SEGMENT_MAX_OHM = 12.5e3
 CMIM_UNIT_MAX_F = 1.25e-12
@@ -138,10 +144,17 @@ def size(tables: dict, limits: model.Limits, levels: dict, cs_f: float, fs_hz: f
 def replica(devices: dict, cascode_a: float, unit_a: float) -> tuple[dict, dict]:
     """A diode of the top source's unit at the top source's current density, fed from the sink mirror."""
     ratio = cascode_a / unit_a
-    copies = 1 if math.isclose(ratio, round(ratio), abs_tol=1e-6) else 2
+
+    # Fewest copies of the top source that bring the density within 2%
+    def error(copies):
+        return abs(round(ratio * copies) / copies / ratio - 1)
+
+    copies = next((count for count in range(1, REPLICA_COPIES + 1) if error(count) <= REPLICA_ERROR),
+                  min(range(1, REPLICA_COPIES + 1), key=error))
     units = round(ratio * copies)
-    if units < 1:
-        raise SwitchError(f"the top sources carry {cascode_a * 1e6:.3g} uA, too little for a replica")
+    if units < 1 or error(copies) > REPLICA_LIMIT:
+        raise SwitchError(f"the top sources carry {cascode_a * 1e6:.3g} uA, which no replica of up to "
+                          f"{REPLICA_COPIES} copies matches within {100 * REPLICA_LIMIT:g}%")
     return dict(devices["top"], units=copies), dict(devices["bias_vbn"], units=units)
 
 

@@ -1,0 +1,152 @@
+"""Integrator area model"""
+
+import copy
+import json
+import math
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from biaswright import ROOT, area, read_json
+from biaswright.sizing import model
+
+DESIGN = ROOT / "designs" / "integrator.json"
+LIMITS = ROOT / "signoff" / "integrator.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return model.read_limits(LIMITS)
+
+
+def committed() -> dict:
+    return read_json(DESIGN, ValueError, "sizing")
+
+
+def test_a_mos_unit_is_priced_as_drawn():
+    # 10 um by 2 fingers of 1 um: 2 + 3 * 0.35 + 0.8 across, 5 + 1.75 high
+    unit = {"type": "pmos", "w_um": 10.0, "l_um": 1.0, "ng": 2, "units": 1}
+    print(area.mos_unit(unit))
+    assert area.mos_unit(unit) == pytest.approx(3.85 * 6.75)
+
+
+def test_passives_follow_the_kit_values():
+    # 1.5 pF is 1,000 um2 of plate; 52 kohm over 4 segments is 50 squares each
+    assert area.cmim_unit(1.5e-12) == pytest.approx((math.sqrt(1000) + area.CMIM_BORDER_UM) ** 2)
+    length = 50 * area.RPPD_WIDTH_UM
+    assert area.resistor_strings(52e3, 4) == pytest.approx(10 * area.RPPD_PITCH_UM * (length + area.RPPD_HEAD_UM))
+
+
+def test_a_larger_resistor_costs_more_and_a_smaller_capacitor_less():
+    design = committed()
+    base = area.price(design)
+    larger = copy.deepcopy(design)
+    larger["integrator"]["r_ohm"] *= 2
+    larger["integrator"]["c_f"] /= 2
+    priced = area.price(larger)
+    print(base.parts, priced.parts)
+    assert priced.parts["resistors"] > base.parts["resistors"]
+    assert priced.parts["capacitors"] < base.parts["capacitors"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.pop("cmfb"), "no section"),
+    (lambda d: d["integrator"].update(r_ohm="100k"), "integrator.r_ohm"),
+    (lambda d: d["integrator"].update(c_units=2.5), "whole numbers"),
+    (lambda d: d["dda"]["devices"]["sink"].update(type="nokit"), "dda.sink.type"),
+    (lambda d: d["dda"]["devices"].pop("tail_f"), "no sizing for tail_f"),
+])
+def test_a_garbled_sizing_is_refused(change, message):
+    design = committed()
+    change(design)
+    with pytest.raises(area.AreaError, match=message):
+        area.price(design)
+
+
+def candidate(fs: float, resistance: float, total: float, refused=()) -> area.Candidate:
+    priced = area.Price({"dda": total / area.ASSEMBLY_FACTOR})
+    return area.Candidate(fs, resistance, 2e-6 / resistance, price=priced, refused=list(refused))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_area_at_the_design_clock_is_chosen_in_either_order(order):
+    points = [candidate(1e6, 200e3, 30e3), candidate(1e6, 500e3, 25e3), candidate(2e6, 500e3, 10e3),
+              candidate(1e6, 1e6, 20e3, ["noise over the row"])][::order]
+    chosen = area.least_area(points)
+    print(chosen.r_ohm, chosen.price.total)
+    assert chosen.r_ohm == 500e3 and chosen.fs_hz == 1e6
+
+
+def test_no_kept_point_is_an_error():
+    with pytest.raises(area.AreaError, match="no point"):
+        area.least_area([candidate(1e6, 1e6, 20e3, ["refused"]), candidate(2e6, 1e6, 10e3)])
+
+
+def sized(noise: float, ugf: float, halved_miss=None, unmet=()):
+    figures = {"noise_nv": noise, "ugf_slow_hz": ugf, "idd_ua": 20.0, "ai_slow_db": 61.0}
+    design = committed()
+    return SimpleNamespace(
+        figures=figures, halved_ugf_hz=0.8e6, halved_miss=halved_miss, unmet=list(unmet), results=[],
+        integrator=design["integrator"], devices=design["dda"]["devices"],
+        cells={"chopper": design["chopper"]["devices"], "cmfb": design["cmfb"]["devices"]},
+    )
+
+
+@pytest.mark.parametrize("fs, noise, ugf, halved, kept", [
+    (1e6, 94.5, 1.0e6, None, True),
+    (1e6, 94.6, 1.0e6, None, False),
+    (1e6, 60.0, 0.999e6, None, False),
+    (2e6, 60.0, 1.999e6, None, False),
+    (2e6, 60.0, 2.0e6, None, True),
+    (0.5e6, 60.0, 1.0e6, None, True),
+    (1e6, 60.0, 1.4e6, "a halved tail still meets the row", False),
+])
+def test_a_point_is_kept_only_within_every_rule(limits, fs, noise, ugf, halved, kept):
+    point = area.judge(area.Candidate(fs, 500e3, 4e-12), sized(noise, ugf, halved), limits)
+    print(area.line(point))
+    assert point.kept is kept
+
+
+def test_an_unmet_flicker_corner_alone_keeps_a_point(limits):
+    point = area.judge(area.Candidate(1e6, 500e3, 4e-12),
+                       sized(60.0, 1.4e6, unmet=["the flicker corner is 26 kHz, over 2.5 kHz"]), limits)
+    assert point.kept
+    point = area.judge(area.Candidate(1e6, 500e3, 4e-12),
+                       sized(60.0, 1.4e6, unmet=["Cgg,f is 40 fF, over the bound of 30 fF"]), limits)
+    assert not point.kept
+
+
+def outline(path, width: float, height: float, name: str = "integrator"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, width, height))
+    layout.write(str(path))
+    return path
+
+
+def test_the_model_is_compared_with_the_drawn_outline(tmp_path):
+    model_area = area.price(committed()).total
+    side = math.sqrt(model_area)
+    # 24% and 26% larger drawn outlines, and 26% smaller
+    _, drawn, miss = area.compare(DESIGN, outline(tmp_path / "near.gds", side * 1.24, side))
+    assert drawn == pytest.approx(model_area * 1.24, rel=1e-4) and not miss
+    assert area.compare(DESIGN, outline(tmp_path / "far.gds", side * 1.40, side))[2]
+    assert area.compare(DESIGN, outline(tmp_path / "small.gds", side * 0.74, side))[2]
+
+
+def test_a_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(area.AreaError, match="no such layout"):
+        area.compare(DESIGN, tmp_path / "none.gds")
+    with pytest.raises(area.AreaError, match="no cell integrator"):
+        area.compare(DESIGN, outline(tmp_path / "other.gds", 10, 10, "dda"))
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout")
+    with pytest.raises(area.AreaError, match="not readable"):
+        area.compare(DESIGN, garbled)
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps({"integrator": {}}))
+    with pytest.raises(area.AreaError):
+        area.compare(broken, outline(tmp_path / "ok.gds", 10, 10))
+    assert area.main(["compare", "--design", str(DESIGN), "--gds", str(tmp_path / "none.gds")]) == 1

@@ -6,7 +6,7 @@ The sizes are written by the sizing engine into `designs/integrator.json`, which
 
     make size
 
-which first builds the device tables (`make tables`) if they are missing or older than their sources. The engine refuses to write anything when a binding row fails at any of the 54 points in its tables, so an older sizing file is never replaced by a worse one. CI runs the same command on a clean clone and fails when the result differs from the committed file.
+which first builds the device tables (`make tables`) if they are missing or older than their sources. `make size` sizes the DDA at every resistance of the area model at fs = 1 MHz and writes the point of least area (see Design point below). The engine refuses to write anything when a binding row fails at any of the 54 points in its tables, so an older sizing file is never replaced by a worse one. CI runs the same command on a clean clone and fails when the result differs from the committed file.
 
 ## Device tables
 
@@ -29,13 +29,14 @@ Each point holds ID, gm, gds, gmb, cgg (with both overlaps), cdd (with the drain
 
 The engine sizes in this order, every figure at the slow corner (ss, wcs passives, 125 C, 1.067 V) at both input common modes unless stated.
 
-1. The PMOS mirror unit (L = 2 um) runs at gm/ID = 12 at 1 uA. The NMOS sink unit (L = 10 um) is tried at gm/ID of 8, 10 and 12, the NMOS cascode at 14 with L = 10 um, the top source at 10 with L = 8 um and the PMOS cascode at 12 with L = 4 um.
-2. The sinks carry both pairs' current and 1 uA to 1.5 uA for each cascode branch, rounded up to whole units.
+1. The PMOS mirror unit (L = 2 um) runs at gm/ID = 12 at 0.5 uA, so the diode and the mirrors to the NMOS diodes have two units each and a tail is set in steps of 0.5 uA. The NMOS sink unit (L = 10 um) is tried at gm/ID of 8, 10 and 12, the NMOS cascode at 14 with L = 10 um, the top source at 10 with L = 8 um and the PMOS cascode at 12 with L = 4 um.
+2. The sinks carry both pairs' current and 1 uA to 2 uA for each cascode branch, rounded up to whole units of 1 uA.
 3. The folding node is set midway between the saturation edges of the sink and the NMOS cascode, and the PMOS cascode node likewise between the top source and its cascode. The diodes MB4 and MB6 (L = 10 um) are sized to give those levels at 1 uA.
-4. The feedback pair takes the least tail and the least gmf that give 1.3 times the UGF row with the `dda_ac` load, with Cgg,f at most C/10 and 1/(4 Cgg,f fch) at least 10 R.
-5. The signal pair is tried at L of 1, 2, 4 and 8 um, gm/ID of 18, 20 and 22 and tails of 8 to 16 units. The engine keeps the candidate of least gate area that reaches Ai of 62 dB at tt and 60 dB at the slow corner, holds the DDA's noise at 20 kHz (flicker included) to 60 nV/rtHz, and leaves every device 30 mV above VDSAT.
-6. Cs is the largest multiple of 0.5 fF for which 1/(fs Cs) is at least five times the largest Rout of the 54 points.
-7. Every binding row is then checked at all 54 points from the tables.
+4. The feedback pair takes the least tail and the least gmf that give 1.3 times the UGF row with the `dda_ac` load (1.3 times fs where fs is faster), with Cgg,f at most C/10 and 1/(4 Cgg,f fch) at least 10 R. The 0.5 uA steps keep gmf close to the rule, so that a halved tail falls below the row.
+5. The signal pair is tried at L of 1, 2, 4 and 8 um, gm/ID of 18, 20 and 22 and tails of 8 uA to 16 uA. The engine keeps the candidate of least gate area that reaches Ai of 62 dB at tt and 60 dB at the slow corner, holds the DDA's noise at 20 kHz (flicker included) to 60 nV/rtHz and the noise with both resistors to 0.9 times the row, and leaves every device 30 mV above VDSAT.
+6. Cs is the largest multiple of 0.5 fF for which 1/(fs Cs) is at least five times the largest Rout of the 54 points. Above fs = 1 MHz the CMFB is refreshed at a divided clock of 1 MHz, so Cs does not shrink below the switches' parasitics.
+7. The replica takes the fewest copies of the top source (at most four) that put it within 2% of the top sources' current density, and MB8 the matching number of sink units.
+8. Every binding row is then checked at all 54 points from the tables.
 
 The gains come from a small-signal model of one side (`biaswright/equations.py`): the pair current enters the folding node, the NMOS cascode carries it to the output, and the output drives the `dda_ac` load. The gain is read at 1 Hz, as the testbench reads it, so the share of the current that the folding node loses is counted. Ai is therefore a little below gmi Rout.
 
@@ -45,26 +46,26 @@ A candidate that breaks a rule is refused. The flicker corner rule is the except
 
 | Instances | Key | Type | W/L (um) | ng | Units |
 |---|---|---|---|---|---|
-| MB0 | `bias_diode` | PMOS diode | 4.2/2 | 1 | 1 |
-| MB1, MB3 | `bias_n`, `bias_nc` | PMOS | 4.2/2 | 1 | 1 |
-| MTI | `tail_i` | PMOS | 4.2/2 | 1 | 8 |
-| MTF | `tail_f` | PMOS | 4.2/2 | 1 | 2 |
+| MB0 | `bias_diode` | PMOS diode | 2.1/2 | 1 | 2 |
+| MB1, MB3 | `bias_n`, `bias_nc` | PMOS | 2.1/2 | 1 | 2 |
+| MTI | `tail_i` | PMOS | 2.1/2 | 1 | 16 |
+| MTF | `tail_f` | PMOS | 2.1/2 | 1 | 3 |
 | MI1, MI2 | `pair_i` | PMOS | 17.2/1 | 4 | 4 |
-| MF1, MF2 | `pair_f` | PMOS | 8.6/1 | 2 | 2 |
+| MF1, MF2 | `pair_f` | PMOS | 3.5/1 | 1 | 2 |
 | MN1, MN2 | `sink` | NMOS | 6.6/10 | 1 | 6 |
-| MC1, MC2 | `casc_n` | NMOS | 10.6/10 | 2 | 1 |
-| MP1, MP2 | `top` | PMOS | 10/8 | 2 | 1 |
-| MP3, MP4 | `casc_p` | PMOS | 8.5/4 | 1 | 1 |
+| MC1, MC2 | `casc_n` | NMOS | 13.2/10 | 2 | 1 |
+| MP1, MP2 | `top` | PMOS | 12.6/8 | 2 | 1 |
+| MP3, MP4 | `casc_p` | PMOS | 10.6/4 | 2 | 1 |
 | MB2 | `bias_vbn` | NMOS diode | 6.6/10 | 1 | 1 |
 | MB4 | `bias_vbnc` | NMOS diode | 1/10 | 1 | 1 |
 | MB5 | `bias_mpc` | NMOS | 6.6/10 | 1 | 1 |
 | MB6 | `bias_pc` | PMOS diode | 1.9/10 | 1 | 1 |
-| MB7 | `replica` | PMOS diode | 10/8 | 2 | 1 |
-| MB8 | `bias_rep` | NMOS | 6.6/10 | 1 | 1 |
+| MB7 | `replica` | PMOS diode | 12.6/8 | 2 | 4 |
+| MB8 | `bias_rep` | NMOS | 6.6/10 | 1 | 5 |
 | MSN1 to MSN4 | `switch_n` | NMOS switch | 1/0.13 | 1 | 1 |
 | MSP1 to MSP4 | `switch_p` | PMOS switch | 1/0.13 | 1 | 1 |
 
-`w_um` is the width of one unit over its `ng` fingers and `units` is the number of units in parallel, written as `m=` on the kit device. The mirrors of `bias_diode` draw its unit, and so do `bias_mpc`, `bias_rep` and `sink` with the unit of `bias_vbn`, so their currents are set by `units` alone. `replica` draws the unit of `top`. Each unit of 1 uA in a tail or sink is one unit device. The integrator values in the same file are R = 100 kohm in 8 rppd segments and C = 20 pF in 16 cap_cmim units at fs = 1 MHz, Cc = 100 fF, Cs = 9 fF with the CMFB refreshed at fs, 1 pF for the next stage, and Cgg,f = 81 fF (one feedback device at tt). The sections `chopper` and `cmfb` hold the switches of those cells. `biaswright.design.load` checks the file on every load.
+`w_um` is the width of one unit over its `ng` fingers and `units` is the number of units in parallel, written as `m=` on the kit device. The mirrors of `bias_diode` draw its unit, and so do `bias_mpc`, `bias_rep` and `sink` with the unit of `bias_vbn`, so their currents are set by `units` alone. `replica` draws the unit of `top`. Each unit of a PMOS mirror carries 0.5 uA and each unit of a sink 1 uA. The integrator values in the same file are R = 500 kohm in 40 rppd segments and C = 4 pF in 4 cap_cmim units at fs = 1 MHz, Cc = 100 fF, Cs = 9 fF with the CMFB refreshed at fs, 1 pF for the next stage, and Cgg,f = 38.6 fF (one feedback device at tt). The sections `chopper` and `cmfb` hold the switches of those cells. `biaswright.design.load` checks the file on every load.
 
 ## Engine figures
 
@@ -72,14 +73,14 @@ A candidate that breaks a rule is refused. The flicker corner rule is the except
 
 | Figure | tt | Slow corner |
 |---|---|---|
-| Ai | 64.42 dB | 61.11 dB |
-| Af | 52.38 dB | 49.07 dB |
-| UGF | | 1.608 MHz |
-| UGF with the feedback tail halved | | 0.259 MHz |
-| DDA noise at 20 kHz, flicker included | | 54.2 nV/rtHz |
-| Noise at 20 kHz with the two resistors | | 56.9 nV/rtHz |
-| Flicker corner of the DDA | | 25.2 kHz |
-| Supply current, `ibias` and the replica included | 17.4 uA at most | |
+| Ai | 64.44 dB | 61.18 dB |
+| Af | 48.79 dB | 45.72 dB |
+| UGF | | 1.396 MHz |
+| UGF with the feedback tail halved | | 0.782 MHz |
+| DDA noise at 20 kHz, flicker included | | 54.3 nV/rtHz |
+| Noise at 20 kHz with the two resistors | | 60.3 nV/rtHz |
+| Flicker corner of the DDA | | 26.3 kHz |
+| Supply current, `ibias` and the replica included | 21.9 uA at most | |
 
 Two of the plan's sizing rules are not met. Both are printed by every run and stay on the open list.
 
