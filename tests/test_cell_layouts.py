@@ -112,6 +112,34 @@ def test_clocks_are_shielded_by_vss(drawn):
     assert drawn.router.shielded == {net: "vss" for net in clocks}
 
 
+def test_layout_has_one_top_cell(drawn):
+    assert [cell.name for cell in drawn.layout.top_cells()] == [drawn.name]
+
+
+def test_abutting_gates_of_one_clock_are_bridged_and_no_others(drawn):
+    metal = db.Region(drawn.top.begin_shapes_rec(tech.layer(drawn.layout, "Metal1"))).merged()
+    poly = db.Region(drawn.top.begin_shapes_rec(tech.layer(drawn.layout, "GatPoly"))).merged()
+    clocks = set(drawn.clock_nets())
+    ordered = sorted(drawn.placed, key=lambda placed: (placed.box().bottom, placed.box().left))
+    bridged = 0
+    for left, right in zip(ordered, ordered[1:]):
+        if placement.DUMMY in (left.name, right.name) or abs(left.box().right - right.box().left) > 1e-6:
+            continue
+        if abs(left.box().bottom - right.box().bottom) > 1e-6:
+            continue
+        bars = [placed.device.terminals["g"][0][1].transformed(placed.trans) for placed in (left, right)]
+        first, second = (db.Region(bar.to_itype(tech.DBU)) for bar in bars)
+        joined = {name: not (region.interacting(first) & second).is_empty() for name, region in (("Metal1", metal), ("GatPoly", poly))}
+        gates = {drawn.net_of(placed, "g") for placed in (left, right)}
+        if len(gates) == 1 and gates <= clocks:
+            bridged += 1
+            assert joined["Metal1"] and joined["GatPoly"], f"{left.name} and {right.name} are not bridged"
+        elif len(gates) == 2:
+            assert not joined["GatPoly"], f"{left.name} and {right.name} share gate poly"
+    print(f"{drawn.name}: {bridged} bridges")
+    assert len(drawn.bridges) <= bridged
+
+
 # Symmetry
 
 @pytest.mark.parametrize("left, right", [("MN1", "MN2"), ("MN3", "MN4"), ("MP1", "MP2"), ("MP3", "MP4")])

@@ -65,14 +65,34 @@ def test_switches_share_the_row_of_their_cascodes(drawn, switch, cascode):
     assert units(drawn, switch)[0].box().bottom == units(drawn, cascode)[0].box().bottom
 
 
-def test_replica_sits_between_the_top_sources_in_their_unit(drawn):
-    replica = units(drawn, "MB7")[0]
+def row_axis(generator, unit):
+    """Middle of the run of abutting units that holds a unit."""
+    boxes = [placed.box() for placed in generator.placed if abs(placed.box().bottom - unit.box().bottom) < 1e-6]
+    left = right = unit.box()
+    while any(abs(box.right - left.left) < 1e-6 for box in boxes):
+        left = next(box for box in boxes if abs(box.right - left.left) < 1e-6)
+    while any(abs(box.left - right.right) < 1e-6 for box in boxes):
+        right = next(box for box in boxes if abs(box.left - right.right) < 1e-6)
+    return (left.left + right.right) / 2
+
+
+def mirrored(xs, axis):
+    offsets = sorted(round(x - axis, 3) for x in xs)
+    return offsets == sorted(-x for x in offsets)
+
+
+def test_top_sources_mirror_with_the_replica_around_them(drawn):
     left = units(drawn, "MP1")[0]
     right = units(drawn, "MP2")[0]
-    assert replica.device is left.device
-    assert replica.box().bottom == left.box().bottom == right.box().bottom
-    assert left.box().right == pytest.approx(replica.box().left)
-    assert replica.box().right == pytest.approx(right.box().left)
+    replica = units(drawn, "MB7")
+    assert all(unit.device is left.device for unit in replica)
+    assert left.box().bottom == right.box().bottom
+    axis = row_axis(drawn, left)
+    assert mirrored([left.box().center().x, right.box().center().x], axis)
+    for unit in replica:
+        same_row = [other.box().center().x for other in replica if other.box().bottom == unit.box().bottom]
+        odd = [] if len(same_row) % 2 == 0 else [row_axis(drawn, unit)]
+        assert mirrored(same_row + odd, row_axis(drawn, unit)), "replica units are not mirrored in their row"
 
 
 def test_rep_mirror_sits_with_the_nmos_mirrors(drawn):
@@ -107,3 +127,53 @@ def test_generator_refuses_a_garbled_sizing(key, field, value):
     sizing["dda"]["devices"][key][field] = value
     with pytest.raises(cell.SizingError, match=key):
         dda.Generator(sizing)
+
+
+# Placement of other unit counts, without routing
+
+NEXT_UNITS = {"bias_diode": 2, "bias_n": 2, "bias_nc": 2, "tail_i": 16, "tail_f": 3, "replica": 4, "bias_rep": 5}
+
+
+@pytest.fixture(scope="module")
+def placed_next():
+    sizing = copy.deepcopy(design.load("designs/integrator.json"))
+    for key, count in NEXT_UNITS.items():
+        sizing["dda"]["devices"][key]["units"] = count
+    print("placing the dda with " + ", ".join(f"{key} {count}" for key, count in NEXT_UNITS.items()))
+    generator = dda.Generator(sizing)
+    generator.place()
+    return generator
+
+
+def test_other_counts_place_every_unit(placed_next):
+    for name, (key, _, _, _) in cells.DDA.items():
+        assert len(units(placed_next, name)) == NEXT_UNITS.get(key, placed_next.sizing[key]["units"]), name
+
+
+def test_odd_tail_spreads_symmetrically(placed_next):
+    tails = units(placed_next, "MTF")
+    assert len(tails) == 3
+    # the odd unit sits on the axis of its row and the other two mirror about it
+    rows = {}
+    for placed in tails:
+        rows.setdefault(round(placed.box().bottom, 3), []).append(placed)
+    for members in rows.values():
+        xs = [placed.box().center().x for placed in members]
+        axis = row_axis(placed_next, members[0])
+        assert mirrored(xs, axis) or mirrored(xs + [axis], axis)
+    assert sum(len(members) % 2 for members in rows.values()) == 1
+
+
+def test_rows_stay_within_the_widest_of_the_fixed_rows(placed_next):
+    widths = {}
+    for placed in placed_next.placed:
+        box = placed.box()
+        row = widths.setdefault(round(box.bottom, 3), [box.left, box.right])
+        row[0], row[1] = min(row[0], box.left), max(row[1], box.right)
+    widest = max(right - left for left, right in widths.values())
+    assert widest <= dda.MAX_ROW_WIDTH + 1e-6
+
+
+def test_pairs_keep_their_centroid_at_other_counts(placed_next):
+    for first, second in (("MI1", "MI2"), ("MF1", "MF2")):
+        assert centre(placed_next, first) == pytest.approx(centre(placed_next, second), abs=0.001)

@@ -80,6 +80,36 @@ def test_rppd_outside_the_rules_fails(width, length, pitch):
         passives.rppd(fresh_layout(), width, length, pitch)
 
 
+def test_packed_rppd_fits_a_one_um_pitch():
+    layout = fresh_layout()
+    unit = passives.rppd(layout, 0.5, 10.0, passives.PACKED_PITCH)
+    assert unit.width == pytest.approx(1.0)
+    assert passives.rppd_packed(unit)
+    assert not passives.rppd_packed(passives.rppd(layout, 0.5, 10.0))
+    for end in ("a", "b"):
+        (_, box), = unit.terminals[end]
+        assert box.center().x == pytest.approx(0.5)
+
+
+def test_rppd_wider_than_its_pitch_fails():
+    with pytest.raises(RuntimeError, match="does not fit"):
+        passives.rppd(fresh_layout(), 1.0, 10.0, passives.PACKED_PITCH)
+
+
+def test_joined_rppd_row_leaves_no_gap_on_the_side_layers():
+    print("drawing four packed rppd side by side")
+    layout = fresh_layout()
+    unit = passives.rppd(layout, 0.5, 10.0, passives.PACKED_PITCH)
+    row = layout.create_cell("row")
+    for index in range(4):
+        row.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(index * unit.width, 0.0)))
+    passives.join_rppd_row(row, unit, 0.0, 4 * unit.width, 0.0)
+    for number, datatype in passives.RPPD_SIDE_LAYERS.values():
+        region = db.Region(row.begin_shapes_rec(layout.layer(number, datatype))).merged()
+        assert region.count() == 1, f"layer {number}/{datatype} falls apart"
+        assert region.bbox().width() < tech.um(4 * unit.width)
+
+
 def test_via_stack_pads_meet_widths():
     layout = fresh_layout()
     cell = layout.create_cell("stack")

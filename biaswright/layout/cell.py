@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from biaswright import cells, design
-from biaswright.layout import devices, placement, tech
+from biaswright.layout import devices, placement, rules, tech
 from biaswright.layout.router import Router, RoutingError
 
 RING = {"pmos": "ntap", "nmos": "ptap"}
@@ -59,9 +59,12 @@ class CellGenerator:
         self.top = self.layout.create_cell(self.name)
         self.units: dict[tuple, devices.Device] = {}
         self.placed: list[placement.Placed] = []
+        self.group_units: list[tuple[str, list]] = []
         self.rings: list[tuple[str, list]] = []
         self.straps: list[tuple[str, db.DBox]] = []
         self.tied: set[int] = set()
+        self.bridges: list[tuple[str, db.DBox]] = []
+        self.bridged: set[int] = set()
         self.ports_at: dict[str, db.DPoint] = {}
         self.router: Router | None = None
 
@@ -96,17 +99,11 @@ class CellGenerator:
         return [name for name in names for _ in range(1 if name == placement.DUMMY else self.units_of(name))]
 
     def wrap(self, names: list[str], reference: str, max_width: float) -> list[list[tuple[str, devices.Device]]]:
-        """Cut a long row into rows no wider than max_width, each ending in dummies."""
+        """Fold a long mirror-symmetric row into rows no wider than max_width, each ending in dummies."""
         inner = [name for name in names if name != placement.DUMMY]
         unit = self.unit(self.instances[reference][0])
         per_row = max(2, int(max_width // unit.width) - 2)
-        count = -(-len(inner) // per_row)
-        size = -(-len(inner) // count)
-        rows = []
-        for start in range(0, len(inner), size):
-            chunk = [placement.DUMMY, *inner[start:start + size], placement.DUMMY]
-            rows.append(self.row(chunk, reference))
-        return rows
+        return [self.row([placement.DUMMY, *row, placement.DUMMY], reference) for row in placement.fold(inner, per_row)]
 
     # Placement
 
@@ -120,6 +117,45 @@ class CellGenerator:
             box = self.place_group(kind, stacks, y)
             y = snap(box.top + self.group_gap)
         self.check_units()
+        self.bridge_clock_gates()
+
+    def bridge_clock_gates(self) -> None:
+        """Join the gate bars of side-by-side units on one clock across the gap between them.
+
+        A clock wire that reaches both bars would otherwise face an open
+        notch between them, where another net could run beside it. The
+        bridge is drawn in GatPoly as well as Metal1, so that it is part of
+        the gates like the bars themselves.
+        """
+        clocks = set(self.clock_nets())
+        ordered = sorted(self.placed, key=lambda placed: (placed.box().bottom, placed.box().left))
+        spans: dict[int, list] = {}
+        for left, right in zip(ordered, ordered[1:]):
+            if placement.DUMMY in (left.name, right.name) or left.device.kind != right.device.kind:
+                continue
+            net = self.net_of(left, "g")
+            if net not in clocks or self.net_of(right, "g") != net:
+                continue
+            if abs(left.box().right - right.box().left) > 1e-6 or abs(left.box().bottom - right.box().bottom) > 1e-6:
+                continue
+            (_, first), = left.device.terminals["g"]
+            (_, second), = right.device.terminals["g"]
+            first = first.transformed(left.trans)
+            second = second.transformed(right.trans)
+            if abs(first.center().y - second.center().y) > 1e-6:
+                continue
+            poly_half = tech.CONT_SIZE / 2 + tech.CONT_GATPOLY_ENCLOSURE
+            self.top.shapes(tech.layer(self.layout, "Metal1")).insert(db.DBox(first.right, first.bottom, second.left, first.top))
+            self.top.shapes(tech.layer(self.layout, "GatPoly")).insert(db.DBox(first.right, first.center().y - poly_half, second.left, first.center().y + poly_half))
+
+            # Grow a chain of bridged bars from left to right
+            span = spans.pop(id(left), None) or [net, first, []]
+            span[1] = span[1] + second
+            span[2] += [left, right]
+            spans[id(right)] = span
+        for net, box, members in spans.values():
+            self.bridges.append((net, box))
+            self.bridged.update(id(placed) for placed in members)
 
     def check_units(self) -> None:
         """Fail unless every instance is placed with exactly its number of units."""
@@ -146,6 +182,7 @@ class CellGenerator:
                 row_y += max(device.height for _, device in row)
             x += width + STACK_GAP
         self.placed += group
+        self.group_units.append((kind, group))
 
         inner = db.DBox()
         for placed in group:
@@ -218,6 +255,8 @@ class CellGenerator:
             if id(placed) in self.tied:
                 continue
             for role, shapes in placed.device.terminals.items():
+                if role == "g" and id(placed) in self.bridged:
+                    continue
                 net = self.net_of(placed, role)
                 router.add_pin(net, [(layer, shape.transformed(placed.trans)) for layer, shape in shapes])
 
@@ -225,6 +264,9 @@ class CellGenerator:
             router.add_pin(net, ring)
         for net, strap in self.straps:
             router.add_blockage("Metal1", strap, net)
+        # Give the router each chain of bridged gate bars as one pin
+        for net, bridge in self.bridges:
+            router.add_pin(net, [("Metal1", bridge)])
 
         # Put the ports on Metal3 just inside the routing area
         for names, y in ((self.top_ports, area.top - PITCH), (self.bottom_ports, area.bottom + PITCH)):
@@ -279,6 +321,8 @@ class CellGenerator:
         self.place()
         self.route()
         self.label()
+        drop_unused_cells(self.layout, self.top)
+        rules.attach_net_map(self.top, rules.cell_net_map(self))
         return self.layout, self.top
 
     @classmethod
@@ -294,6 +338,13 @@ class CellGenerator:
                 continue
             return generator
         raise RoutingError(f"{cls.name}: no spacing routes; the last try: {failures[-1]}")
+
+
+def drop_unused_cells(layout: db.Layout, top: db.Cell) -> None:
+    """Delete units that were drawn but never placed, so that the layout has one top cell."""
+    for cell in list(layout.top_cells()):
+        if cell.cell_index() != top.cell_index():
+            layout.prune_cell(cell.cell_index(), -1)
 
 
 def _overlap(a: db.DBox, b: db.DBox) -> bool:
@@ -353,6 +404,7 @@ def run(name: str, build, argv=None) -> int:
     # Remove an older layout first, so that a failed run leaves none to be signed off
     out = Path(args.out)
     out.unlink(missing_ok=True)
+    rules.net_map_path(out).unlink(missing_ok=True)
     print(f"{name}: drawing from {args.design}")
     try:
         sizing = design.load(args.design)
@@ -363,6 +415,7 @@ def run(name: str, build, argv=None) -> int:
 
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
+    rules.write_net_map(top, rules.net_map_path(out))
     box = top.dbbox()
     print(f"{name}: {box.width():.1f} um x {box.height():.1f} um = {box.area():.0f} um2, written to {out}")
     return 0

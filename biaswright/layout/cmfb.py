@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 from biaswright import cells, netlist
-from biaswright.layout import passives, placement, tech
+from biaswright.layout import devices, passives, placement, tech
 from biaswright.layout.cell import PITCH, CellGenerator, SizingError, run, snap
 
 DUMMY = placement.DUMMY
@@ -69,6 +69,8 @@ class Generator(CellGenerator):
                 raise SizingError(f"integrator.{key} is {value!r}")
             self.sides[name] = netlist.cmim_side(value)
         self.caps: dict[str, tuple[db.DBox, db.DBox, db.DBox]] = {}
+        self.cap_outlines: dict[str, db.DBox] = {}
+        self.cap_rings: list[list] = []
 
     def groups(self) -> list:
         return [
@@ -88,6 +90,14 @@ class Generator(CellGenerator):
                 height = max(height, self.place_cap(name, block, y))
             y = snap(y + height + CAP_ROW_GAP)
 
+        # Ring the capacitors of each side in a ptap tie to vss
+        for side in sorted(set(CAP_SIDES.values())):
+            inner = db.DBox()
+            for name in CAP_SIDES:
+                if CAP_SIDES[name] == side:
+                    inner += self.cap_outlines[name]
+            self.cap_rings.append(devices.guard_ring(self.top, "ptap", inner))
+
     def place_cap(self, name: str, block: db.DBox, y: float) -> float:
         """Draw one cap_cmim beside the block with its two via stacks; return its height."""
         unit = passives.cmim(self.layout, self.sides[name])
@@ -97,6 +107,7 @@ class Generator(CellGenerator):
         else:
             x = snap(block.right + CAP_GAP)
         self.top.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(x, y)))
+        self.cap_outlines[name] = db.DBox(x, y, x + unit.width, y + unit.height)
         _, top_plate = unit.terminals["top"][0]
         _, bottom_plate = unit.terminals["bottom"][0]
         top_plate = top_plate.moved(db.DVector(x, y))
@@ -125,6 +136,8 @@ class Generator(CellGenerator):
         return unit.height
 
     def add_extra(self, router) -> None:
+        for ring in self.cap_rings:
+            router.add_pin("vss", ring)
         for name, (mim, top_pad, bottom_pad) in self.caps.items():
             _, top_net, bottom_net = cells.CMFB_CAPS[name]
             router.add_pin(top_net, [("Metal4", top_pad)])

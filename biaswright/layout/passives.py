@@ -11,7 +11,13 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 RPPD_END_CENTRE = 0.28
 
 RESISTOR_PITCH = 2.0
+PACKED_PITCH = 1.0
 GRID = 0.5
+
+# Implant and block layers of an rppd that reach the sides of its outline;
+# packed side by side, neighbours are joined across the gap on these layers
+RPPD_SIDE_LAYERS = {"pSD": (14, 0), "SalBlock": (28, 0), "EXTBlock": (111, 0)}
+RPPD_SIDE_SPACE = 0.42
 
 
 def _on_grid(value: float, what: str) -> int:
@@ -114,7 +120,7 @@ def rppd(layout: db.Layout, width: float, length: float, pitch: float = RESISTOR
         raise RuntimeError(f"rppd PCell {parameters} is broken: its body is not {width:g} um by {length:g} um")
     if len(ends) != 2 or not _pieces(layout, pcell, "Cont"):
         raise RuntimeError(f"rppd PCell {parameters} is broken: it has {len(ends)} contacted ends, not 2")
-    if outline.width() > pitch_nm - tech.um(0.42):
+    if outline.width() > pitch_nm:
         raise RuntimeError(f"rppd of {width:g} um does not fit a {pitch:g} um pitch")
 
     # Put the body's centre and the lower end's centre on grid lines
@@ -149,6 +155,33 @@ def rppd(layout: db.Layout, width: float, length: float, pitch: float = RESISTOR
             "b": [("Metal1", extension.to_dtype(dbu))],
         },
     )
+
+
+def rppd_packed(device: devices.Device) -> bool:
+    """Whether rppd segments of this outline need their side layers joined when placed side by side."""
+    return device.width < _outline(device).width() * device.cell.layout().dbu + RPPD_SIDE_SPACE
+
+
+def _outline(device: devices.Device) -> db.Box:
+    return device.cell.bbox()
+
+
+def join_rppd_row(cell: db.Cell, device: devices.Device, left: float, right: float, y: float) -> None:
+    """Bridge the gaps between rppd segments placed side by side from left to right at height y.
+
+    The gaps between neighbours are narrower than the kit's spacing of their
+    implant and block layers, so each of those layers is drawn as one band
+    over the row instead.
+    """
+    layout = cell.layout()
+    for number, datatype in RPPD_SIDE_LAYERS.values():
+        index = layout.layer(number, datatype)
+        region = db.Region(device.cell.begin_shapes_rec(index)).merged()
+        if region.is_empty():
+            raise RuntimeError(f"rppd cell {device.cell.name} has nothing on layer {number}/{datatype}")
+        box = region.bbox().to_dtype(layout.dbu)
+        inset = box.left
+        cell.shapes(index).insert(db.DBox(left + inset, y + box.bottom, right - (device.width - box.right), y + box.top))
 
 
 def via_stack(cell: db.Cell, centre: db.DPoint, low: str, high: str) -> dict[str, db.DBox]:

@@ -341,7 +341,10 @@ class Router:
         shield_net = self.shielded[net]
         shield_id = self.net_ids[shield_net]
         edges = set()
-        for a, b in route.edges:
+
+        # Shield the port stub too, which is a pin and not a routed edge
+        stub = self.stubs.get(net, (None, []))[1]
+        for a, b in route.edges | set(zip(stub, stub[1:])):
             for offset in (1, -1):
                 ends = [_side(a, b, node, offset) for node in (a, b)]
                 if any(end in route.nodes or (self._on_grid(end) and self.label[end] == net_id) for end in ends):
