@@ -11,7 +11,7 @@ SHELL := bash
 # Print how long a step took
 clock = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup tables size netlists layouts test check signoff predict gain-check clean
+.PHONY: all setup tables size area area-check rules pex netlists layouts test check signoff predict gain-check clean
 
 # Sizing rewrites designs/integrator.json; the planted faults patch that file
 # and rebuild only the netlists and layouts, so they never resize.
@@ -35,8 +35,16 @@ $(TABLES): $(VENV)/installed biaswright/tables.py biaswright/spice.py benches/ta
 
 tables: $(TABLES)
 
+# The design point is the least area at fs = 1 MHz; make area sweeps every
+# clock and writes the front into doc/ as well.
 size: $(TABLES)
-	@$(call clock,$(PYTHON) -m biaswright.sizing --out $(DESIGN),size)
+	@$(call clock,$(PYTHON) -m biaswright.area --fs 1e6 --out $(DESIGN),size)
+
+area: $(TABLES)
+	@$(call clock,$(PYTHON) -m biaswright.area --out $(DESIGN) --report doc/area.md,area)
+
+area-check: layouts
+	@$(call clock,$(PYTHON) -m biaswright.area compare --design $(DESIGN) --gds build/gds/integrator.gds,area-check)
 
 netlists: setup
 	@$(call clock,$(PYTHON) -m biaswright.netlist --design $(DESIGN),netlists)
@@ -46,12 +54,20 @@ CELLS := dda chopper cmfb integrator
 layouts: setup
 	@$(call clock,for cell in $(CELLS); do $(PYTHON) -m biaswright.layout.$$cell --design $(DESIGN) || exit 1; done,layouts)
 
+# Own RC extraction of every cell into build/pex/
+pex: layouts
+	@$(call clock,for cell in $(CELLS); do $(PYTHON) -m biaswright.layout.extract $$cell || exit 1; done,pex)
+
+# Guard rings and clock shields of every cell, from its net map
+rules: layouts
+	@$(call clock,for cell in $(CELLS); do $(PYTHON) -m biaswright.layout.rules $$cell || exit 1; done,rules)
+
 test: setup
 	@$(call clock,$(PYTHON) -m pytest -q,test)
 
-check: all test signoff predict
+check: all test rules area-check signoff predict
 
-signoff: all
+signoff: all pex
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		start=$$(date +%s); signoff run $$config; status=$$?; \

@@ -26,7 +26,7 @@ The plan of bias-wright was read against the specification tables before any des
      - An area model free to choose fs would pick 2 or 4 MHz, and a DDA sized for a UGF of fs still passes the 1 MHz row with its feedback tail halved, so the planted fault is no longer caught.
      - Blocks the ``tail_mirror_halved`` fault.
      - fs stays at 1 MHz. gmf is sized for 1.3 times the UGF row with the ``dda_ac`` load, so a halved tail reads about 0.7 times the row. gmi comes from the noise budget, and the feedback gain comes from Rout, not from gmf.
-     - ``make size`` prints the UGF at the slow corner with the feedback tail halved (0.259 MHz against 1.608 MHz whole) and lists a miss when it is not below the row (``tests/test_sizing.py``). The ``tail_mirror_halved`` fault in ``signoff run`` fails ``dda_ugf`` at 25 of 54 points after extraction (162 kHz at worst) while the design meets it at 1.748 MHz. The area model is not built yet.
+     - ``make size`` prints the UGF at the slow corner with the feedback tail halved and lists a miss when it is not below the row (``tests/test_sizing.py``). The area model (``biaswright/area.py``, ``doc/area.md``) sizes the DDA over fs and R, and its front shows the case: at fs = 2 MHz every point from 100 kohm up keeps a halved-tail UGF of 1.35 MHz or more and is refused, while the chosen point stays at fs = 1 MHz. With PMOS mirror units of 0.5 uA the engine sets the feedback tail to 1.5 uA at the chosen point (R = 500 kohm, C = 4 pF), for 1.396 MHz whole and 0.782 MHz halved in the tables. With units of 1 uA the tail would have been 2 uA and the halved tail 1.06 MHz, above the row. The ``tail_mirror_halved`` fault doubles the diode and the other mirrors so that only the feedback tail's ratio halves, and ``signoff run`` must see it fail ``dda_ugf``.
    * - R4
      - The feedback node carries loads that no bench saw. A large feedback pair behind the input chopper acts as 1/(4 Cgg fch) against R, which moves the signal-to-DAC weight away from n. A bench that closes the loop, or that feeds C forward, misreads the UGF.
      - Blocks ``dda_ugf`` or the tail fault.
@@ -46,7 +46,7 @@ The plan of bias-wright was read against the specification tables before any des
      - The own extraction wrote to the path where ``signoff extract`` writes Magic's netlist, so a comparison would read one netlist against itself.
      - Blocks the own extraction and its cross-check.
      - The own netlist goes to ``build/pex/``, and the comparison fails on two identical files.
-     - Not built yet: the own extraction and its tests.
+     - ``biaswright/layout/extract.py`` writes ``build/pex/CELL.spice`` and refuses to write under ``build/extracted/``. Its ``compare`` command fails on two identical files, on a missing or garbled file and on a net outside 1.5 times Magic's value, and ``tests/test_extract.py`` holds the identical pair, a doubled and a halved copy and the hand calculation of a Metal4 plate. The integrator signs off through ``extracted = "build/pex/integrator.spice"``. ``doc/extraction.md`` compares every net with Magic's; a few nets (vdd over NWell among them) lie outside the tolerance, so the extraction item stays open.
    * - R8
      - No monitor bench gave the gain, UGF or noise that the predictions must match within 25%.
      - Blocks the monitor's prediction item.

@@ -25,7 +25,7 @@ Both set up a Python 3.11 virtual environment in `.venv` on first use, with ever
 | KLayout and its Python module | layouts from the kit's PCells, DRC |
 | Magic and Netgen | extraction and LVS inside `signoff` |
 | the IHP SG13G2 kit under `PDK_ROOT` | devices, models, rule decks |
-| Python 3.11 | the `biaswright` package (numpy, scipy, sympy, jinja2, spicelib, klayout, pytest) |
+| Python 3.11 | the `biaswright` package (numpy, scipy, sympy, jinja2, spicelib, klayout, matplotlib, pytest) |
 
 `signoff` is required. A block is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. A run that ends `SIGNOFF OPEN` has failed items that are all listed in `signoff/pending`, and is not signed off.
 
@@ -37,26 +37,34 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 |---|---|---|---|
 | Device tables | the kit's MOS models at mos_tt, mos_ss and mos_ff, -20 C to 125 C | `build/tables/*.npz` | `make tables` |
 | Sizing | the tables, `signoff/integrator.limits.toml`, `biaswright/equations.py` | `designs/integrator.json`, `build/predict/integrator.json` | `make size` |
+| Area front | the same, over fs of 0.5 MHz to 4 MHz | `doc/area.md`, `doc/area_front.png`, `designs/integrator.json` | `make area` |
 | Netlists and benches | `designs/integrator.json`, `templates/`, `benches/` | `build/netlist/`, `build/bench/` | `make netlists` |
 | Layouts | `designs/integrator.json`, the kit's PCells | `build/gds/` | `make layouts` |
+| Own extraction | `build/gds/`, `build/netlist/`, the kit's LVS deck and layer stack | `build/pex/CELL.spice` | `make pex` |
+| Rule script | `build/gds/CELL.gds`, `build/gds/CELL.nets.json` | `build/reports/rules_CELL.txt` | `make rules` |
+| Area check | `designs/integrator.json`, `build/gds/integrator.gds` | | `make area-check` |
 | Tests | the package | | `make test` |
 | Sign-off | all of the above | `build/signoff/NAME/` | `make signoff` |
 | Predictions | `build/predict/NAME.json`, `build/signoff/NAME/spec/values.csv` | | `make predict` |
 | Clocked gain check | the netlists, `dda_ac` on the schematic at tt | `doc/gain_check.md` | `make gain-check` |
 
-`make` runs every step up to the layouts, and `make check` adds the tests, the sign-off and the predictions. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
+`make` runs every step up to the layouts, and `make check` adds the tests, the rule script, the area check, the own extraction, the sign-off and the predictions. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
 
 The specification tables in `signoff/*.limits.toml` are locked copies and are never edited. `signoff/integrator.toml` names the cells, benches and planted faults. `signoff/pending` lists every row and item that is not built or not met yet, with its reason, and CI prints it.
 
 ## Layouts
 
-`biaswright/layout/` holds one generator per cell (`dda.py`, `chopper.py`, `cmfb.py` and `integrator.py`), all reading the same sizing file and the same instance tables in `biaswright/cells.py` as the netlist templates. Each transistor is a row of equal unit cells built on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` PCells, each MOS group sits in a guard ring of its type, and the capacitors and resistors come from the kit's `cmim` and `rppd` PCells (`passives.py`). In the DDA the signal pair and the feedback pair are each placed in two rows in common centroid (ABBA over BAAB) with a dummy at each row end, and the mirrors are interdigitated. The integrator places the other three cells whole beside a common-centroid array of the two integrating capacitors and the two interleaved resistor strings. Ports are Metal3 stubs labelled on `Metal3.pin` and `Metal3.text` in each top cell.
+`biaswright/layout/` holds one generator per cell (`dda.py`, `chopper.py`, `cmfb.py` and `integrator.py`), all reading the same sizing file and the same instance tables in `biaswright/cells.py` as the netlist templates. Each transistor is a row of equal unit cells built on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` PCells, each MOS group sits in a guard ring of its type, and the capacitors and resistors come from the kit's `cmim` and `rppd` PCells (`passives.py`). In the DDA the signal pair and the feedback pair are each placed in two rows in common centroid (ABBA over BAAB) with a dummy at each row end, and the mirrors are interdigitated. The integrator places the other three cells whole, with a common-centroid array of the two integrating capacitors and the two resistor strings interleaved in rows, and keeps the arrangement of least area that routes. Every passive array sits in a ptap ring. Ports are Metal3 stubs labelled on `Metal3.pin` and `Metal3.text` in each top cell.
+
+Each generator also writes `build/gds/CELL.nets.json`, which places the clock nets, vss and vdd and lists each guard-ring group with its devices. The rule script (`make rules`, or `python -m biaswright.layout.rules CELL`) checks that every MOS group and passive array sits in a closed ring of its type (ptap for NMOS and passives, ntap for PMOS, gaps of up to 0.27 um) and that every clock wire on Metal1 to Metal4 has supply metal on both sides, close enough that no other wire fits between (0.52 um on Metal1, 0.62 um above), or supply metal above and below. It writes `build/reports/rules_CELL.txt`, exits 1 on a violation and 2 on input it cannot read.
+
+`make pex` writes the project's own RC extraction of each cell to `build/pex/CELL.spice`, from the kit's KLayout LVS deck and the kit's layer stack, and the integrator is signed off on it. `doc/extraction.md` describes it and compares it with Magic's extraction.
 
 `biaswright/layout/router.py` joins the terminals on a 0.5 um grid on Metal1 to Metal4. Wires are drawn at the minimum width and vias with a pad on both metals, so wires of different nets on neighbouring grid nodes always keep the spacing rule; a node is taken away from a net that would come too near other metal. A clock net is routed only where the tracks on both sides are free, and those tracks become VSS shield wires. A net that cannot route moves to the front and all nets route again, at most once per net; if that fails, the generator writes nothing and removes an older layout.
 
 ## State of the blocks
 
-The integrator is sized by the engine. The CI run of `signoff run signoff/integrator.toml` of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing, and `inband_noise` among them is not measured yet. The brown-out monitor has its own configuration to come. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC and LVS and extracted, and after extraction every binding row of the integrator is met at all 54 points: `dda_gain` 61.75 dB and `dda_ugf` 1.748 MHz at worst, `white_noise` 57.98 nV/rtHz and `supply_current` 18.09 uA at worst, and an area of 46,569 um2. The three planted faults are caught:
+The integrator is sized by the engine at the point of least area that the area model finds at fs = 1 MHz, R = 500 kohm and C = 4 pF (`doc/area.md`). The `make signoff` run of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing. The brown-out monitor has its own configuration to come. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC, LVS and the rule script, and after extraction (the integrator by the own extractor, the other cells by Magic) every binding row of the integrator is met at all 54 points: `dda_gain` 61.89 dB and `dda_ugf` 1.423 MHz at worst, `white_noise` 60.98 nV/rtHz and `supply_current` 22.84 uA at worst. The integrator measures 124.3 um by 162.2 um, 20,162 um2 against the limits of 160,000 um2 and 80,000 um2 (stretch), and the area model priced it at 24,555 um2 (+21.8%). The three planted faults are caught:
 
 | Fault | Patch | Fails |
 |---|---|---|
@@ -64,7 +72,7 @@ The integrator is sized by the engine. The CI run of `signoff run signoff/integr
 | the DDA ports `on` and `cmfb` shorted on Metal3 | `tests/faults/layout_short.patch` | `lvs` |
 | contacts 0.14 um apart in gate bars and guard rings | `tests/faults/cut_spacing.patch` | `drc` (Cnt.b) |
 
-The stretch row `dda_gain_feedback` is missed: 49.7 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (25.2 kHz, out of reach at the paper's point) and Af of 54 dB (49.1 dB in the tables). Both stay on the open list. `make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. The chopped noise testbench and the brown-out monitor are not built yet, and `signoff/pending` lists them with every other open item.
+The stretch row `dda_gain_feedback` is missed: 46.4 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (26.3 kHz) and Af of 54 dB (45.7 dB in the tables). Both stay on the open list. `make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. The brown-out monitor is not built yet, and `signoff/pending` lists it with every other open item.
 
 ## Folders
 
