@@ -16,7 +16,7 @@ The plan of bias-wright was read against the specification tables before any des
      - The DDA's DC gain falls short of 60 dB. The kit's NMOS has a gm/gds of only 20 to 35 near a VDS of 0.27 V at ss and 125 C, so short folding sinks carrying large cascode currents give 4 to 12 Mohm on the NMOS side. The CMFB's switched load then pulls the signal gain to 55 to 58 dB.
      - Blocks ``dda_gain``.
      - Long NMOS sinks and cascodes, sinks that carry mostly pair current with little cascode current, and a CMFB load 1/(fs Cs) at least five times Rout. Ai is shown at 62 dB at tt before a netlist is written.
-     - ``make size`` prints Ai and Af at tt and at the slow corner from the tables (64.42 dB and 61.11 dB for Ai) and refuses a candidate under 62 dB at tt (``tests/test_sizing.py``). ``dda_ac`` at all 54 points after extraction in ``signoff run``; the run of 2026-12-22 on the engine's sizing with the whole integrator drawn gave 61.75 dB at worst. Af is 49.7 dB at worst, short of the 54 dB of sizing rule 3 and of its 60 dB stretch row, because the gain-boosted cascodes are not built. The ``gain_check`` transient (``make gain-check``, ``doc/gain_check.md``) measures Ai with the CMFB and the choppers clocked at tt: 63.85 dB against 65.27 dB in ``dda_ac`` at 0.2 V. The CMFB accounts for 0.63 dB and the choppers for 0.79 dB, so the check misses its 1 dB tolerance. ``doc/integrator.md`` gives three attempts on the choppers' share.
+     - ``make size`` prints Ai and Af at tt and at the slow corner from the tables (64.44 dB and 61.18 dB for Ai at R = 500 kohm) and refuses a candidate under 62 dB at tt (``tests/test_sizing.py``). ``dda_ac`` at all 54 points after extraction in ``signoff run``; the run of 2026-12-22 at the area model's point gave 61.89 dB at worst. Af is 46.4 dB at worst, short of the 54 dB of sizing rule 3 and of its 60 dB stretch row, because the gain-boosted cascodes are not built. The ``gain_check`` transient (``make gain-check``, ``doc/gain_check.md``) measures Ai with the CMFB and the choppers clocked at tt: 63.48 dB against 65.37 dB in ``dda_ac`` at 0.2 V. The CMFB accounts for 0.66 dB and the choppers for 1.23 dB, so the check misses its 1 dB tolerance. ``doc/integrator.md`` gives three attempts on the choppers' share, made at the paper's point.
    * - R2
      - The brown-out window fails in the 40-sample mismatch run. The kit draws every npn13G2's area with a sigma of 10%, so a 1:8 array puts a sigma of 21 to 29 mV on the trip against about 50 mV of margin.
      - Blocks ``asserted_below_mc`` and ``released_above_mc``.
@@ -31,12 +31,12 @@ The plan of bias-wright was read against the specification tables before any des
      - The feedback node carries loads that no bench saw. A large feedback pair behind the input chopper acts as 1/(4 Cgg fch) against R, which moves the signal-to-DAC weight away from n. A bench that closes the loop, or that feeds C forward, misreads the UGF.
      - Blocks ``dda_ugf`` or the tail fault.
      - ``dda_ac`` breaks the loop at the feedback gates. Each output drives C into a replica node with R to the DAC level and the feedback gate capacitance to AC ground. Cgg,f is held to C/10 at most and 1/(4 Cgg,f fch) to ten times R or more.
-     - ``dda_ac`` as built. The feedback chopper is built, and the ``gain_check`` transient with every clock running gives a weight of the signal input against the feedback input of 4.131 at 0.2 V and 4.127 at 0.4 V, against n = 4.000 from ``dda_ac``, within its 10% tolerance.
+     - ``dda_ac`` as built. The feedback chopper is built, and the ``gain_check`` transient with every clock running gives a weight of the signal input against the feedback input of 6.537 at 0.2 V and 6.511 at 0.4 V, against n = 6.036 and 6.019 from ``dda_ac``, within its 10% tolerance.
    * - R5
      - The white-noise row is read at 20 kHz on the unchopped integrator, where flicker noise counts in full. Short sinks put the flicker corner near 300 kHz and the reading near 148 nV/rtHz.
      - Blocks ``white_noise``.
      - Noise at 20 kHz is computed with flicker included, the DDA's flicker corner is held at 2.5 kHz or below at the slow corner, sinks and sources are 4 to 8 um long, and the resistors' share is capped at 74 nV/rtHz.
-     - ``make size`` prints the noise at 20 kHz with flicker (54.2 nV/rtHz from the DDA, 56.9 nV/rtHz with the resistors) and the flicker corner, and refuses a candidate whose corner is over 2.5 kHz (``tests/test_sizing.py``). No candidate reaches it: the corner of the chosen sizing is 25.2 kHz and the least of any candidate 2.94 kHz, so the rule is listed as unmet in ``signoff/pending`` and ``doc/dda_sizing.md`` gives the three attempts. ``doc/engine_check.md`` holds the noise prediction against a separate ngspice run. ``integ_noise`` at all 54 points after extraction gives 57.98 nV/rtHz at worst (ss_wcs, 125 C, 1.067 V, 0.4 V), and ``make predict`` holds the engine's noise to it within 6.7% at every point.
+     - ``make size`` prints the noise at 20 kHz with flicker (54.3 nV/rtHz from the DDA, 60.3 nV/rtHz with the resistors at R = 500 kohm) and the flicker corner, and refuses a candidate whose corner is over 2.5 kHz or whose noise with the resistors is over 0.9 times the row (``tests/test_sizing.py``). No candidate reaches the corner: the chosen sizing's corner is 26.3 kHz, so the rule is listed as unmet in ``signoff/pending`` and ``doc/dda_sizing.md`` gives the three attempts made at the paper's point. ``doc/engine_check.md`` holds the noise prediction against a separate ngspice run. ``integ_noise`` at all 54 points after the own extraction gives 60.98 nV/rtHz at worst (ss_wcs, 125 C, 1.067 V, 0.4 V), and ``make predict`` holds the engine's noise to it within 5.2% at every point.
    * - R6
      - An input common mode of 0 V fails at ff and 125 C, where the input devices need only 0.17 V to 0.23 V of VSG while the folding sink needs about 0.2 V. The output swing had been overstated.
      - Blocks ``dda_gain`` and ``dda_ugf`` at the low end of the range.

@@ -42,6 +42,21 @@ The gains come from a small-signal model of one side (`biaswright/equations.py`)
 
 A candidate that breaks a rule is refused. The flicker corner rule is the exception described below.
 
+## Design point
+
+The area model (`biaswright/area.py`) chooses R and C. At each clock it sizes the DDA with the rules above for every R from 50 kohm to 2 Mohm, with C = Ts/(G R), and prices the integrator from the sizing. It keeps a point when the engine sizes it, the noise at the slow corner is at most 0.9 times the row, the UGF at the slow corner reaches the row or fs (the higher), every binding row holds in the tables, and a halved feedback tail falls below the UGF row. `make size` runs the sweep at fs = 1 MHz only and writes the kept point of least area. `make area` runs it at 0.5, 1, 2 and 4 MHz and writes the front to `doc/area.md` and `doc/area_front.png`, with the DDA current that each point needs.
+
+| Part | Price |
+|---|---|
+| DDA, choppers, CMFB | the summed outlines of their MOS units (fingers at 0.35 um of diffusion each, bars of 1.3 um for NMOS and 1.75 um for PMOS) and the CMFB's cap_cmim, times a block factor (2.55, 5.40 and 2.53) |
+| Capacitors | both C as one square array of cap_cmim units at 1.5 fF/um2, each unit with 1.8 um of border, and 14 um of plate straps |
+| Resistors | both R as rppd segments 0.5 um wide at 260 ohm/sq, on a 2 um pitch with 2.5 um of heads, and a dummy at each end |
+| Routing and spacing | the sum of the parts times 1.11 |
+
+The block factors and the routing factor are the ratios of the drawn outlines to the priced parts at the paper's point (R = 100 kohm, C = 20 pF: DDA 7,125 um2, chopper 138 um2, CMFB 764 um2, integrator 46,569 um2). At fs = 1 MHz the least area lies at R = 500 kohm and C = 4 pF, priced at 24,555 um2, against 46,448 um2 at the paper's point. Below about 400 kohm the capacitors dominate, and above 700 kohm the resistors, which cost 2 um of pitch for every 0.5 um of body. A faster clock would shrink C further, but at fs = 2 MHz every point from 100 kohm up keeps a halved-tail UGF of 1.35 MHz or more, so the planted fault would pass, and at 4 MHz no feedback pair reaches a UGF of 5.2 MHz within the Cgg,f bound.
+
+`make area-check` compares the model with the drawn outline and prints a miss over 25%. The integrator drawn at the chosen point measures 20,162 um2, so the model is 21.8% high. The drawn DDA (7,832 um2 against 9,533 um2 priced) folds its rows more tightly than the one that the factors came from, and the new floorplan packs the blocks more closely than the old one.
+
 ## Sizing file
 
 | Instances | Key | Type | W/L (um) | ng | Units |
@@ -118,20 +133,20 @@ Runs that set no input common mode (the mismatch samples) use 0.3 V.
 
 ## Results after extraction
 
-`make check` builds the layout, and `signoff run signoff/integrator.toml` extracts it with Magic and runs `dda_ac` on the extracted netlist with the output chopper held in its straight phase. The run of 2026-12-22 on the engine's sizing, with the replica and the output chopper drawn (layout of 93.5 um by 76.2 um, 7,125 um2), gave:
+`make check` builds the layout, and `signoff run signoff/integrator.toml` extracts it with Magic and runs `dda_ac` on the extracted netlist with the output chopper held in its straight phase. The `make signoff` run of 2026-12-22 on the engine's sizing at R = 500 kohm (layout of 111.5 um by 70.2 um, 7,832 um2) gave:
 
 | Row | Limit | Worst of 54 points | Where |
 |---|---|---|---|
-| `dda_gain` | at least 60 dB | 61.75 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
-| `dda_ugf` | at least 1 MHz | 1.748 MHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
-| `dda_gain_feedback` (stretch) | at least 60 dB | 49.7 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
-| `offset_sigma` (stretch) | at most 2 mV | 0.45 mV | tt, 20 samples |
+| `dda_gain` | at least 60 dB | 61.89 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
+| `dda_ugf` | at least 1 MHz | 1.423 MHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
+| `dda_gain_feedback` (stretch) | at least 60 dB | 46.4 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
+| `offset_sigma` (stretch) | at most 2 mV | 0.52 mV | tt, 20 samples |
 
-`make predict` of the same run compares the engine's figures with these and with `integ_noise` at every point. The gain differs by 12.1% (1.0 dB) at most, the UGF by 9.4%, the noise at 20 kHz by 6.7% and the supply current by 0.6%, so none is a miss.
+`make predict` of the same run compares the engine's figures with these and with `integ_noise` at every point. The gain differs by 12.7% at most, the UGF by 2.9%, the noise at 20 kHz by 5.2% and the supply current by 1.2%, so none is a miss.
 
 ## Planted fault
 
-`tests/faults/tail_mirror_halved.patch` halves `tail_f.units` from 2 to 1. The engine predicts 0.259 MHz at the slow corner for it, where ngspice gives 0.417 MHz on the schematic. The engine's model is least accurate there, because the gain of the feedback port levels off below unity, but both figures lie far below the row. In the `faults` check of the run above it fails `dda_ugf` at 25 of the 54 points, the lowest at 162 kHz (ff_bcs, 125 C, 1.067 V, 0.4 V). Only cold points still cross above 1 MHz.
+`tests/faults/tail_mirror_halved.patch` doubles the bias diode and the mirrors that share its gate (`bias_diode`, `bias_n` and `bias_nc` from 2 to 4 units, `tail_i` from 16 to 32) and keeps `tail_f` at 3 units, so only the feedback tail's ratio halves, from 1.5 uA to 0.75 uA. The feedback tail has an odd count, so halving its units was not possible. The engine predicts 0.782 MHz at the slow corner for it. In the `faults` check of the run above it fails `dda_ugf` at 18 of the 54 points, the lowest at 0.792 MHz (ss_wcs, 125 C, 1.067 V, 0.4 V).
 
 ## Hand sizing that the engine replaced
 

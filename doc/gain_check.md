@@ -6,9 +6,9 @@ The integrator is simulated at tt, 27 C and 1.2 V with the choppers and the CMFB
 
 | vicm | Ai clocked | Ai, choppers held | Ai, clocks held | Ai in dda_ac | Af clocked | Af in dda_ac | weight | n | settling | state |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.2 V | 63.85 dB | 64.64 dB | 66.94 dB | 65.27 dB | 51.53 dB | 53.23 dB | 4.131 | 4.000 | 1096 us | Ai 63.85 dB against 65.27 dB in dda_ac |
-| 0.4 V | 64.00 dB | 64.83 dB | 67.25 dB | 65.53 dB | 51.69 dB | 53.49 dB | 4.127 | 4.000 | 1116 us | Ai 64.00 dB against 65.53 dB in dda_ac |
+| 0.2 V | 63.48 dB | 64.71 dB | 67.01 dB | 65.37 dB | 47.17 dB | 49.75 dB | 6.537 | 6.036 | 517 us | Ai 63.48 dB against 65.37 dB in dda_ac |
+| 0.4 V | 63.64 dB | 64.91 dB | 67.32 dB | 65.62 dB | 47.37 dB | 50.03 dB | 6.511 | 6.019 | 529 us | Ai 63.64 dB against 65.62 dB in dda_ac |
 
 ## Output common mode
 
-The CMFB charges Cs to the level `vbn` that the DDA's replica of a top source makes. At each of the 54 points of the specification, with the clocks running and both inputs at rest, the output common mode is read over the last 5 clock periods of a 60 us run. It lies -34.7 mV to +39.4 mV from `vcm`, at worst +39.4 mV at tt temp=-20 vdd=1.3 vicm=0.2, outside the 30 mV that the output swing allows. 11 of the 54 points lie outside it.
+The CMFB charges Cs to the level `vbn` that the DDA's replica of a top source makes. At each of the 54 points of the specification, with the clocks running and both inputs at rest, the output common mode is read over the last 5 clock periods of a 60 us run. It lies -34.8 mV to +30.4 mV from `vcm`, at worst -34.8 mV at ff_bcs temp=125 vdd=1.2 vicm=0.4, outside the 30 mV that the output swing allows. 4 of the 54 points lie outside it.
