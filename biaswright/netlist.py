@@ -19,6 +19,7 @@ RENDERS = (
     ("templates/integrator.spice.j2", "netlist/integrator.spice"),
     ("benches/dda_ac.spice.j2", "bench/dda_ac.spice"),
     ("benches/integ_noise.spice.j2", "bench/integ_noise.spice"),
+    ("benches/chopped.spice.j2", "bench/chopped.spice"),
 )
 
 # cap_cmim at typical: area and edge capacitance

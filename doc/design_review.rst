@@ -36,7 +36,7 @@ The plan of bias-wright was read against the specification tables before any des
      - The white-noise row is read at 20 kHz on the unchopped integrator, where flicker noise counts in full. Short sinks put the flicker corner near 300 kHz and the reading near 148 nV/rtHz.
      - Blocks ``white_noise``.
      - Noise at 20 kHz is computed with flicker included, the DDA's flicker corner is held at 2.5 kHz or below at the slow corner, sinks and sources are 4 to 8 um long, and the resistors' share is capped at 74 nV/rtHz.
-     - ``make size`` prints the noise at 20 kHz with flicker (54.3 nV/rtHz from the DDA, 60.3 nV/rtHz with the resistors at R = 500 kohm) and the flicker corner, and refuses a candidate whose corner is over 2.5 kHz or whose noise with the resistors is over 0.9 times the row (``tests/test_sizing.py``). No candidate reaches the corner: the chosen sizing's corner is 26.3 kHz, so the rule is listed as unmet in ``signoff/pending`` and ``doc/dda_sizing.md`` gives the three attempts made at the paper's point. ``doc/engine_check.md`` holds the noise prediction against a separate ngspice run. ``integ_noise`` at all 54 points after the own extraction gives 60.98 nV/rtHz at worst (ss_wcs, 125 C, 1.067 V, 0.4 V), and ``make predict`` holds the engine's noise to it within 5.2% at every point.
+     - ``make size`` prints the noise at 20 kHz with flicker (54.3 nV/rtHz from the DDA, 60.3 nV/rtHz with the resistors at R = 500 kohm) and the flicker corner, and refuses a candidate whose corner is over 2.5 kHz or whose noise with the resistors is over 0.9 times the row (``tests/test_sizing.py``). No candidate reaches the corner: the chosen sizing's corner is 26.3 kHz, so the rule is listed as unmet in ``signoff/pending`` and ``doc/dda_sizing.md`` gives the three attempts made at the paper's point. ``doc/engine_check.md`` holds the noise prediction against a separate ngspice run. ``integ_noise`` at all 54 points after the own extraction gives 61.00 nV/rtHz at worst (ss_wcs, 125 C, 1.067 V, 0.4 V), and ``make predict`` holds the engine's noise to it within 5.2% at every point.
    * - R6
      - An input common mode of 0 V fails at ff and 125 C, where the input devices need only 0.17 V to 0.23 V of VSG while the folding sink needs about 0.2 V. The output swing had been overstated.
      - Blocks ``dda_gain`` and ``dda_ugf`` at the low end of the range.
@@ -56,7 +56,7 @@ The plan of bias-wright was read against the specification tables before any des
      - CI time. On two cores the plan came to about two hours, and a chopped transient-noise run at a 10 ns step over 10 ms would take hours more.
      - Blocks CI within 60 minutes.
      - The chopped run uses trnoise steps of 50 ns or more with a ``minutes`` limit, ``.ci/run`` prints the time of each step, and ramps and sample counts are never shortened.
-     - ``.ci/run`` prints the step times on every run. The chopped run and the 2-core figures of the monitor are not built yet.
+     - ``.ci/run`` prints the step times on every run. The ``chopped`` testbench runs 10 ms at a trnoise step of 100 ns with ``minutes = 50``, about 23 minutes on one thread on the own extraction, in parallel with the other runs. The 2-core figures of the monitor are not built yet.
 
 Second review
 -------------

@@ -857,17 +857,34 @@ def terminal_contacts(layout, device):
     return boxes
 
 
+def transistors(devices):
+    """The fingers of each transistor: one model, W, L, gate and bulk, and one pair of drain and source nets."""
+    groups = {}
+    for device in sorted(devices, key=lambda item: item.ident):
+        if KIT_DEVICES[device.model] != "mos":
+            continue
+        nets = terminal_nets(device)
+        key = (device.model, round(device.params["W"], 4), round(device.params["L"], 4), nets["G"], nets["B"],
+               frozenset((nets["D"], nets["S"])))
+        groups.setdefault(key, []).append(device)
+    return list(groups.values())
+
+
 def resistances(layout, stack, names, result):
-    """Split each net into a node per MOS terminal, joined by its wire resistance."""
+    """Split each net into a node per transistor terminal, joined by its wire resistance."""
     tech, index, cuts = resistance_tech(stack)
     metal1 = index["Metal1"]
 
-    # Terminal contacts per net, in device order
+    # Terminal contacts per net; the fingers of one transistor share a node
+    owner = {}
+    for group in transistors(layout.devices):
+        for device in group:
+            owner[device.ident] = group[0].ident
     terminals = {}
     for device in sorted(layout.devices, key=lambda item: item.ident):
         for terminal, box in terminal_contacts(layout, device).items():
             net = dict(device.terminals)[terminal]
-            terminals.setdefault(net, []).append(((device.ident, terminal), box))
+            terminals.setdefault(net, []).append(((owner[device.ident], net), box))
 
     extractor = pex.RNetExtractor(layout.dbu)
     for net, entries in terminals.items():
@@ -884,26 +901,41 @@ def resistances(layout, stack, names, result):
                 geometry[layer] = region
         if metal1 not in geometry:
             continue
+        owners = list(dict.fromkeys(key for key, _ in entries))
+        if len(owners) < 2:
+            continue
         ports = [db.Polygon(box) for _, box in entries]
         network = extractor.extract(tech, geometry, {}, {metal1: ports})
-        reduced = reduce_network(network, len(entries))
+        reduced = reduce_network(network, [owners.index(key) for key, _ in entries])
 
         # The first terminal keeps the net's name; the others become NET__k
-        labels = [names[net]] + [f"{names[net]}__{number}" for number in range(1, len(entries))]
-        for (owner, _), label in zip(entries, labels):
-            result.nodes[owner] = label
+        labels = [names[net]] + [f"{names[net]}__{number}" for number in range(1, len(owners))]
+        for key, label in zip(owners, labels):
+            result.nodes[key] = label
         for first, second, value in reduced:
             result.resistors.append((labels[first], labels[second], value))
 
 
-def reduce_network(network, ports):
-    """Eliminate the inner nodes and return (port, port, ohms) between the ports."""
-    numbers, port_of = {}, {}
+def reduce_network(network, owners):
+    """Eliminate the inner nodes and return (owner, owner, ohms), where owners[port] names each port's node.
+
+    Ports of one owner, such as the fingers of one transistor, are joined
+    into a single node before the reduction.
+    """
+    ports = max(owners) + 1
+    numbers, port_of, shared = {}, {}, {}
+    size = 0
     for node in network.each_node():
-        numbers[node.object_id()] = len(numbers)
         if node.type() == pex.RNodeType.PolygonPort:
-            port_of[numbers[node.object_id()]] = node.port_index()
-    size = len(numbers)
+            target = owners[node.port_index()]
+            if target not in shared:
+                shared[target] = size
+                port_of[size] = target
+                size += 1
+            numbers[node.object_id()] = shared[target]
+        else:
+            numbers[node.object_id()] = size
+            size += 1
     rows, columns, values = [], [], []
     for element in network.each_element():
         first, second = numbers[element.a().object_id()], numbers[element.b().object_id()]
@@ -973,15 +1005,30 @@ def write_netlist(path, cell, ports, layout, names, parasitics, substrate_name, 
     def node(device, terminal, net):
         return parasitics.nodes.get((device.ident, terminal)) or net_name(names, net, substrate_name)
 
-    for count, device in enumerate(sorted(layout.devices, key=lambda item: item.ident)):
+    # Write each transistor once, its fingers in parallel with their mean junctions
+    fingers = {group[0].ident: group for group in transistors(layout.devices)}
+    lines_of = []
+    for device in sorted(layout.devices, key=lambda item: item.ident):
         kind = KIT_DEVICES[device.model]
+        if kind == "mos" and device.ident not in fingers:
+            continue
         terminals = terminal_nets(device)
         params = device.params
         if kind == "mos":
-            nodes = [node(device, key, terminals[key]) for key in ("D", "G", "S", "B")]
-            values = (f"w={spice_value(params['W'] * 1e-6)} l={spice_value(params['L'] * 1e-6)} ng=1 m=1 "
-                      f"as={spice_value(params['AS'] * 1e-12)} ad={spice_value(params['AD'] * 1e-12)} "
-                      f"ps={spice_value(params['PS'] * 1e-6)} pd={spice_value(params['PD'] * 1e-6)} pre_layout=0")
+            group = fingers[device.ident]
+            nodes = [node(device, terminals[key], terminals[key]) for key in ("D", "G", "S", "B")]
+            sums = {"AS": 0.0, "AD": 0.0, "PS": 0.0, "PD": 0.0}
+            for finger in group:
+                turned = terminal_nets(finger)["D"] != terminals["D"]
+                values = finger.params
+                sums["AS"] += values["AD" if turned else "AS"]
+                sums["AD"] += values["AS" if turned else "AD"]
+                sums["PS"] += values["PD" if turned else "PS"]
+                sums["PD"] += values["PS" if turned else "PD"]
+            mean = {key: value / len(group) for key, value in sums.items()}
+            values = (f"w={spice_value(params['W'] * 1e-6)} l={spice_value(params['L'] * 1e-6)} ng=1 m={len(group)} "
+                      f"as={spice_value(mean['AS'] * 1e-12)} ad={spice_value(mean['AD'] * 1e-12)} "
+                      f"ps={spice_value(mean['PS'] * 1e-6)} pd={spice_value(mean['PD'] * 1e-6)} pre_layout=0")
         elif kind == "res":
             nodes = [node(device, key, terminals[key]) for key in ("A", "B", "W")]
             values = (f"w={spice_value(params['w'] * 1e-6)} l={spice_value(params['l'] * 1e-6)} "
@@ -989,7 +1036,8 @@ def write_netlist(path, cell, ports, layout, names, parasitics, substrate_name, 
         else:
             nodes = [node(device, "A", terminals["A"]), node(device, "B", terminals["B"])]
             values = f"w={spice_value(params['w'] * 1e-6)} l={spice_value(params['l'] * 1e-6)}"
-        lines.append(f"X{count} {' '.join(nodes)} {device.model} {values}")
+        lines_of.append(f"{' '.join(nodes)} {device.model} {values}")
+    lines += [f"X{count} {text}" for count, text in enumerate(lines_of)]
 
     for count, (first, second, value) in enumerate(parasitics.resistors):
         lines.append(f"Rw{count} {first} {second} {value:.6g}")

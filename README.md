@@ -64,7 +64,7 @@ Each generator also writes `build/gds/CELL.nets.json`, which places the clock ne
 
 ## State of the blocks
 
-The integrator is sized by the engine at the point of least area that the area model finds at fs = 1 MHz, R = 500 kohm and C = 4 pF (`doc/area.md`). The `make signoff` run of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing. The brown-out monitor has its own configuration to come. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC, LVS and the rule script, and after extraction (the integrator by the own extractor, the other cells by Magic) every binding row of the integrator is met at all 54 points: `dda_gain` 61.89 dB and `dda_ugf` 1.423 MHz at worst, `white_noise` 60.98 nV/rtHz and `supply_current` 22.84 uA at worst. The integrator measures 124.3 um by 162.2 um, 20,162 um2 against the limits of 160,000 um2 and 80,000 um2 (stretch), and the area model priced it at 24,555 um2 (+21.8%). The three planted faults are caught:
+The integrator is sized by the engine at the point of least area that the area model finds at fs = 1 MHz, R = 500 kohm and C = 4 pF (`doc/area.md`). The `make signoff` run of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing. The brown-out monitor has its own configuration to come. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC, LVS and the rule script, and after extraction (the integrator by the own extractor, the other cells by Magic) every binding row of the integrator is met at all 54 points: `dda_gain` 61.89 dB and `dda_ugf` 1.423 MHz at worst, `white_noise` 61.00 nV/rtHz and `supply_current` 22.97 uA at worst. The integrator measures 124.3 um by 162.2 um, 20,162 um2 against the limits of 160,000 um2 and 80,000 um2 (stretch), and the area model priced it at 24,555 um2 (+21.8%). The three planted faults are caught:
 
 | Fault | Patch | Fails |
 |---|---|---|
@@ -72,7 +72,7 @@ The integrator is sized by the engine at the point of least area that the area m
 | the DDA ports `on` and `cmfb` shorted on Metal3 | `tests/faults/layout_short.patch` | `lvs` |
 | contacts 0.14 um apart in gate bars and guard rings | `tests/faults/cut_spacing.patch` | `drc` (Cnt.b) |
 
-The stretch row `dda_gain_feedback` is missed: 46.4 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (26.3 kHz) and Af of 54 dB (45.7 dB in the tables). Both stay on the open list. `make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. The brown-out monitor is not built yet, and `signoff/pending` lists it with every other open item.
+The stretch row `inband_noise` is measured by the `chopped` testbench, a 10 ms transient with trnoise sources that takes about 23 minutes; it gave 0.73 uV against 3.3 uV on the own extraction (`doc/integrator.md`). The stretch row `dda_gain_feedback` is missed: 46.4 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (26.3 kHz) and Af of 54 dB (45.7 dB in the tables). Both stay on the open list. `make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. The brown-out monitor is not built yet, and `signoff/pending` lists it with every other open item.
 
 ## Folders
 

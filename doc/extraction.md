@@ -29,7 +29,7 @@ The kit's deck runs in flat, net-only mode inside a small wrapper script. After 
 
 The layout's devices are then matched against the flattened schematic with KLayout's netlist comparer. Parallel transistors and series or parallel passives are merged for the comparison only, and each port is paired by name. When the comparer guesses wrong between two symmetric nets (the input choppers of the integrator are a case), the guessed pair is tried the other way round, up to eight times. Matched nets take the schematic's flattened name, in which `XDDA/fa` becomes `xdda_fa` as in Magic's netlist. Nets that the comparer merged away, such as the inner nodes of an rppd string, keep a generated name (`n66`).
 
-Every device is written as drawn, one finger per instance, with the kit's subcircuit names and the deck's own values: `w`, `l`, `as`, `ad`, `ps`, `pd` and `pre_layout=0` for MOS devices, `w`, `l` and `b` for rppd, and `w` and `l` for cap_cmim with the top plate first.
+The fingers of one transistor (one model, W, L, gate and bulk, and one pair of drain and source nets) are written as one instance with `m` set to their count and the mean of their junction values, because the 10 ms chopped transient took 40 minutes with a finger per instance and 23 minutes after the change (on a loaded and an idle machine, so the two are not a clean comparison). Every device carries the kit's subcircuit names and the deck's own values: `w`, `l`, `as`, `ad`, `ps`, `pd` and `pre_layout=0` for MOS devices, `w`, `l` and `b` for rppd, and `w` and `l` for cap_cmim with the top plate first.
 
 ### Layer stack
 
@@ -67,7 +67,7 @@ Some overlaps are left out because the kit's device models already contain them:
 
 ### Resistance
 
-The wire resistance of each net is extracted with `klayout.pex` (the `RNetExtractor` of KLayout 0.30) from Metal1 to TopMetal2 and the vias between them. Sheet resistances are the ITF's `RPSQ`, and a via's resistance is its `RPV` times its `AREA` divided by the drawn cut area. Every MOS drain, gate and source becomes a port at the box of its contacts on Metal1. The network is reduced to those ports by eliminating its inner nodes, and resistors above 1 Mohm are dropped.
+The wire resistance of each net is extracted with `klayout.pex` (the `RNetExtractor` of KLayout 0.30) from Metal1 to TopMetal2 and the vias between them. Sheet resistances are the ITF's `RPSQ`, and a via's resistance is its `RPV` times its `AREA` divided by the drawn cut area. Every MOS drain, gate and source becomes a port at the box of its contacts on Metal1, and the ports of the fingers of one transistor on one net are joined into one node. The network is reduced to those ports by eliminating its inner nodes, and resistors above 1 Mohm are dropped.
 
 The first terminal of a net (in the deck's device order) keeps the net's name, and the other terminals connect to `NET__1`, `NET__2` and so on. Pins, bulk terminals, rppd and cap_cmim terminals and all of the net's capacitance sit on the named node. Pieces that only poly or diffusion joins, and ports off the wires, are tied to the named node with 1 mohm. Contacts have no resistance, because the ITF's `Cont` and `ContIntActiv` lie below Metal1 and the ports sit on top of them.
 
@@ -96,8 +96,8 @@ Between the substrate and the bottom of Metal4 (4.46 um) the ITF stacks Trench (
 | figure | own netlist | limit |
 | --- | ---: | --- |
 | integrator wiring | 1414.6 fF (86.7% of Magic's 1632.6 fF) | at least half of Magic's |
-| white_noise, worst | 60.98 nV/rtHz | at most 105 |
-| supply_current, worst | 22.84 uA | at most 55 |
+| white_noise, worst | 61.00 nV/rtHz | at most 105 |
+| supply_current, worst | 22.97 uA | at most 55 |
 | area | 20,162 um2 | at most 160,000 |
 
 ## Comparison with Magic
@@ -118,10 +118,10 @@ The tables below were made by `compare` on the netlists of `make netlists layout
 
 | cell | devices | nets | resistors | capacitance (fF) | extract.py time (s) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| chopper | 8 | 8 | 24 | 38.4 | 3.5 |
-| cmfb | 24 | 15 | 48 | 109.1 | 3.9 |
-| dda | 110 | 26 | 853 | 519.9 | 5.2 |
-| integrator | 238 | 119 | 1036 | 1414.6 | 13.1 |
+| chopper | 8 | 8 | 24 | 38.4 | 3.6 |
+| cmfb | 24 | 15 | 48 | 109.1 | 5.0 |
+| dda | 110 | 26 | 76 | 519.9 | 6.1 |
+| integrator | 238 | 119 | 206 | 1414.6 | 15.1 |
 
 About 2.5 s of each time is the kit's deck.
 

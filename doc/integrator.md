@@ -78,6 +78,20 @@ The engine's on-resistance of the input chopper is read from the tables at a VDS
 | `idd_ua` | current drawn from `vdd`, which carries `ibias` as well |
 | `offset_mv` | the input offset that the servo holds, for information |
 
+## Testbench `chopped`
+
+`benches/chopped.spice.j2` measures the stretch row `inband_noise` at tt. It first runs the `.op` and `.noise` of `integ_noise` with the clocks held and splits the input-referred density into the resistors' share (4kTR of both resistors in series, measured by an `.ac` run and referred to the input by a second `.noise` run) and the DDA's share, whose white floor and 1/f coefficient come from the densities at 1 kHz and 10 kHz. It then sets two trnoise sources from these levels (`alter @vdda[trnoise]`), with a step of 100 ns. The DDA's source is multiplied by the chopper's sign before the input chopper, so that it reaches the DDA's input unchopped and the choppers move its flicker out of the band. The resistors' source is in series with `fp` and `fn`. A behavioural feedback from the outputs to `fp` and `fn` closes the loop with a pole near 80 kHz, so the output stays in range over the run.
+
+The transient runs 10 ms after 200 us of settling, with every clock running at fs. Its clocks are smooth tanh waveforms with edges of about 2 ns, because a `pulse` corner within femtoseconds of a trnoise sample stops the transient. A tone of 200 uV at 2 kHz gives the referral to the input. The post script `benches/chopped_fft.py` averages the record over 1 us, applies a Hann window and sums the 100 Hz bins up to 1 kHz into `inband_uv`. It also integrates the `.noise` density over the same band into `noise_inband_uv`, the unchopped figure. Because trnoise cannot be seeded, every run draws a new record, and one 10 ms record scatters by about 15% in rms, so the figure is a score and not a gate.
+
+| Run | Netlist | `inband_uv` | `.noise` over the band | Wall time |
+|---|---|---|---|---|
+| chopped | own extraction | 0.731 uV | 7.98 uV | 22.9 min |
+| chopped | schematic | 1.107 uV | 7.89 uV | 11.2 min |
+| choppers held | schematic | 6.62 uV | 7.89 uV | 8.9 min |
+
+The figures come from `signoff sim signoff/integrator.toml chopped --corner tt` runs of 2026-12-22 (with `--schematic` on the schematic, and `--at chopping=0` for the held run). The held run is the second calculation: its transient figure lies 16% under the integral of the `.noise` density, within the 20% that one record allows. Chopped, the record on the schematic is flat at about 31 nV/rtHz, which `.noise` predicts for the DDA's white floor and the resistors together (about 0.99 uV over 1 kHz). The extracted figure is about a third lower than that, and the cause has not been found. The extracted run takes about 23 minutes on one thread, so the bench has `minutes = 50`.
+
 ## Results after extraction
 
 The `make signoff` run of 2026-12-22 on this sizing extracts the integrator with the project's own extractor (`doc/extraction.md`) and the other three cells with Magic, and runs both testbenches at all 54 points on the extracted netlists. The four cells are clean in DRC and LVS, every planted fault is caught, and the run ends `SIGNOFF PASS`.
@@ -86,8 +100,8 @@ The `make signoff` run of 2026-12-22 on this sizing extracts the integrator with
 |---|---|---|---|
 | `dda_gain` | at least 60 dB | 61.89 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
 | `dda_ugf` | at least 1 MHz | 1.423 MHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
-| `white_noise` | at most 105 nV/rtHz | 60.98 nV/rtHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
-| `supply_current` | at most 55 uA | 22.84 uA | ff_bcs, 125 C, 1.3 V, 0.2 V |
+| `white_noise` | at most 105 nV/rtHz | 61.00 nV/rtHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
+| `supply_current` | at most 55 uA | 22.97 uA | ff_bcs, 125 C, 1.3 V, 0.2 V |
 | `area` | at most 160,000 um2 | 20,162 um2 | bounding box |
 | `area_small` (stretch) | at most 80,000 um2 | 20,162 um2 | bounding box |
 | `dda_gain_feedback` (stretch) | at least 60 dB | 46.44 dB, missed | ff_bcs, 125 C, 1.067 V, 0.2 V |
