@@ -11,7 +11,7 @@ SHELL := bash
 # Print how long a step took
 clock = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup tables size area area-check rules pex netlists layouts test check signoff predict gain-check clean
+.PHONY: all setup tables size area area-check rules pex netlists layouts test check signoff predict loop guide gain-check clean
 
 # Sizing rewrites designs/integrator.json; the planted faults patch that file
 # and rebuild only the netlists and layouts, so they never resize.
@@ -65,7 +65,7 @@ rules: layouts
 test: setup
 	@$(call clock,$(PYTHON) -m pytest -q,test)
 
-check: all test rules area-check signoff predict
+check: all test rules area-check signoff predict loop
 
 signoff: all pex
 	@for config in $(CONFIGS); do \
@@ -77,6 +77,15 @@ signoff: all pex
 
 predict: setup
 	@$(call clock,$(PYTHON) -m biaswright.predict,predict)
+
+# The modulator's loop with the ideal and the built first integrator, from the
+# last sign-off run's values; writes doc/loop.md and doc/loop_spectrum.png
+loop: setup
+	@$(call clock,$(PYTHON) -m biaswright.loop,loop)
+
+# Tables of sizes for the integrator's guide
+guide: setup
+	@$(call clock,$(PYTHON) -m biaswright.guide,guide)
 
 # Transients of the whole integrator with its clocks running, against dda_ac
 # on the schematic; writes doc/gain_check.md. Takes about five minutes.

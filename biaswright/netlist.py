@@ -20,6 +20,8 @@ RENDERS = (
     ("benches/dda_ac.spice.j2", "bench/dda_ac.spice"),
     ("benches/integ_noise.spice.j2", "bench/integ_noise.spice"),
     ("benches/chopped.spice.j2", "bench/chopped.spice"),
+    ("benches/integ_ac.spice.j2", "bench/integ_ac.spice"),
+    ("benches/integ_swing.spice.j2", "bench/integ_swing.spice"),
 )
 
 # cap_cmim at typical: area and edge capacitance

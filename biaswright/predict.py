@@ -93,7 +93,8 @@ def read_values(path: Path) -> dict:
             raise PredictError(f"{path}: line {line}: value {text!r} is not a finite number")
         if (row, where) in measured:
             raise PredictError(f"{path}: line {line}: second line for {row} at {where!r}")
-        measured[(row, where)] = {"value": value, "unit": unit, "line": line}
+        netlist = fields[header.index("netlist")] if "netlist" in header else None
+        measured[(row, where)] = {"value": value, "unit": unit, "line": line, "netlist": netlist}
     return measured
 
 

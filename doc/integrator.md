@@ -1,8 +1,8 @@
 # The integrator
 
-The integrator is the first stage of the delta-sigma front end and also its instrumentation amplifier (Delta-Sigma Modulator based Compact Sensor Signal Acquisition Front-end System, Section III.A and Section IV.A). The sensor input drives the DDA's signal pair directly, so the input impedance stays high and balanced. The DAC feedback enters through a resistor R into a feedback node, and a capacitor C from that node to each output closes the integrator around the DDA's feedback pair. Because gmf is about a quarter of gmi, the resistors' noise is referred to the input scaled down by gmf/gmi.
+The integrator is the first stage of the delta-sigma front end and also its instrumentation amplifier (Delta-Sigma Modulator based Compact Sensor Signal Acquisition Front-end System, Section III.A and Section IV.A). The sensor input drives the DDA's signal pair directly, so the input impedance stays high and balanced. The DAC feedback enters through a resistor R into a feedback node, and a capacitor C from that node to each output closes the integrator around the DDA's feedback pair. The sizing makes gmi about six times gmf (the ratio n = gmi/gmf from `dda_ac` is given under Clocked operation). The resistors' noise is referred to the input scaled down by gmf/gmi, to about a sixth of its voltage.
 
-The cell `integrator` contains the DDA, two transmission-gate choppers, the switched-capacitor CMFB, the two resistor strings and the two capacitor arrays. Its circuit is written once, in `biaswright/cells.py`, from which both `templates/integrator.spice.j2` and `biaswright/layout/integrator.py` take every device and net.
+The cell `integrator` contains the DDA, two transmission-gate choppers, the switched-capacitor CMFB, the two resistor strings and the two capacitor arrays. Its circuit is written once, in `biaswright/cells.py`, from which both `templates/integrator.spice.j2` and `biaswright/layout/integrator.py` take every device and net. Every size is held in `designs/integrator.json`, and `doc/integrator_sizes.md` lists each of them with the instances that carry it.
 
 ## Ports
 
@@ -14,7 +14,7 @@ The cell `integrator` contains the DDA, two transmission-gate choppers, the swit
 | `op`, `on` | output | integrator output, common mode set by `vcm` |
 | `vcm` | input | desired output common mode, half the supply |
 | `vbn` | output | the level that the CMFB's Cs is charged to, made inside by the DDA's replica of a top source; left open in use |
-| `ibias` | input | 1 uA sunk from the block's reference; counted in the supply current |
+| `ibias` | input | bias current sunk from the block's reference (`ibias_a` in the sizing file); counted in the supply current |
 | `ph1`, `ph2` | input | non-overlapping CMFB clocks at fs |
 | `chop`, `chop_b` | input | chopper clock at fch = fs and its complement |
 | `cmfb` | inout | the CMFB control node, brought out so that operating-point testbenches can hold the output common mode; left open in use |
@@ -23,36 +23,29 @@ Note that `vbn` is an output, not an input as first planned. No other block make
 
 ## Circuit
 
-| Instance | Cell | Between |
-|---|---|---|
-| `XCI` | `chopper` | the sensor input (`ip`, `in`) and the DDA's signal pair |
-| `XCF` | `chopper` | the feedback nodes (`xp`, `xn`) and the DDA's feedback pair |
-| `XDDA` | `dda` | with its own output chopper at the cascode sources |
-| `XCM` | `cmfb` | the outputs, `vcm`, `vbn` and the control node `cmfb` |
-| `XRP_1` to `XRP_8`, `XRN_1` to `XRN_8` | rppd | `fp` to `xp` and `fn` to `xn`, eight equal segments each |
-| `XCP_1` to `XCP_16`, `XCN_1` to `XCN_16` | cap_cmim | `xp` to `op` and `xn` to `on`, top plate at the feedback node |
+The input chopper `XCI` sits between the sensor input (`ip`, `in`) and the DDA's signal pair, and the feedback chopper `XCF` between the feedback nodes (`xp`, `xn`) and the DDA's feedback pair. `XDDA` is the DDA, with its own output chopper at the cascode sources, and `XCM` is the CMFB, which senses the outputs and drives `cmfb` from `vcm` and `vbn`. Each resistor is a string of equal rppd segments from `fp` to `xp` (`fn` to `xn`), and each capacitor is a set of equal cap_cmim units from `xp` to `op` (`xn` to `on`) with the top plate at the feedback node. The sizing file sets the number of segments (`r_segments`) and of units (`c_units`). The instance table in `doc/integrator_sizes.md` gives every instance, the ranges of the resistor and capacitor instances and the nets on their ports.
 
 Each chopper is four crossed transmission gates. With `chop` high, `a` passes to `ya` and `b` to `yb`; with `chop` low they cross. The output is demodulated inside the DDA, at the low-impedance sources of the cascodes, so the high-impedance outputs are never switched (design review S3). Four NMOS switches sit between the folding nodes and the NMOS cascode sources, and four PMOS switches between the top sources' drains and the PMOS cascode sources. Every chopper turns in the middle of a CMFB phase (Section IV.A, Fig. 6(d)).
 
-The CMFB has a sense capacitor Cc of 100 fF from each output to `cmfb` and a switched capacitor Cs on each side. In phase 1 Cs is charged between `vcm` and `vbn`, and in phase 2 it is put across Cc. The outputs then settle at `vcm` plus the difference between the top sources' gate voltage and `vbn`. The DDA's replica (MB7, one unit of the top source as a diode, fed by MB8, one unit of the sink mirror) makes `vbn` at the top sources' current density, so that difference stays small. Two inverters in the cell make the complements of `ph1` and `ph2` for the transmission gates.
+The CMFB has a sense capacitor Cc from each output to `cmfb` and a switched capacitor Cs on each side. In phase 1 Cs is charged between `vcm` and `vbn`, and in phase 2 it is put across Cc. The outputs then settle at `vcm` plus the difference between the top sources' gate voltage and `vbn`. The DDA's replica (MB7, copies of the top source's unit as a diode, fed by MB8, units of the sink mirror) makes `vbn` at the top sources' current density, so that difference stays small. Two inverters in the cell make the complements of `ph1` and `ph2` for the transmission gates.
 
 ## Sizing
 
-The engine (`make size`) sizes the switches, Cs, Cc, R and C together with the DDA and writes them to `designs/integrator.json`. Every switch is 0.13 um long.
+The engine (`make size`) sizes the switches, Cs, Cc, R and C together with the DDA and writes them to `designs/integrator.json`. The table below gives the rule behind each part and the keys that hold its size. The sizes themselves are in `doc/integrator_sizes.md`, which `python -m biaswright.guide` writes from the sizing file. `tests/test_guide.py` fails when that file no longer matches the committed sizing, so you run the generator again whenever `make size` writes a new sizing file.
 
-| Part | Rule at the slow corner | Size |
+| Part | Keys | Rule at the slow corner |
 |---|---|---|
-| Input choppers | two series switches add at most 15 nV/rtHz at either input common mode | 1 um NMOS and PMOS, 4.32 kohm and 13.8 nV/rtHz from the tables |
-| Output chopper | at most 10 mV across a switch at the cascode current | 1 um NMOS and PMOS |
-| CMFB switches | Cs settles within a tenth of half a period | 1 um NMOS and PMOS |
-| CMFB inverters | | 1 um NMOS, 2 um PMOS |
-| Replica | the top source's unit within 2% of the top source's current density, at most four copies | four top units, five sink units |
-| Cs | 1/(fs Cs) at least five times the largest Rout | 9 fF |
-| Cc | | 100 fF |
-| R | RC = Ts/G at fs = 1 MHz and G = 0.5, at the area model's point | 500 kohm in forty rppd segments of 12.5 kohm |
-| C | | 4 pF in four cap_cmim units of 1 pF |
+| Input choppers | `chopper.switch_n`, `chopper.switch_p` | two series switches add at most 15 nV/rtHz at either input common mode |
+| Output chopper | `dda.switch_n`, `dda.switch_p` | at most 10 mV across a switch at the cascode current |
+| CMFB switches | `cmfb.switch_n`, `cmfb.switch_p` | Cs settles within a tenth of half a period |
+| CMFB inverters | `cmfb.inverter_n`, `cmfb.inverter_p` | fixed in the engine |
+| Replica | `dda.replica`, `dda.bias_rep` | the top source's unit within 2% of the top sources' current density, at most four copies |
+| Cs | `integrator.cs_f` | the largest multiple of 0.5 fF for which 1/(fs Cs) is at least five times the largest Rout |
+| Cc | `integrator.cc_f` | fixed in the engine |
+| R | `integrator.r_ohm`, `integrator.r_segments` | RC = Ts/G with G = 0.5 at the area model's point of least area (`doc/area.md`), in equal rppd segments of at most 12.5 kohm |
+| C | `integrator.c_f`, `integrator.c_units` | the same RC, in an even number of equal cap_cmim units of at most 1.25 pF |
 
-The engine's on-resistance of the input chopper is read from the tables at a VDS of 50 mV. A separate ngspice operating point of the same transmission gate at ss, 125 C and 1.067 V, with 50 mV across it, gives 1.76 kohm at 0.2 V and 4.77 kohm at 0.4 V, against 4.32 kohm at worst from the tables. The tables scale a 10 um wide device, which overstates a 1 um one by about 10%. The noise of the two switches is then 14.5 nV/rtHz, still within the rule.
+The engine reads the on-resistance of the input chopper from the tables at a VDS of 50 mV and gives 4.32 kohm and 13.8 nV/rtHz for the two series switches at worst. A separate ngspice operating point of the same transmission gate at ss, 125 C and 1.067 V, with 50 mV across it, gives 1.76 kohm at 0.2 V and 4.77 kohm at 0.4 V. The tables scale a 10 um wide device, which overstates a switch this narrow by about 10%. The noise of the two switches is then 14.5 nV/rtHz, still within the rule.
 
 ## Layout
 
@@ -133,4 +126,4 @@ At the paper's point (R = 100 kohm, C = 20 pF) the choppers' share was 0.79 dB, 
 
 The loss therefore does not come from the switched nodes inside the DDA or from the overlap of `chop` and `chop_b`. The clocked output shows a short step at each chopper edge with a signal and none without it. A likely path is that C couples this step into the feedback node, where the feedback chopper turns it into a DC term against the signal. This has not been shown. The row `dda_gain` holds 61.89 dB at worst in `dda_ac`. With 1.9 dB less in clocked operation the integrator would be at about 60.0 dB at that point, at the row's limit, which has not been simulated.
 
-The output common mode lies from -34.8 mV to +30.4 mV from `vcm` over the 54 points, against the 30 mV that the report allows, and 4 of the 54 points lie outside. The report lists this as a miss. The replica now takes four copies of a top source on five sink units, which puts it within 2% of the top sources' current density (the engine gives -3.6 mV to +0.1 mV between `vbn` and the top sources' gate at the slow corner). The rest lies in the CMFB itself, most likely the charge that its 1 um switches inject into the 9 fF Cs. Without the replica the difference would be the whole span of the top sources' gate voltage over supply and corners, 0.64 V to 1.02 V (design review S2).
+The output common mode lies from -34.8 mV to +30.4 mV from `vcm` over the 54 points, against the 30 mV that the report allows, and 4 of the 54 points lie outside. The report lists this as a miss. The replica now takes enough copies of a top source and units of the sink to come within 2% of the top sources' current density (the engine gives -3.6 mV to +0.1 mV between `vbn` and the top sources' gate at the slow corner). The rest lies in the CMFB itself, most likely the charge that its switches inject into the small Cs. Without the replica the difference would be the whole span of the top sources' gate voltage over supply and corners, 0.64 V to 1.02 V (design review S2).
