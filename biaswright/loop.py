@@ -33,10 +33,15 @@ DC_BINS = 3
 TONE_HALF_WIDTH = 1
 SEED = 1
 
+# Runs stepped together; the bit streams of one batch take about 256 MB
+BATCH = 1024
+
 # Input levels in dB of the full scale DAC_V / (n N). The noise floor is
 # averaged over the lower ones, where one record's tones scatter the SQNR
-# by a dB or two from level to level.
+# by a dB or two from level to level, so each of them also runs at four
+# starting phases of the tone.
 FLOOR_LEVELS_DBFS = tuple(-50.0 + 2.5 * step for step in range(17))
+FLOOR_PHASES = tuple(step * math.pi / 4 for step in range(4))
 TOP_LEVELS_DBFS = (-8.0, -6.0, -5.0, -4.0, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0)
 LEVELS_DBFS = FLOOR_LEVELS_DBFS + TOP_LEVELS_DBFS
 
@@ -80,7 +85,6 @@ class Variant:
     n: float = 1.0
     noise_v_rthz: float = 0.0
     clip_v: tuple | None = None
-    phase: float = 0.0
 
 
 def state_space(variant: Variant, fs: float) -> tuple:
@@ -121,6 +125,7 @@ class Run:
     variant: Variant
     feedback: int
     level_dbfs: float
+    phase: float = 0.0
 
 
 def simulate(runs: list, fs: float, samples: int = SAMPLES, settle: int = SETTLE, seed: int = SEED) -> dict:
@@ -139,7 +144,7 @@ def simulate(runs: list, fs: float, samples: int = SAMPLES, settle: int = SETTLE
         ad[index], bd[index] = cache[key]
     reference = np.array([DAC_V / run.feedback for run in runs])
     amplitude = np.array([10 ** (run.level_dbfs / 20) * DAC_V / (run.variant.n * run.feedback) for run in runs])
-    phase = np.array([run.variant.phase for run in runs])
+    phase = np.array([run.phase for run in runs])
     sine, cosine = amplitude * np.cos(phase), amplitude * np.sin(phase)
     sigma = np.array([run.variant.noise_v_rthz * math.sqrt(fs / 2) for run in runs])
     low = np.array([run.variant.clip_v[0] if run.variant.clip_v else -np.inf for run in runs])
@@ -156,6 +161,7 @@ def simulate(runs: list, fs: float, samples: int = SAMPLES, settle: int = SETTLE
     x1 = np.zeros(count)
     x2 = np.zeros(count)
     peak = np.zeros(count)
+    first_peak = np.zeros(count)
     bits = np.empty((count, samples), dtype=np.int8)
     a00, a01, a10, a11 = ad[:, 0, 0], ad[:, 0, 1], ad[:, 1, 0], ad[:, 1, 1]
     bs0, bf0, bs1, bf1 = bd[:, 0, 0], bd[:, 0, 1], bd[:, 1, 0], bd[:, 1, 1]
@@ -176,7 +182,8 @@ def simulate(runs: list, fs: float, samples: int = SAMPLES, settle: int = SETTLE
         if step >= settle:
             bits[:, step - settle] = v
             np.maximum(peak, np.abs(x2) / reference, out=peak)
-    return {"bits": bits, "peak": peak, "tone_hz": tone_hz, "fs": fs}
+            np.maximum(first_peak, np.abs(x0), out=first_peak)
+    return {"bits": bits, "peak": peak, "first_peak": first_peak, "tone_hz": tone_hz, "fs": fs}
 
 
 def spectrum(bits: np.ndarray) -> np.ndarray:
@@ -264,6 +271,34 @@ FEEDTHROUGH_ROW = "loop_feedthrough"
 FIT_ROW = "loop_fit_error"
 SWING_ROWS = ("loop_swing_neg", "loop_swing_pos")
 TYPICAL = ("tt", {"temp": 27.0, "vdd": 1.2})
+
+
+def unity_ratio(transfer: Transfer, fs: float) -> float:
+    """Unity-gain frequency of the feedback port, Af p1, against G fs / (2 pi) of equation 3."""
+    return transfer.fb_gain * transfer.pole_hz / (GAIN * fs / (2 * math.pi))
+
+
+def gmf_r(transfer: Transfer) -> float:
+    """gmf R from the feed-through Af p1/wz, which is 1/(1 + gmf R)."""
+    feedthrough = transfer.fb_gain * transfer.pole_hz / transfer.zero_hz
+    if not 0 < feedthrough < 1:
+        raise LoopError(f"{transfer.name}: a feed-through of {feedthrough:.3g} does not give a positive gmf R")
+    return 1 / feedthrough - 1
+
+
+def recovered(transfer: Transfer, fs: float, gmf_scale: float = 1.0, fb_gain: float | None = None,
+              pole2_scale: float = 1.0) -> Transfer:
+    """The transfer with its unity-gain frequency brought back to G fs / (2 pi), by C.
+
+    The integrator's resistance is R + 1/gmf, and its zero lies at (1 + gmf R)
+    times its unity-gain frequency, so scaling C alone keeps gmf R, and gmf_scale
+    moves it. fb_gain raises Af where it is larger than the built one, and
+    pole2_scale moves the second pole.
+    """
+    unity = GAIN * fs / (2 * math.pi)
+    gain = transfer.fb_gain if fb_gain is None else max(fb_gain, transfer.fb_gain)
+    return Transfer(transfer.name, gain * transfer.n, gain, unity / gain, pole2_scale * transfer.pole2_hz,
+                    unity * (1 + gmf_scale * gmf_r(transfer)), transfer.sig_zero_hz)
 
 
 def read(path: Path) -> dict:
@@ -401,30 +436,71 @@ def variants(inputs: dict, fs: float) -> list:
     ]
 
 
-def sweep(variant_list: list, levels=LEVELS_DBFS, feedbacks=FEEDBACKS) -> list:
-    return [Run(variant, feedback, level) for variant in variant_list for feedback in feedbacks for level in levels]
+def recoveries(inputs: dict, fs: float) -> list:
+    """Each measured transfer with its unity-gain frequency restored, then gmf R doubled, Af at OSR and p2 doubled."""
+    found = []
+    for key, label in (("tt", "tt"), ("worst", "least feedback gain")):
+        transfer = inputs["transfers"][key]
+        found += [
+            Variant(f"{key}_unity", f"{label}, C scaled to restore the unity-gain frequency",
+                    transfer=recovered(transfer, fs), n=transfer.n),
+            Variant(f"{key}_gmf", f"{label}, as above with gmf R doubled",
+                    transfer=recovered(transfer, fs, 2.0), n=transfer.n),
+            Variant(f"{key}_osr", f"{label}, as above with Af at OSR",
+                    transfer=recovered(transfer, fs, 2.0, float(OSR)), n=transfer.n),
+            Variant(f"{key}_pole2", f"{label}, as above with the second pole doubled",
+                    transfer=recovered(transfer, fs, 2.0, float(OSR), 2.0), n=transfer.n),
+        ]
+    return found
 
 
-def floor_db(by_level: dict, levels=FLOOR_LEVELS_DBFS) -> float:
-    """S(Q)NR referred to a full-scale sine, from the noise power averaged over the lower levels."""
-    used = [level for level in levels if level in by_level]
+def sweep(variant_list: list, levels=LEVELS_DBFS, feedbacks=FEEDBACKS, phases=FLOOR_PHASES) -> list:
+    """Every level at every N; the floor levels at every phase, the others at the first."""
+    runs = []
+    for variant in variant_list:
+        for feedback in feedbacks:
+            for level in levels:
+                for phase in (phases if level in FLOOR_LEVELS_DBFS else phases[:1]):
+                    runs.append(Run(variant, feedback, level, phase))
+    return runs
+
+
+def floor_db(pairs: list, levels=FLOOR_LEVELS_DBFS) -> float:
+    """S(Q)NR referred to a full-scale sine, from the noise power averaged over the runs at the lower levels."""
+    used = [(level, snr) for level, snr in pairs if level in levels]
     if not used:
         raise LoopError("none of the floor levels was run")
-    noise = np.mean([10 ** ((level - by_level[level]) / 10) for level in used])
+    noise = np.mean([10 ** ((level - snr) / 10) for level, snr in used])
     return float(-10 * math.log10(noise))
 
 
-def analyse(runs: list, result: dict) -> dict:
-    """S(Q)NR, noise floor, state peak, best level and overload level of every variant at every N."""
+def floor_error_db(pairs: list, levels=FLOOR_LEVELS_DBFS) -> float:
+    """One standard error of the floor, from the scatter of the noise power over its runs."""
+    noise = np.array([10 ** ((level - snr) / 10) for level, snr in pairs if level in levels])
+    if len(noise) < 2:
+        raise LoopError(f"{len(noise)} runs at the floor levels, too few for a scatter")
+    error = np.std(noise, ddof=1) / math.sqrt(len(noise))
+    return float(10 * math.log10(1 + error / np.mean(noise)))
+
+
+def collect(runs: list, result: dict, table: dict):
+    """S(Q)NR, state peaks and floor runs of a batch, added to the table."""
     samples = result["bits"].shape[1]
     bins = band_bins(samples)
-    table = {}
     for index, run in enumerate(runs):
         power = spectrum(result["bits"][index].astype(float))
-        entry = table.setdefault(run.variant.name, {}).setdefault(run.feedback, {"levels": {}, "states": {}})
-        entry["levels"][run.level_dbfs] = snr_db(power, bins)
-        entry["states"][run.level_dbfs] = float(result["peak"][index])
+        entry = table.setdefault(run.variant.name, {}).setdefault(
+            run.feedback, {"levels": {}, "states": {}, "first": {}, "floor_runs": []})
+        snr = snr_db(power, bins)
+        entry["floor_runs"].append((run.level_dbfs, snr))
+        if run.phase == 0.0:
+            entry["levels"][run.level_dbfs] = snr
+            entry["states"][run.level_dbfs] = float(result["peak"][index])
+            entry["first"][run.level_dbfs] = float(result["first_peak"][index])
 
+
+def finish(table: dict) -> dict:
+    """Noise floor, best level and overload level of every variant at every N."""
     for by_feedback in table.values():
         for entry in by_feedback.values():
             levels = sorted(entry["levels"])
@@ -432,8 +508,19 @@ def analyse(runs: list, result: dict) -> dict:
             stable = [level for level in levels if entry["overload"] is None or level <= entry["overload"]]
             top = max(stable, key=lambda level: (entry["levels"][level], -level))
             entry["peak"] = (top, entry["levels"][top])
-            entry["floor"] = floor_db(entry["levels"])
+            entry["floor"] = floor_db(entry["floor_runs"])
+            entry["floor_error"] = floor_error_db(entry["floor_runs"])
     return table
+
+
+def run_all(runs: list, fs: float, batch: int = BATCH, **options) -> dict:
+    """Every run in batches, analysed as each batch ends."""
+    table = {}
+    for start in range(0, len(runs), batch):
+        part = runs[start:start + batch]
+        print(f"loop: runs {start + 1} to {start + len(part)} of {len(runs)}", flush=True)
+        collect(part, simulate(part, fs, **options), table)
+    return finish(table)
 
 
 def figures(table: dict, name: str, key: str) -> dict:
@@ -491,28 +578,29 @@ def level_table(table: dict, name: str, levels: list) -> list:
     return lines
 
 
-def plot(path: Path, runs: list, result: dict, table: dict, names: tuple):
+def plot(path: Path, variant_list: list, table: dict, names: tuple, fs: float):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    # Run again the N = 1 run at the peak level of each variant shown
+    chosen = [variant for name in names for variant in variant_list if variant.name == name]
+    runs = [Run(variant, 1, table[variant.name][1]["peak"][0]) for variant in chosen]
+    result = simulate(runs, fs)
+
     samples = result["bits"].shape[1]
-    fs = result["fs"]
     frequency = np.arange(samples // 2 + 1) * fs / samples
     figure, axes = pyplot.subplots(figsize=(7, 4))
-    for name in names:
-        level = table[name][1]["peak"][0]
-        index = next(i for i, run in enumerate(runs) if run.variant.name == name and run.feedback == 1
-                     and run.level_dbfs == level)
+    for index, run in enumerate(runs):
         power = spectrum(result["bits"][index].astype(float))
-        label = f"{runs[index].variant.label}, N = 1, {level:g} dBFS"
+        label = f"{run.variant.label}, N = 1, {run.level_dbfs:g} dBFS"
         axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), linewidth=0.6, label=label)
     axes.axvspan(frequency[DC_BINS], fs / (2 * OSR), color="0.85", zorder=0, label="signal band")
     axes.set_xlim(frequency[1], fs / 2)
-    axes.set_ylim(-200, 0)
+    axes.set_ylim(-220, 0)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Power per bin (dB of full scale)")
-    axes.legend(loc="lower right", fontsize=8)
+    axes.legend(loc="upper left", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
@@ -522,6 +610,15 @@ def plot(path: Path, runs: list, result: dict, table: dict, names: tuple):
 def leak_loss_db(pole_hz: float, band_hz: float) -> float:
     """In-band noise rise when a leak moves the first NTF zero from DC to the integrator pole."""
     return 10 * math.log10(1 + (5 / 3) * (pole_hz / band_hz) ** 2)
+
+
+def held_text(held: dict, fall: float, largest: int) -> str:
+    """How far in N the SNR of a full-scale sine holds within SPREAD_DB, in words."""
+    ranges = {name: "at N = 1 only" if held[name] == 1 else f"from N = 1 to N = {held[name]}"
+              for name in ("built", "white", "chopped")}
+    return (f"The SNR of a full-scale sine of the built integrator holds within {SPREAD_DB:g} dB of its value at "
+            f"N = 1 {ranges['built']} ({ranges['white']} with the white noise alone, {ranges['chopped']} with the "
+            f"chopped noise alone), and falls by {-fall:.1f} dB from N = 1 to N = {largest}.")
 
 
 def range_section(table: dict, n: float) -> list:
@@ -543,11 +640,9 @@ def range_section(table: dict, n: float) -> list:
         "",
         "Each figure is the floor defined above, the S(Q)NR of a full-scale sine, with n of the transfer at tt for the "
         "full scale. The integrator's noise is referred to the sensor input and does not scale with N, while the "
-        "full scale at the sensor input falls as 1/N. The SNR of a full-scale sine therefore holds within "
-        f"{SPREAD_DB:g} dB of its value at N = 1 up to N = {held['built']} for the built integrator "
-        f"(N = {held['white']} with the white noise alone, N = {held['chopped']} with the chopped noise alone), "
-        f"and falls by {-fall:.1f} dB from N = 1 to N = {max(floors['built'])}. The SQNR of the ideal loop holds up "
-        f"to N = {held['ideal']}. For a sensor of fixed amplitude the SNR of the built integrator spans "
+        "full scale at the sensor input falls as 1/N. " + held_text(held, fall, max(floors["built"])) +
+        f" The SQNR of the ideal loop holds within {SPREAD_DB:g} dB up to N = {held['ideal']}. "
+        "For a sensor of fixed amplitude the SNR of the built integrator spans "
         f"{spread_db(fixed):.1f} dB over N, so the gain N brings a small sensor signal to the loop's full range "
         "without a loss of SNR, but without a gain either once the integrator's noise exceeds the quantization noise. "
         "The reference paper's Table III shows the same fall with device noise: 80.1 dB at a feedback of 100 mV, "
@@ -556,8 +651,119 @@ def range_section(table: dict, n: float) -> list:
     return lines
 
 
-def report(table: dict, inputs: dict, variant_list: list, run_name: str, seconds: float, run_count: int,
-           plot_name: str) -> str:
+def moved_section(table: dict, inputs: dict, variant_list: list, changes: dict) -> list:
+    """Which figure of the built integrator moves the loop by more than MOVE_DB, in words."""
+    moved, still = [], []
+    for variant in variant_list[1:]:
+        if variant.noise_v_rthz > 0:
+            continue
+        change = changes[variant.name]
+        text = (f"{variant.label} ({change['floor'][1]:+.1f} dB on the floor, {change['peak'][1]:+.1f} dB on the peak, "
+                f"{change['overload'][1]:+.1f} dB on the overload level)")
+        if any(abs(change[key][1]) > MOVE_DB for key in ("floor", "peak", "overload")):
+            moved.append(text)
+        else:
+            still.append(text)
+    first = max(entry["first"][level] for entry in table["clip"].values() for level in entry["first"]
+                if entry["overload"] is None or level <= entry["overload"])
+    low, high = inputs["swing"]["low"][1], inputs["swing"]["high"][1]
+    lines = [""]
+    lines.append("Without noise, these move the SQNR or the overload level by more than 1 dB: "
+                 + ("; ".join(moved) if moved else "none") + ".")
+    lines.append("")
+    lines.append("These move them by 1 dB or less: " + ("; ".join(still) if still else "none") + ".")
+    noisy = [variant for variant in variant_list[1:] if variant.noise_v_rthz > 0]
+    lines += ["", "The noise sets the SNR at N = 1 under the ideal SQNR floor by "
+              + ", ".join(f"{table['ideal'][1]['floor'] - table[variant.name][1]['floor']:.1f} dB ({variant.label})"
+                          for variant in noisy)
+              + ". The chopped figure comes from one transient record whose noise sources cannot be seeded, so it "
+              "differs from run to run (`doc/integrator.md`)."]
+    lines += [
+        "",
+        f"Up to the overload level the first integrator's differential output peaks at {first * 1e3:.0f} mV, inside "
+        f"the swing of {low:.3f} V to {high:.3f} V at the slow corner, so the clip does not bind and the loop's "
+        "stability at the largest input is set by the quantizer, as in the ideal loop. The circuit noise sets the SNR "
+        "far below the SQNR, so a change of the SQNR by a few dB does not show in the SNR.",
+    ]
+    return lines
+
+
+def recovery_section(table: dict, inputs: dict, recovery_list: list) -> list:
+    """Floors with the unity-gain frequency restored, gmf R doubled and Af at OSR, and the sizes that give them."""
+    fs = inputs["fs"]
+    band = fs / (2 * OSR)
+    ideal = table["ideal"][1]["floor"]
+    resistance, capacitance = inputs["r_ohm"], inputs["c_f"]
+    lines = [
+        "| Variant | Af p1 against G fs / (2 pi) | gmf R | Af | p1 | floor | against the ideal loop |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    built = {"tt": inputs["transfers"]["tt"], "worst": inputs["transfers"]["worst"]}
+    rows = [("tt", built["tt"], "transfer at tt"), ("worst", built["worst"], "transfer at the least feedback gain")]
+    rows += [(variant.name, variant.transfer, variant.label) for variant in recovery_list]
+    for name, transfer, label in sorted(rows, key=lambda row: row[0].startswith("worst")):
+        floor = table[name][1]["floor"]
+        lines.append(f"| {label} | {unity_ratio(transfer, fs):.3f} | {gmf_r(transfer):.1f} "
+                     f"| {20 * math.log10(transfer.fb_gain):.1f} dB | {transfer.pole_hz:.0f} Hz | {floor:.1f} dB "
+                     f"| {floor - ideal:+.1f} dB |")
+
+    def verdict(name: str) -> str:
+        change = table[name][1]["floor"] - ideal
+        if abs(change) <= MOVE_DB:
+            return f"within {MOVE_DB:g} dB of the ideal loop ({change:+.1f} dB)"
+        return f"{-change:.1f} dB under the ideal loop"
+
+    text = []
+    for key, label in (("tt", "At tt"), ("worst", "At the least feedback gain")):
+        transfer = built[key]
+        ratio, product = unity_ratio(transfer, fs), gmf_r(transfer)
+        series = resistance / product
+        resistor = ratio * (resistance + series) - series
+        text.append(
+            f"{label} the integrator's unity-gain frequency Af p1 is {ratio:.3f} of the G fs / (2 pi) of equation 3 "
+            f"and gmf R is {product:.1f}. The integrator's resistance is R + 1/gmf, not R, so at this point its "
+            f"time constant is {ratio:.3f} of the intended one. C of {ratio * capacitance * 1e12:.2f} pF in place of "
+            f"{capacitance * 1e12:g} pF, or R of {resistor / 1e3:.0f} kohm in place of {resistance / 1e3:.0f} kohm "
+            f"(R + 1/gmf scaled by {ratio:.3f}), restores it and puts the floor {verdict(key + '_unity')}. "
+            f"Doubling gmf R as well, to {2 * product:.1f}, puts the floor {verdict(key + '_gmf')}, and Af raised "
+            f"to OSR on top of that puts it {verdict(key + '_osr')}.")
+    lines += ["", text[0], "", text[1]]
+    lines += [
+        "",
+        f"Doubling the second pole as well, to {2 * built['tt'].pole2_hz / 1e6:.2f} MHz at tt and "
+        f"{2 * built['worst'].pole2_hz / 1e6:.2f} MHz at the least feedback gain, puts the floor "
+        f"{verdict('tt_pole2')} at tt and {verdict('worst_pole2')} at the least feedback gain. The second pole is "
+        "the DDA's own, set by its output load and the UGF of the feedback pair.",
+    ]
+
+    tt, worst = built["tt"], built["worst"]
+    error = max(entry["floor_error"] for by_feedback in table.values() for entry in by_feedback.values())
+    lines += [
+        "",
+        "The unity-gain frequency moves with the corner, because R and C move with it and gmf with the bias, so "
+        "C can restore it at one corner only. gmf R doubles at the same R with twice gmf, or at the same gmf with "
+        "R doubled and C halved, which is the 1 Mohm and 2 pF point of the area front. The next point on the front "
+        "must therefore keep R + 1/gmf times C at Ts/G and raise gmf R where the floor must come back.",
+        "",
+        "The reference paper takes the loss from the leak to be small when A is near OSR or above (Section III.A). "
+        f"The built Af is {20 * math.log10(tt.fb_gain):.1f} dB ({tt.fb_gain:.0f}) at tt and "
+        f"{20 * math.log10(worst.fb_gain):.1f} dB ({worst.fb_gain:.0f}) at the least feedback gain, against OSR "
+        f"= {OSR}. The leak moves the first noise-transfer zero from DC to the pole p1, and over a band B the noise "
+        "then rises by 10 log10(1 + (5/3)(p1/B)^2), which is "
+        f"{leak_loss_db(tt.pole_hz, band):.2f} dB at tt ({tt.pole_hz:.0f} Hz) and "
+        f"{leak_loss_db(worst.pole_hz, band):.2f} dB at the least feedback gain ({worst.pole_hz:.0f} Hz). With Af at "
+        f"OSR and the unity-gain frequency restored the pole is {GAIN * fs / (2 * math.pi * OSR):.0f} Hz and the rise "
+        f"{leak_loss_db(GAIN * fs / (2 * math.pi * OSR), band):.2f} dB. The model agrees: in the table, Af at OSR "
+        f"moves the floor by {table['tt_osr'][1]['floor'] - table['tt_gmf'][1]['floor']:+.1f} dB at tt and "
+        f"{table['worst_osr'][1]['floor'] - table['worst_gmf'][1]['floor']:+.1f} dB at the least feedback gain. "
+        f"One standard error of a floor, from the scatter of its {len(FLOOR_LEVELS_DBFS) * len(FLOOR_PHASES)} runs, is "
+        f"{error:.2f} dB at most, so the difference of two floors is known to about {math.sqrt(2) * error:.1f} dB.",
+    ]
+    return lines
+
+
+def report(table: dict, inputs: dict, variant_list: list, recovery_list: list, run_name: str, seconds: float,
+           run_count: int, plot_name: str) -> str:
     fs = inputs["fs"]
     band = fs / (2 * OSR)
     tone_hz = TONE_BIN * fs / SAMPLES
@@ -567,7 +773,7 @@ def report(table: dict, inputs: dict, variant_list: list, run_name: str, seconds
     textbook = textbook_sqnr_db(0.0)
     ideal_floor = ideal[1]["floor"]
     peak_level, peak = ideal[1]["peak"]
-    path = inputs["path"]
+    path = shown_path(inputs["path"])
     tt, worst = inputs["transfers"]["tt"], inputs["transfers"]["worst"]
     changes = moves(table)
     shown = [-50.0, -40.0, -30.0, -20.0, -10.0, -6.0, -4.0, -3.0, -2.0, -1.0, -0.5, 0.0]
@@ -602,7 +808,8 @@ def report(table: dict, inputs: dict, variant_list: list, run_name: str, seconds
         "One record's in-band noise is made of tones that move with the level, so the SQNR of one level scatters by "
         "one or two dB. The table therefore also gives the floor: the noise power averaged over the "
         f"{len(FLOOR_LEVELS_DBFS)} levels from {min(FLOOR_LEVELS_DBFS):g} dBFS to {max(FLOOR_LEVELS_DBFS):g} dBFS, "
-        "expressed as the S(Q)NR of a full-scale sine. The loop counts as overloaded at a level where the second "
+        f"each run at {len(FLOOR_PHASES)} starting phases of the tone, and expressed as the S(Q)NR of a full-scale "
+        "sine. The tables by level give the runs at the first phase. The loop counts as overloaded at a level where the second "
         f"integrator's state passes {STATE_LIMIT:g} times the DAC level, and the overload level is the highest level "
         "below the first one that does.",
         "",
@@ -705,12 +912,13 @@ def report(table: dict, inputs: dict, variant_list: list, run_name: str, seconds
             f"| {change['overload'][1]:+.1f} dB (N = {change['overload'][0]}) | {', '.join(moved) if moved else 'no'} |")
     lines += [
         "",
-        f"The leak of the first integrator moves its noise-transfer zero from DC to the pole p1. Over a band B the "
-        "noise then rises by 10 log10(1 + (5/3)(p1/B)^2), which is "
-        f"{leak_loss_db(tt.pole_hz, band):.2f} dB at tt and {leak_loss_db(worst.pole_hz, band):.2f} dB at the least "
-        f"feedback gain. With Af equal to OSR the pole would be 1/(2 pi (OSR + 1) RC) = "
-        f"{1 / (2 * math.pi * (OSR + 1) * inputs['rc_s']):.0f} Hz and the rise "
-        f"{leak_loss_db(1 / (2 * math.pi * (OSR + 1) * inputs['rc_s']), band):.2f} dB.",
+    ]
+    lines += moved_section(table, inputs, variant_list, changes)
+    lines += ["", "## What recovers the floor", ""]
+    lines += recovery_section(table, inputs, recovery_list)
+    lines += [
+        "",
+        "## SNR against N and level",
         "",
         "SNR in dB with the white noise of integ_noise:",
         "",
@@ -732,6 +940,15 @@ def report(table: dict, inputs: dict, variant_list: list, run_name: str, seconds
     return "\n".join(lines)
 
 
+def shown_path(path: Path) -> str:
+    """A path inside the project relative to its root, any other as given."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT.resolve()))
+    except ValueError:
+        return str(path)
+
+
 def run_name(path: Path) -> str:
     """The sign-off run that wrote a values file, by its configuration and date."""
     path = Path(path)
@@ -745,6 +962,7 @@ def main(argv=None) -> int:
     parser.add_argument("--values", default=str(ROOT / "build" / "signoff" / "integrator" / "spec" / "values.csv"))
     parser.add_argument("--report", default=str(ROOT / "doc" / "loop.md"))
     parser.add_argument("--plot", default=str(ROOT / "doc" / "loop_spectrum.png"))
+    parser.add_argument("--run", help="words that name the sign-off run (default: its configuration and the file's date)")
     args = parser.parse_args(argv)
 
     # Read the design and the sign-off run's figures
@@ -760,31 +978,39 @@ def main(argv=None) -> int:
     inputs["rc_s"] = integrator["r_ohm"] * integrator["c_f"]
 
     # Run every variant at every N and level together
+    inputs["r_ohm"], inputs["c_f"] = integrator["r_ohm"], integrator["c_f"]
     variant_list = variants(inputs, fs)
-    runs = sweep(variant_list)
-    print(f"loop: {len(runs)} runs of {SETTLE + SAMPLES} clock periods, {len(variant_list)} variants")
+
+    # Without noise or clip every N gives the same bit stream, so the recoveries run at N = 1 only
+    try:
+        recovery_list = recoveries(inputs, fs)
+    except LoopError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    runs = sweep(variant_list) + sweep(recovery_list, feedbacks=(1,))
+    print(f"loop: {len(runs)} runs of {SETTLE + SAMPLES} clock periods, "
+          f"{len(variant_list) + len(recovery_list)} variants")
     start = time.perf_counter()
     try:
-        result = simulate(runs, fs)
-        table = analyse(runs, result)
+        table = run_all(runs, fs)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     seconds = time.perf_counter() - start
 
     # Print the figures by N
-    for variant in variant_list:
+    for variant in variant_list + recovery_list:
         for feedback, entry in sorted(table[variant.name].items()):
             overload = "none" if entry["overload"] is None else f"{entry['overload']:g} dBFS"
-            print(f"loop: {variant.name:8s} N = {feedback}  floor {entry['floor']:6.1f} dB  peak {entry['peak'][1]:6.1f} dB "
+            print(f"loop: {variant.name:12s} N = {feedback}  floor {entry['floor']:6.1f} dB  peak {entry['peak'][1]:6.1f} dB "
                   f"at {entry['peak'][0]:g} dBFS  overload {overload}")
     ideal_peaks = figures(table, "ideal", "peak")
     print(f"loop: ideal spread over N {spread_db(ideal_peaks):.2f} dB (limit {SPREAD_DB:g} dB)")
 
     # Write the report and the spectra
     report_path, plot_path = Path(args.report), Path(args.plot)
-    plot(plot_path, runs, result, table, ("ideal", "built"))
-    text = report(table, inputs, variant_list, run_name(args.values), seconds, len(runs),
+    plot(plot_path, variant_list, table, ("built", "ideal"), fs)
+    text = report(table, inputs, variant_list, recovery_list, args.run or run_name(args.values), seconds, len(runs),
                   plot_path.name if plot_path.parent == report_path.parent else str(plot_path))
     report_path.write_text(text)
     print(f"loop: wrote {report_path} and {plot_path} in {seconds:.1f} s")

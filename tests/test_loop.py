@@ -89,11 +89,27 @@ def test_overload_at_the_lowest_level_fails():
 
 
 def test_floor_averages_noise_power():
-    by_level = {-40.0: 80.0, -20.0: 103.0}
+    pairs = [(-40.0, 80.0), (-20.0, 103.0), (-3.0, 100.0)]
     expected = -10 * math.log10(0.5 * (10 ** (-120 / 10) + 10 ** (-123 / 10)))
-    assert loop.floor_db(by_level, (-40.0, -20.0)) == pytest.approx(expected)
+    assert loop.floor_db(pairs, (-40.0, -20.0)) == pytest.approx(expected)
     with pytest.raises(loop.LoopError, match="floor levels"):
-        loop.floor_db({-3.0: 110.0}, (-40.0, -20.0))
+        loop.floor_db([(-3.0, 110.0)], (-40.0, -20.0))
+
+
+def test_sweep_runs_floor_levels_at_every_phase():
+    runs = loop.sweep([loop.Variant("ideal", "ideal")], levels=(-50.0, -3.0), feedbacks=(1, 2))
+    assert [(run.feedback, run.level_dbfs) for run in runs].count((1, -50.0)) == len(loop.FLOOR_PHASES)
+    assert [(run.feedback, run.level_dbfs, run.phase) for run in runs].count((2, -3.0, 0.0)) == 1
+    assert len(runs) == 2 * (len(loop.FLOOR_PHASES) + 1)
+
+
+def test_batches_give_the_figures_of_one_batch():
+    variant = loop.Variant("ideal", "ideal")
+    runs = loop.sweep([variant], levels=(-20.0, -6.0, -3.0), feedbacks=(1,))
+    whole = loop.run_all(runs, FS, batch=len(runs), samples=4096, settle=256)
+    split = loop.run_all(runs, FS, batch=2, samples=4096, settle=256)
+    assert split["ideal"][1]["levels"] == whole["ideal"][1]["levels"]
+    assert split["ideal"][1]["floor"] == pytest.approx(whole["ideal"][1]["floor"])
 
 
 # First integrator
@@ -142,8 +158,8 @@ def test_fixed_seed_gives_the_same_figures_twice():
 def test_floor_against_the_textbook_estimate():
     # A factor of 2 in the noise power moves the floor by 3 dB
     variant = loop.Variant("ideal", "ideal")
-    runs = [loop.Run(variant, 1, level) for level in loop.FLOOR_LEVELS_DBFS]
-    table = loop.analyse(runs, loop.simulate(runs, FS))
+    runs = loop.sweep([variant], levels=loop.FLOOR_LEVELS_DBFS, feedbacks=(1,))
+    table = loop.run_all(runs, FS)
     floor = table["ideal"][1]["floor"]
     estimate = loop.textbook_sqnr_db(0.0)
     print(f"floor {floor:.2f} dB, textbook {estimate:.2f} dB")
@@ -241,3 +257,57 @@ def test_referred_adds_gain_of_n():
     assert found[1] == 80.0
     assert found[2] == pytest.approx(74.0 + 6.0206, abs=1e-3)
     assert found[8] == pytest.approx(62.0 + 18.0618, abs=1e-3)
+
+
+# Recovery of the built transfer
+
+BUILT = loop.Transfer("tt", 10 ** (67.0 / 20), 10 ** (51.4 / 20), 182.7, 1.79e6, 570e3, 74e3)
+
+
+def test_unity_ratio_by_hand():
+    assert loop.unity_ratio(BUILT, FS) == pytest.approx(10 ** (51.4 / 20) * 182.7 / (0.5e6 / (2 * math.pi)))
+
+
+def test_gmf_r_from_the_feedthrough():
+    feedthrough = BUILT.fb_gain * BUILT.pole_hz / BUILT.zero_hz
+    assert loop.gmf_r(BUILT) == pytest.approx(1 / feedthrough - 1)
+
+
+def test_gmf_r_refuses_a_feedthrough_of_one():
+    flat = loop.Transfer("flat", 100.0, 10.0, 1e3, 1e6, 1e4, 1e5)
+    with pytest.raises(loop.LoopError, match="feed-through"):
+        loop.gmf_r(flat)
+
+
+def test_recovered_transfer_restores_unity_and_scales_gmf_r():
+    product = loop.gmf_r(BUILT)
+    found = loop.recovered(BUILT, FS, 2.0)
+    assert loop.unity_ratio(found, FS) == pytest.approx(1.0)
+    assert loop.gmf_r(found) == pytest.approx(2 * product)
+    assert found.n == pytest.approx(BUILT.n)
+
+
+def test_recovered_transfer_raises_af_only_upward():
+    assert loop.recovered(BUILT, FS, 1.0, 500.0).fb_gain == pytest.approx(500.0)
+    assert loop.recovered(BUILT, FS, 1.0, 10.0).fb_gain == pytest.approx(BUILT.fb_gain)
+
+
+def test_floor_error_by_hand():
+    # Noise powers 1e-12 and 3e-12: mean 2e-12, standard error 1e-12, so 10 log10(1.5)
+    pairs = [(-40.0, 80.0), (-40.0, 40 - 10 * math.log10(3e-12) - 80), (-3.0, 10.0)]
+    assert loop.floor_error_db(pairs, (-40.0,)) == pytest.approx(10 * math.log10(1.5))
+
+
+def test_floor_error_of_one_run_fails():
+    with pytest.raises(loop.LoopError, match="too few"):
+        loop.floor_error_db([(-40.0, 80.0)], (-40.0,))
+
+
+def test_held_text_names_a_single_n_plainly():
+    text = loop.held_text({"built": 1, "white": 1, "chopped": 2}, -18.0, 8)
+    assert "at N = 1 only (at N = 1 only with the white noise alone, from N = 1 to N = 2 with" in text
+    assert "falls by 18.0 dB from N = 1 to N = 8" in text
+
+
+def test_recovered_transfer_moves_the_second_pole():
+    assert loop.recovered(BUILT, FS, 2.0, 500.0, 2.0).pole2_hz == pytest.approx(2 * BUILT.pole2_hz)

@@ -75,7 +75,7 @@ The engine reads the on-resistance of the input chopper from the tables at a VDS
 
 `benches/chopped.spice.j2` measures the stretch row `inband_noise` at tt. It first runs the `.op` and `.noise` of `integ_noise` with the clocks held and splits the input-referred density into the resistors' share (4kTR of both resistors in series, measured by an `.ac` run and referred to the input by a second `.noise` run) and the DDA's share, whose white floor and 1/f coefficient come from the densities at 1 kHz and 10 kHz. It then sets two trnoise sources from these levels (`alter @vdda[trnoise]`), with a step of 100 ns. The DDA's source is multiplied by the chopper's sign before the input chopper, so that it reaches the DDA's input unchopped and the choppers move its flicker out of the band. The resistors' source is in series with `fp` and `fn`. A behavioural feedback from the outputs to `fp` and `fn` closes the loop with a pole near 80 kHz, so the output stays in range over the run.
 
-The transient runs 10 ms after 200 us of settling, with every clock running at fs. Its clocks are smooth tanh waveforms with edges of about 2 ns, because a `pulse` corner within femtoseconds of a trnoise sample stops the transient. A tone of 200 uV at 2 kHz gives the referral to the input. The post script `benches/chopped_fft.py` averages the record over 1 us, applies a Hann window and sums the 100 Hz bins up to 1 kHz into `inband_uv`. It also integrates the `.noise` density over the same band into `noise_inband_uv`, the unchopped figure. Because trnoise cannot be seeded, every run draws a new record, and one 10 ms record scatters by about 15% in rms, so the figure is a score and not a gate.
+The transient runs 10 ms after 200 us of settling, with every clock running at fs. Its clocks are smooth tanh waveforms with edges of about 2 ns, because a `pulse` corner within femtoseconds of a trnoise sample stops the transient. A tone of 200 uV at 2 kHz gives the referral to the input. The post script `benches/chopped_fft.py` averages the record over 1 us, applies a Hann window and sums the 100 Hz bins up to 1 kHz into `inband_uv`. It also integrates the `.noise` density over the same band into `noise_inband_uv`, the unchopped figure. Because trnoise cannot be seeded, every run draws a new record, so the figure of one run is a score and not a gate.
 
 | Run | Netlist | `inband_uv` | `.noise` over the band | Wall time |
 |---|---|---|---|---|
@@ -83,7 +83,39 @@ The transient runs 10 ms after 200 us of settling, with every clock running at f
 | chopped | schematic | 1.107 uV | 7.89 uV | 11.2 min |
 | choppers held | schematic | 6.62 uV | 7.89 uV | 8.9 min |
 
-The figures come from `signoff sim signoff/integrator.toml chopped --corner tt` runs of 2026-12-22 (with `--schematic` on the schematic, and `--at chopping=0` for the held run). The held run is the second calculation: its transient figure lies 16% under the integral of the `.noise` density, within the 20% that one record allows. Chopped, the record on the schematic is flat at about 31 nV/rtHz, which `.noise` predicts for the DDA's white floor and the resistors together (about 0.99 uV over 1 kHz). The extracted figure is about a third lower than that, and the cause has not been found. The extracted run takes about 23 minutes on one thread, so the bench has `minutes = 50`.
+The figures come from `signoff sim signoff/integrator.toml chopped --corner tt` runs of 2026-12-22 (with `--schematic` on the schematic, and `--at chopping=0` for the held run). The held run is the second calculation: its transient figure lies 16% under the integral of the `.noise` density, within the 20% that one record allows. Chopped, the record on the schematic is flat at about 31 nV/rtHz, which `.noise` predicts for the DDA's white floor and the resistors together (about 0.99 uV over 1 kHz). The first extracted figure was about a third lower than that. The later runs below show that it was a low draw. The extracted run takes about 23 minutes on one thread, so the bench has `minutes = 50`.
+
+Five runs of the extracted integrator at the same design show how far one record scatters.
+
+| Run | `inband_uv` |
+|---|---|
+| `signoff sim`, 2026-12-22 | 0.731 uV |
+| `make signoff` at commit 369ae42, 2026-12-23 | 1.389 uV |
+| `signoff sim`, 2026-12-23, first of three | 0.633 uV |
+| `signoff sim`, 2026-12-23, second of three | 1.068 uV |
+| `signoff sim`, 2026-12-23, third of three | 0.731 uV |
+
+Their power mean is 0.95 uV, within 4% of the 0.99 uV that `.noise` predicts, but single runs lie from 0.64 to 1.40 times that figure. This is far wider than the 15% that was assumed for one 10 ms record before these runs. A figure that must be known within 20% therefore needs the power mean of several runs or a longer record. The loop model takes the figure of the sign-off run that it reads, and `doc/loop.md` names that run.
+
+## Testbenches `integ_ac` and `integ_swing`
+
+These two testbenches give the figures of the built integrator that the loop model takes (`make loop`, `doc/loop.md`). Both run on the extracted integrator with the clocks held, the ideal common-mode loop of `integ_noise` and, in `integ_ac`, its offset servo.
+
+`integ_ac` drives the feedback port and then the signal port with a differential AC source and records both responses from 1 Hz to 100 MHz. `benches/integ_ac_fit.py` fits the two together from 1 Hz to 1 MHz (the clock) with two shared poles, a right-half-plane zero on the feedback port and a zero on the signal port, and prints the fitted figures and the worst error of the fit. Above the clock the extracted integrator has more poles than this model holds, so the fit is not taken there. `integ_swing` sweeps the signal port in DC by 3 mV either side of zero with the feedback port at the DAC level, where the integrator runs at its open-loop gain, and `benches/integ_swing_gain.py` gives the differential output on each side at which the incremental gain has fallen to half its peak.
+
+The rows `loop_*` record these figures in `spec/values.csv`, without a limit. The fitted figures were compared once with the engine's model (`biaswright/sizing/model.py` on the device tables), and the swing with the engine's saturation margins and with the same sweep on the schematic. The figures below come from `signoff sim` runs of 2026-12-23 on the extracted integrator at R = 500 kohm.
+
+| Figure | Testbench | Engine's model | Ratio |
+|---|---|---|---|
+| right-half-plane zero at tt, near gmf/(2 pi C) | 570 kHz | 689 kHz (gmf = 17.3 uS) | 0.83 |
+| the same at ff_bcs, 125 C, 1.067 V | 498 kHz | 551 kHz (gmf = 13.9 uS) | 0.90 |
+| feed-through 1/(1 + gmf R) at tt | 0.119 | 0.104 | 1.15 |
+| n = Ai/Af at tt | 6.03 | 6.07 (gmi/gmf) | 0.99 |
+| pole at tt against 1/(2 pi (Af + 1)(R + 1/gmf) C), Af from the fit | 182.7 Hz | 191 Hz | 0.96 |
+| differential swing at ss_wcs, 0.2 V | ±0.265 V | ±0.143 V to ±0.299 V | inside |
+| differential swing at tt, 0.2 V | ±0.568 V | ±0.415 V to ±0.602 V | inside |
+
+The engine's swing is twice the saturation margin (VDS less the table's Vdsat) of the output cascode that leaves saturation first, and, as the upper bound, twice the margin of both devices of the stack on the narrower side. The schematic gives the same swing at ss_wcs as the extraction (±0.265 V at both input common modes). Note that the pole sits at about 0.87 times 1/(2 pi (Af + 1) RC) because the integrator's resistance is R + 1/gmf rather than R, with gmf R of about 7. The same factor sets the integrator's unity-gain frequency, which `doc/loop.md` takes up.
 
 ## Results after extraction
 
