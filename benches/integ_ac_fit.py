@@ -20,6 +20,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from wrdata import read_columns
+
 FEEDBACK = "integ_ac_fb.txt"
 SIGNAL = "integ_ac_sig.txt"
 FEEDBACK_COLUMNS = ["frequency", "h_f", "h_f"]
@@ -48,33 +50,8 @@ class ResponseError(RuntimeError):
 
 
 def read_response(path: Path, names: list) -> tuple:
-    """Frequencies and complex values of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ResponseError(f"{path}: not written")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise ResponseError(f"{path}: empty")
-    lines = text.splitlines()
-    header = lines[0].split()
-    if header != names:
-        raise ResponseError(f"{path}: expected the columns {' '.join(names)}, found '{' '.join(header)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise ResponseError(f"{path}: line {number} holds {len(fields)} columns, not {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ResponseError(f"{path}: line {number} is not numeric: '{line.strip()}'") from None
-    if len(rows) < len(NAMES):
-        raise ResponseError(f"{path}: {len(rows)} rows, too few for a fit of {len(NAMES)} parameters")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ResponseError(f"{path}: holds values that are not numbers")
+    """Frequencies and complex values of a wrdata file."""
+    data = read_columns(path, names, len(NAMES), ResponseError)
     frequency = data[:, 0]
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise ResponseError(f"{path}: the frequencies are not positive and rising")

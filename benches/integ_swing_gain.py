@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import read_columns
+
 SWEEP = "integ_swing.txt"
 COLUMNS = ["v-sweep", "vout"]
 
@@ -20,32 +22,8 @@ class SweepError(RuntimeError):
 
 
 def read_sweep(path: Path) -> tuple:
-    """Input and differential output of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path}: not written")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise SweepError(f"{path}: empty")
-    header = lines[0].split()
-    if header != COLUMNS:
-        raise SweepError(f"{path}: expected the columns {' '.join(COLUMNS)}, found '{' '.join(header)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(COLUMNS):
-            raise SweepError(f"{path}: line {number} holds {len(fields)} columns, not {len(COLUMNS)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise SweepError(f"{path}: line {number} is not numeric: '{line.strip()}'") from None
-    if len(rows) < 5:
-        raise SweepError(f"{path}: {len(rows)} points, too few for a swing")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SweepError(f"{path}: holds values that are not numbers")
+    """Input and differential output of the sweep."""
+    data = read_columns(path, COLUMNS, 5, SweepError)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise SweepError(f"{path}: the input does not rise from point to point")
     return data[:, 0], data[:, 1]

@@ -3,7 +3,9 @@
 import argparse
 import math
 import sys
+import os
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -150,39 +152,75 @@ def simulate(runs: list, fs: float, samples: int = SAMPLES, settle: int = SETTLE
     low = np.array([run.variant.clip_v[0] if run.variant.clip_v else -np.inf for run in runs])
     high = np.array([run.variant.clip_v[1] if run.variant.clip_v else np.inf for run in runs])
 
+    noisy = bool(np.any(sigma > 0))
+    clipped = bool(np.any(np.isfinite(low) | np.isfinite(high)))
+
     # One seeded noise record serves every run, scaled by its density
     total = settle + samples
     rng = np.random.default_rng(seed)
-    noise = rng.standard_normal(total) if np.any(sigma > 0) else np.zeros(total)
+    noise = rng.standard_normal(total) if noisy else np.zeros(total)
     angle = 2 * np.pi * tone_hz * np.arange(total) / fs
     tone, quadrature = np.sin(angle), np.cos(angle)
+
+    # Contiguous per-run coefficients, the DAC's folded into its level
+    a00, a01, a10, a11 = (np.ascontiguousarray(ad[:, row, column]) for row in (0, 1) for column in (0, 1))
+    bs0, bs1 = np.ascontiguousarray(bd[:, 0, 0]), np.ascontiguousarray(bd[:, 1, 0])
+    bf0, bf1 = bd[:, 0, 1] * reference, bd[:, 1, 1] * reference
+    second = GAIN * reference
+    inverse = 1 / reference
 
     x0 = np.zeros(count)
     x1 = np.zeros(count)
     x2 = np.zeros(count)
     peak = np.zeros(count)
     first_peak = np.zeros(count)
-    bits = np.empty((count, samples), dtype=np.int8)
-    a00, a01, a10, a11 = ad[:, 0, 0], ad[:, 0, 1], ad[:, 1, 0], ad[:, 1, 1]
-    bs0, bf0, bs1, bf1 = bd[:, 0, 0], bd[:, 0, 1], bd[:, 1, 0], bd[:, 1, 1]
+    v = np.empty(count)
+    sensor = np.empty(count)
+    swap = np.empty(count)
+    term = np.empty(count)
+    # Bits are stored one period a row, so that each step writes one contiguous row
+    rows = np.empty((samples, count), dtype=np.int8)
+
+    def add(target, left, right):
+        np.multiply(left, right, out=term)
+        target += term
 
     for step in range(total):
-        # Quantize and feed back
-        v = np.where(x2 >= 0, 1.0, -1.0)
-        dac = v * reference
-        sensor = sine * tone[step] + cosine * quadrature[step] + sigma * noise[step]
+        # Quantize
+        np.greater_equal(x2, 0.0, out=swap)
+        np.multiply(swap, 2.0, out=v)
+        v -= 1.0
+        np.multiply(sine, tone[step], out=sensor)
+        add(sensor, cosine, quadrature[step])
+        if noisy:
+            add(sensor, sigma, noise[step])
 
         # Second integrator samples the first at this edge
-        x2 = x2 + GAIN * (x0 - dac)
+        add(x2, GAIN, x0)
+        np.multiply(second, v, out=term)
+        x2 -= term
 
         # First integrator over one period with both inputs held
-        x0, x1 = a00 * x0 + a01 * x1 + bs0 * sensor + bf0 * dac, a10 * x0 + a11 * x1 + bs1 * sensor + bf1 * dac
-        np.clip(x0, low, high, out=x0)
+        np.multiply(a00, x0, out=swap)
+        add(swap, a01, x1)
+        add(swap, bs0, sensor)
+        add(swap, bf0, v)
+        x1 *= a11
+        add(x1, a10, x0)
+        add(x1, bs1, sensor)
+        add(x1, bf1, v)
+        x0, swap = swap, x0
+        if clipped:
+            np.clip(x0, low, high, out=x0)
 
         if step >= settle:
-            bits[:, step - settle] = v
-            np.maximum(peak, np.abs(x2) / reference, out=peak)
-            np.maximum(first_peak, np.abs(x0), out=first_peak)
+            rows[step - settle] = v
+            np.abs(x2, out=term)
+            term *= inverse
+            np.maximum(peak, term, out=peak)
+            np.abs(x0, out=term)
+            np.maximum(first_peak, term, out=first_peak)
+    bits = np.ascontiguousarray(rows.T)
     return {"bits": bits, "peak": peak, "first_peak": first_peak, "tone_hz": tone_hz, "fs": fs}
 
 
@@ -454,6 +492,13 @@ def recoveries(inputs: dict, fs: float) -> list:
     return found
 
 
+def feedbacks_of(variant: Variant) -> tuple:
+    """Every N for the ideal loop and for a variant with noise or clip, N = 1 for any other."""
+    if variant.transfer is None or variant.noise_v_rthz > 0 or variant.clip_v is not None:
+        return FEEDBACKS
+    return FEEDBACKS[:1]
+
+
 def sweep(variant_list: list, levels=LEVELS_DBFS, feedbacks=FEEDBACKS, phases=FLOOR_PHASES) -> list:
     """Every level at every N; the floor levels at every phase, the others at the first."""
     runs = []
@@ -483,20 +528,24 @@ def floor_error_db(pairs: list, levels=FLOOR_LEVELS_DBFS) -> float:
     return float(10 * math.log10(1 + error / np.mean(noise)))
 
 
-def collect(runs: list, result: dict, table: dict):
-    """S(Q)NR, state peaks and floor runs of a batch, added to the table."""
-    samples = result["bits"].shape[1]
-    bins = band_bins(samples)
-    for index, run in enumerate(runs):
-        power = spectrum(result["bits"][index].astype(float))
+def measure(runs: list, fs: float, options: dict) -> list:
+    """S(Q)NR and state peaks of each run of a batch."""
+    result = simulate(runs, fs, **options)
+    bins = band_bins(result["bits"].shape[1])
+    return [(snr_db(spectrum(result["bits"][index].astype(float)), bins), float(result["peak"][index]),
+             float(result["first_peak"][index])) for index in range(len(runs))]
+
+
+def collect(runs: list, figures_of_runs: list, table: dict):
+    """Figures of a batch, added to the table."""
+    for run, (snr, peak, first) in zip(runs, figures_of_runs):
         entry = table.setdefault(run.variant.name, {}).setdefault(
             run.feedback, {"levels": {}, "states": {}, "first": {}, "floor_runs": []})
-        snr = snr_db(power, bins)
         entry["floor_runs"].append((run.level_dbfs, snr))
         if run.phase == 0.0:
             entry["levels"][run.level_dbfs] = snr
-            entry["states"][run.level_dbfs] = float(result["peak"][index])
-            entry["first"][run.level_dbfs] = float(result["first_peak"][index])
+            entry["states"][run.level_dbfs] = peak
+            entry["first"][run.level_dbfs] = first
 
 
 def finish(table: dict) -> dict:
@@ -513,13 +562,21 @@ def finish(table: dict) -> dict:
     return table
 
 
-def run_all(runs: list, fs: float, batch: int = BATCH, **options) -> dict:
-    """Every run in batches, analysed as each batch ends."""
+def run_all(runs: list, fs: float, batch: int = BATCH, workers: int = 1, **options) -> dict:
+    """Every run in batches of equal size, one process a batch, analysed as each batch ends."""
+    count = max(workers, math.ceil(len(runs) / batch))
+    count = workers * math.ceil(count / workers)
+    size = math.ceil(len(runs) / count)
+    parts = [runs[start:start + size] for start in range(0, len(runs), size)]
+    print(f"loop: {len(runs)} runs in {len(parts)} batches on {workers} processes", flush=True)
     table = {}
-    for start in range(0, len(runs), batch):
-        part = runs[start:start + batch]
-        print(f"loop: runs {start + 1} to {start + len(part)} of {len(runs)}", flush=True)
-        collect(part, simulate(part, fs, **options), table)
+    if workers == 1:
+        for part in parts:
+            collect(part, measure(part, fs, options), table)
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            for part, found in zip(parts, pool.map(measure, parts, [fs] * len(parts), [options] * len(parts))):
+                collect(part, found, table)
     return finish(table)
 
 
@@ -763,7 +820,7 @@ def recovery_section(table: dict, inputs: dict, recovery_list: list) -> list:
 
 
 def report(table: dict, inputs: dict, variant_list: list, recovery_list: list, run_name: str, seconds: float,
-           run_count: int, plot_name: str) -> str:
+           workers: int, run_count: int, plot_name: str) -> str:
     fs = inputs["fs"]
     band = fs / (2 * OSR)
     tone_hz = TONE_BIN * fs / SAMPLES
@@ -886,7 +943,8 @@ def report(table: dict, inputs: dict, variant_list: list, recovery_list: list, r
         "",
         "The noise enters as one seeded white source at the sensor input, of the density given, and the swing as a "
         "clip of the first integrator's differential output at the end of each period. Each variant below adds one "
-        "of these to the ideal loop, and the last adds them together.",
+        "of these to the ideal loop, and the last adds them together. Without noise or clip every N gives the same "
+        "bit stream, as the ideal loop shows, so the transfers alone run at N = 1 only.",
         "",
         "| Variant | N | floor | peak | at | overload |",
         "|---|---|---|---|---|---|",
@@ -934,7 +992,8 @@ def report(table: dict, inputs: dict, variant_list: list, recovery_list: list, r
         "",
         f"![Output spectra]({plot_name})",
         "",
-        f"The model ran {run_count} runs of {SETTLE + SAMPLES} clock periods in {seconds:.1f} s on one core.",
+        f"The model ran {run_count} runs of {SETTLE + SAMPLES} clock periods in {seconds:.1f} s on {workers} "
+        f"{'process' if workers == 1 else 'processes'}.",
         "",
     ]
     return "\n".join(lines)
@@ -981,18 +1040,21 @@ def main(argv=None) -> int:
     inputs["r_ohm"], inputs["c_f"] = integrator["r_ohm"], integrator["c_f"]
     variant_list = variants(inputs, fs)
 
-    # Without noise or clip every N gives the same bit stream, so the recoveries run at N = 1 only
+    # Without noise or clip every N gives the same bit stream, so only the
+    # ideal loop, which shows it, runs at every N with them
     try:
         recovery_list = recoveries(inputs, fs)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    runs = sweep(variant_list) + sweep(recovery_list, feedbacks=(1,))
+    runs = [run for variant in variant_list for run in sweep([variant], feedbacks=feedbacks_of(variant))]
+    runs += sweep(recovery_list, feedbacks=(1,))
     print(f"loop: {len(runs)} runs of {SETTLE + SAMPLES} clock periods, "
           f"{len(variant_list) + len(recovery_list)} variants")
+    workers = len(os.sched_getaffinity(0))
     start = time.perf_counter()
     try:
-        table = run_all(runs, fs)
+        table = run_all(runs, fs, workers=workers)
     except LoopError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -1010,7 +1072,8 @@ def main(argv=None) -> int:
     # Write the report and the spectra
     report_path, plot_path = Path(args.report), Path(args.plot)
     plot(plot_path, variant_list, table, ("built", "ideal"), fs)
-    text = report(table, inputs, variant_list, recovery_list, args.run or run_name(args.values), seconds, len(runs),
+    text = report(table, inputs, variant_list, recovery_list, args.run or run_name(args.values), seconds, workers,
+                  len(runs),
                   plot_path.name if plot_path.parent == report_path.parent else str(plot_path))
     report_path.write_text(text)
     print(f"loop: wrote {report_path} and {plot_path} in {seconds:.1f} s")

@@ -2,11 +2,16 @@
 
 import importlib.util
 import math
+import sys
 
 import numpy as np
 import pytest
 
 from biaswright import ROOT
+
+
+# The post scripts import their neighbours, as they do when signoff runs them
+sys.path.insert(0, str(ROOT / "benches"))
 
 
 def load(name: str):

@@ -112,6 +112,23 @@ def test_batches_give_the_figures_of_one_batch():
     assert split["ideal"][1]["floor"] == pytest.approx(whole["ideal"][1]["floor"])
 
 
+def test_two_processes_give_the_figures_of_one():
+    variant = loop.Variant("noisy", "noisy", n=6.0, noise_v_rthz=50e-9)
+    runs = loop.sweep([variant], levels=(-20.0, -6.0, -3.0), feedbacks=(1, 8))
+    alone = loop.run_all(runs, FS, samples=4096, settle=256)
+    shared = loop.run_all(runs, FS, workers=2, samples=4096, settle=256)
+    for feedback in (1, 8):
+        assert shared["noisy"][feedback]["levels"] == alone["noisy"][feedback]["levels"]
+
+
+def test_only_noise_or_clip_runs_at_every_n():
+    transfer = loop.Transfer("t", 2000.0, 300.0, 250.0, 3e6, 570e3, 80e3)
+    assert loop.feedbacks_of(loop.Variant("ideal", "ideal")) == loop.FEEDBACKS
+    assert loop.feedbacks_of(loop.Variant("t", "t", transfer=transfer)) == (1,)
+    assert loop.feedbacks_of(loop.Variant("t", "t", transfer=transfer, clip_v=(-0.3, 0.3))) == loop.FEEDBACKS
+    assert loop.feedbacks_of(loop.Variant("t", "t", transfer=transfer, noise_v_rthz=1e-8)) == loop.FEEDBACKS
+
+
 # First integrator
 
 def test_ideal_integrator_steps_as_equation_3():

@@ -101,7 +101,7 @@ Their power mean is 0.95 uV, within 4% of the 0.99 uV that `.noise` predicts, bu
 
 These two testbenches give the figures of the built integrator that the loop model takes (`make loop`, `doc/loop.md`). Both run on the extracted integrator with the clocks held, the ideal common-mode loop of `integ_noise` and, in `integ_ac`, its offset servo.
 
-`integ_ac` drives the feedback port and then the signal port with a differential AC source and records both responses from 1 Hz to 100 MHz. `benches/integ_ac_fit.py` fits the two together from 1 Hz to 1 MHz (the clock) with two shared poles, a right-half-plane zero on the feedback port and a zero on the signal port, and prints the fitted figures and the worst error of the fit. Above the clock the extracted integrator has more poles than this model holds, so the fit is not taken there. `integ_swing` sweeps the signal port in DC by 3 mV either side of zero with the feedback port at the DAC level, where the integrator runs at its open-loop gain, and `benches/integ_swing_gain.py` gives the differential output on each side at which the incremental gain has fallen to half its peak.
+`integ_ac` drives the feedback port and then the signal port with a differential AC source and records both responses from 1 Hz to 100 MHz. `benches/integ_ac_fit.py` fits the two together from 1 Hz to 1 MHz (the clock) with two shared poles, a right-half-plane zero on the feedback port and a zero on the signal port, and prints the fitted figures and the worst error of the fit. Above the clock the extracted integrator has more poles than this model holds, so the fit is not taken there. Fitted up to 10 MHz at tt, the same model missed the measured response by 1.8 dB and 87 degrees at the top of the band, and within 1 MHz it misses by 0.43 dB to 0.66 dB and 3.3 to 7.6 degrees over the 54 points (rows `loop_fit_error` and `loop_fit_phase`), which is more than the 0.5 dB and 5 degrees that the script prints as its own tolerance at some points. The loop model therefore leaves out whatever delay the integrator adds above the clock. `integ_swing` sweeps the signal port in DC by 3 mV either side of zero with the feedback port at the DAC level, where the integrator runs at its open-loop gain, and `benches/integ_swing_gain.py` gives the differential output on each side at which the incremental gain has fallen to half its peak.
 
 The rows `loop_*` record these figures in `spec/values.csv`, without a limit. The fitted figures were compared once with the engine's model (`biaswright/sizing/model.py` on the device tables), and the swing with the engine's saturation margins and with the same sweep on the schematic. The figures below come from `signoff sim` runs of 2026-12-23 on the extracted integrator at R = 500 kohm.
 

@@ -62,7 +62,7 @@ The built integrator enters through figures of the extracted integrator, each fr
 | output swing, narrowest negative side (integ_swing) | -0.265 V | ss_wcs vicm=0.2 |
 | output swing, narrowest positive side (integ_swing) | 0.265 V | ss_wcs vicm=0.2 |
 
-The noise enters as one seeded white source at the sensor input, of the density given, and the swing as a clip of the first integrator's differential output at the end of each period. Each variant below adds one of these to the ideal loop, and the last adds them together.
+The noise enters as one seeded white source at the sensor input, of the density given, and the swing as a clip of the first integrator's differential output at the end of each period. Each variant below adds one of these to the ideal loop, and the last adds them together. Without noise or clip every N gives the same bit stream, as the ideal loop shows, so the transfers alone run at N = 1 only.
 
 | Variant | N | floor | peak | at | overload |
 |---|---|---|---|---|---|
@@ -71,13 +71,7 @@ The noise enters as one seeded white source at the sensor input, of the density 
 | ideal first integrator | 4 | 123.2 dB | 115.7 dB | -5 dBFS | -0.5 dBFS |
 | ideal first integrator | 8 | 123.2 dB | 115.7 dB | -5 dBFS | -0.5 dBFS |
 | transfer at tt | 1 | 120.4 dB | 116.5 dB | -3 dBFS | -0.5 dBFS |
-| transfer at tt | 2 | 120.4 dB | 116.5 dB | -3 dBFS | -0.5 dBFS |
-| transfer at tt | 4 | 120.4 dB | 116.5 dB | -3 dBFS | -0.5 dBFS |
-| transfer at tt | 8 | 120.4 dB | 116.5 dB | -3 dBFS | -0.5 dBFS |
 | transfer at the least feedback gain | 1 | 120.4 dB | 115.0 dB | -5 dBFS | -0.5 dBFS |
-| transfer at the least feedback gain | 2 | 120.4 dB | 115.0 dB | -5 dBFS | -0.5 dBFS |
-| transfer at the least feedback gain | 4 | 120.4 dB | 115.0 dB | -5 dBFS | -0.5 dBFS |
-| transfer at the least feedback gain | 8 | 120.4 dB | 115.0 dB | -5 dBFS | -0.5 dBFS |
 | swing of the slow corner as a clip | 1 | 123.2 dB | 115.7 dB | -5 dBFS | -0.5 dBFS |
 | swing of the slow corner as a clip | 2 | 123.2 dB | 115.7 dB | -5 dBFS | -0.5 dBFS |
 | swing of the slow corner as a clip | 4 | 123.2 dB | 115.7 dB | -5 dBFS | -0.5 dBFS |
@@ -182,4 +176,4 @@ Each figure is the floor defined above, the S(Q)NR of a full-scale sine, with n 
 
 ![Output spectra](loop_spectrum.png)
 
-The model ran 2844 runs of 266240 clock periods in 180.8 s on one core.
+The model ran 2370 runs of 266240 clock periods in 28.3 s on 8 processes.
