@@ -2,8 +2,8 @@
 
 import argparse
 import math
-import sys
 import os
+import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -745,6 +745,24 @@ def moved_section(table: dict, inputs: dict, variant_list: list, changes: dict) 
     return lines
 
 
+def agreement(model: float, hand: float, error: float) -> str:
+    """Model against hand estimate of a change of floor, judged at two standard errors of a difference."""
+    margin = 2 * math.sqrt(2) * error
+    if abs(model - hand) <= margin:
+        return f"agree within {margin:.1f} dB"
+    return f"differ by {abs(model - hand):.1f} dB, more than the {margin:.1f} dB of two standard errors"
+
+
+def osr_check(table: dict, built: dict, key: str, label: str, fs: float, error: float) -> str:
+    """Gain in floor from Af raised to OSR, in the model and by the leak formula."""
+    band = fs / (2 * OSR)
+    unity = GAIN * fs / (2 * math.pi)
+    hand = (leak_loss_db(unity / built[key].fb_gain, band) - leak_loss_db(unity / max(OSR, built[key].fb_gain), band))
+    model = table[f"{key}_osr"][1]["floor"] - table[f"{key}_gmf"][1]["floor"]
+    return (f"{label} Af at OSR gains {model:+.1f} dB of floor in the model and {hand:+.2f} dB by the formula, "
+            f"which {agreement(model, hand, error)}.")
+
+
 def recovery_section(table: dict, inputs: dict, recovery_list: list) -> list:
     """Floors with the unity-gain frequency restored, gmf R doubled and Af at OSR, and the sizes that give them."""
     fs = inputs["fs"]
@@ -779,7 +797,7 @@ def recovery_section(table: dict, inputs: dict, recovery_list: list) -> list:
         text.append(
             f"{label} the integrator's unity-gain frequency Af p1 is {ratio:.3f} of the G fs / (2 pi) of equation 3 "
             f"and gmf R is {product:.1f}. The integrator's resistance is R + 1/gmf, not R, so at this point its "
-            f"time constant is {ratio:.3f} of the intended one. C of {ratio * capacitance * 1e12:.2f} pF in place of "
+            f"time constant is {1 / ratio:.3f} times the intended one. C of {ratio * capacitance * 1e12:.2f} pF in place of "
             f"{capacitance * 1e12:g} pF, or R of {resistor / 1e3:.0f} kohm in place of {resistance / 1e3:.0f} kohm "
             f"(R + 1/gmf scaled by {ratio:.3f}), restores it and puts the floor {verdict(key + '_unity')}. "
             f"Doubling gmf R as well, to {2 * product:.1f}, puts the floor {verdict(key + '_gmf')}, and Af raised "
@@ -810,11 +828,11 @@ def recovery_section(table: dict, inputs: dict, recovery_list: list) -> list:
         f"{leak_loss_db(tt.pole_hz, band):.2f} dB at tt ({tt.pole_hz:.0f} Hz) and "
         f"{leak_loss_db(worst.pole_hz, band):.2f} dB at the least feedback gain ({worst.pole_hz:.0f} Hz). With Af at "
         f"OSR and the unity-gain frequency restored the pole is {GAIN * fs / (2 * math.pi * OSR):.0f} Hz and the rise "
-        f"{leak_loss_db(GAIN * fs / (2 * math.pi * OSR), band):.2f} dB. The model agrees: in the table, Af at OSR "
-        f"moves the floor by {table['tt_osr'][1]['floor'] - table['tt_gmf'][1]['floor']:+.1f} dB at tt and "
-        f"{table['worst_osr'][1]['floor'] - table['worst_gmf'][1]['floor']:+.1f} dB at the least feedback gain. "
+        f"{leak_loss_db(GAIN * fs / (2 * math.pi * OSR), band):.2f} dB. "
         f"One standard error of a floor, from the scatter of its {len(FLOOR_LEVELS_DBFS) * len(FLOOR_PHASES)} runs, is "
-        f"{error:.2f} dB at most, so the difference of two floors is known to about {math.sqrt(2) * error:.1f} dB.",
+        f"{error:.2f} dB at most, so the difference of two floors is known to about {math.sqrt(2) * error:.1f} dB. "
+        + " ".join(osr_check(table, built, key, label, fs, error)
+                   for key, label in (("tt", "At tt"), ("worst", "At the least feedback gain"))),
     ]
     return lines
 

@@ -328,3 +328,10 @@ def test_held_text_names_a_single_n_plainly():
 
 def test_recovered_transfer_moves_the_second_pole():
     assert loop.recovered(BUILT, FS, 2.0, 500.0, 2.0).pole2_hz == pytest.approx(2 * BUILT.pole2_hz)
+
+
+def test_agreement_just_inside_and_past_two_standard_errors():
+    margin = 2 * math.sqrt(2) * 0.25
+    assert loop.agreement(0.5 + margin - 0.01, 0.5, 0.25).startswith("agree")
+    assert loop.agreement(0.5 + margin + 0.01, 0.5, 0.25).startswith("differ")
+    assert loop.agreement(0.5 - margin - 0.01, 0.5, 0.25).startswith("differ")

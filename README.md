@@ -74,7 +74,7 @@ The integrator is sized by the engine at the point of least area that the area m
 | the DDA ports `on` and `cmfb` shorted on Metal3 | `tests/faults/layout_short.patch` | `lvs` |
 | contacts 0.14 um apart in gate bars and guard rings | `tests/faults/cut_spacing.patch` | `drc` (Cnt.b) |
 
-The stretch row `inband_noise` is measured by the `chopped` testbench, a 10 ms transient with trnoise sources that takes about 23 minutes; five runs on the own extraction at the same design gave from 0.63 uV to 1.39 uV against 3.3 uV, because trnoise cannot be seeded and one record scatters widely (`doc/integrator.md`). The stretch row `dda_gain_feedback` is missed: 46.4 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (26.3 kHz) and Af of 54 dB (45.7 dB in the tables). Both stay on the open list.
+The stretch row `inband_noise` is measured by the `chopped` testbench, a 10 ms transient with trnoise sources that took about 23 minutes on 2026-12-22 and from 32 to 44 minutes in the runs of 2026-12-23, which makes it the longest step of CI; five runs on the own extraction at the same design gave from 0.63 uV to 1.39 uV against 3.3 uV, because trnoise cannot be seeded and one record scatters widely (`doc/integrator.md`). The stretch row `dda_gain_feedback` is missed: 46.4 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (26.3 kHz) and Af of 54 dB (45.7 dB in the tables). Both stay on the open list.
 
 The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-order 1-bit modulator at fs = 1 MHz and OSR 500, first with an ideal first integrator and then with the built one, whose transfer, noise and output swing it reads from the sign-off run's `spec/values.csv`. On the `make signoff` run of 2026-12-23 at commit 369ae42, the ideal loop gives the same bit stream at N = 1, 2, 4 and 8 (a spread of 0.00 dB against the limit of 1 dB), a noise floor of 123.2 dB against the textbook estimate of 123.8 dB, and a peak SQNR of 115.7 dB at -5 dBFS. The built integrator's transfer lowers the floor by 2.8 dB at tt and 2.7 dB at the least feedback gain, mostly because its unity-gain frequency is 0.85 of the intended one at tt (its resistance is R + 1/gmf, not R) and because gmf R is only 5 to 7. The output swing of ±0.265 V at the slow corner does not bind, and the overload level stays at -0.5 dBFS. With the chopped noise of that run (1.389 uV) the SNR of a full-scale sine is 78.9 dB at N = 1 and falls by 6 dB for each doubling of N. With the power mean of five chopped runs (0.95 uV) it would be 3.3 dB higher. `doc/loop.md` also gives the R, C and gmf R that would recover the floor. `make loop` fails when the ideal loop's spread over N passes 1 dB.
 

@@ -83,7 +83,7 @@ The transient runs 10 ms after 200 us of settling, with every clock running at f
 | chopped | schematic | 1.107 uV | 7.89 uV | 11.2 min |
 | choppers held | schematic | 6.62 uV | 7.89 uV | 8.9 min |
 
-The figures come from `signoff sim signoff/integrator.toml chopped --corner tt` runs of 2026-12-22 (with `--schematic` on the schematic, and `--at chopping=0` for the held run). The held run is the second calculation: its transient figure lies 16% under the integral of the `.noise` density, within the 20% that one record allows. Chopped, the record on the schematic is flat at about 31 nV/rtHz, which `.noise` predicts for the DDA's white floor and the resistors together (about 0.99 uV over 1 kHz). The first extracted figure was about a third lower than that. The later runs below show that it was a low draw. The extracted run takes about 23 minutes on one thread, so the bench has `minutes = 50`.
+The figures come from `signoff sim signoff/integrator.toml chopped --corner tt` runs of 2026-12-22 (with `--schematic` on the schematic, and `--at chopping=0` for the held run). The held run is the second calculation: its transient figure lies 16% under the integral of the `.noise` density, within the 20% that one record allows. Chopped, the record on the schematic is flat at about 31 nV/rtHz, which `.noise` predicts for the DDA's white floor and the resistors together (about 0.99 uV over 1 kHz). The first extracted figure was about a third lower than that. The later runs below show that it was a low draw. The extracted run took about 23 minutes on one thread on 2026-12-22 and from 32 to 44 minutes in the runs of 2026-12-23, against the bench's `minutes = 50`.
 
 Five runs of the extracted integrator at the same design show how far one record scatters.
 

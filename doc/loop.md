@@ -124,15 +124,15 @@ Up to the overload level the first integrator's differential output peaks at 166
 | least feedback gain, as above with Af at OSR | 1.000 | 10.8 | 54.0 dB | 159 Hz | 122.0 dB | -1.1 dB |
 | least feedback gain, as above with the second pole doubled | 1.000 | 10.8 | 54.0 dB | 159 Hz | 122.4 dB | -0.8 dB |
 
-At tt the integrator's unity-gain frequency Af p1 is 0.853 of the G fs / (2 pi) of equation 3 and gmf R is 7.4. The integrator's resistance is R + 1/gmf, not R, so at this point its time constant is 0.853 of the intended one. C of 3.41 pF in place of 4 pF, or R of 417 kohm in place of 500 kohm (R + 1/gmf scaled by 0.853), restores it and puts the floor 1.6 dB under the ideal loop. Doubling gmf R as well, to 14.8, puts the floor within 1 dB of the ideal loop (-0.8 dB), and Af raised to OSR on top of that puts it within 1 dB of the ideal loop (-0.8 dB).
+At tt the integrator's unity-gain frequency Af p1 is 0.853 of the G fs / (2 pi) of equation 3 and gmf R is 7.4. The integrator's resistance is R + 1/gmf, not R, so at this point its time constant is 1.172 times the intended one. C of 3.41 pF in place of 4 pF, or R of 417 kohm in place of 500 kohm (R + 1/gmf scaled by 0.853), restores it and puts the floor 1.6 dB under the ideal loop. Doubling gmf R as well, to 14.8, puts the floor within 1 dB of the ideal loop (-0.8 dB), and Af raised to OSR on top of that puts it within 1 dB of the ideal loop (-0.8 dB).
 
-At the least feedback gain the integrator's unity-gain frequency Af p1 is 0.978 of the G fs / (2 pi) of equation 3 and gmf R is 5.4. The integrator's resistance is R + 1/gmf, not R, so at this point its time constant is 0.978 of the intended one. C of 3.91 pF in place of 4 pF, or R of 487 kohm in place of 500 kohm (R + 1/gmf scaled by 0.978), restores it and puts the floor 2.4 dB under the ideal loop. Doubling gmf R as well, to 10.8, puts the floor 1.5 dB under the ideal loop, and Af raised to OSR on top of that puts it 1.1 dB under the ideal loop.
+At the least feedback gain the integrator's unity-gain frequency Af p1 is 0.978 of the G fs / (2 pi) of equation 3 and gmf R is 5.4. The integrator's resistance is R + 1/gmf, not R, so at this point its time constant is 1.023 times the intended one. C of 3.91 pF in place of 4 pF, or R of 487 kohm in place of 500 kohm (R + 1/gmf scaled by 0.978), restores it and puts the floor 2.4 dB under the ideal loop. Doubling gmf R as well, to 10.8, puts the floor 1.5 dB under the ideal loop, and Af raised to OSR on top of that puts it 1.1 dB under the ideal loop.
 
 Doubling the second pole as well, to 3.58 MHz at tt and 3.21 MHz at the least feedback gain, puts the floor within 1 dB of the ideal loop (-0.7 dB) at tt and within 1 dB of the ideal loop (-0.8 dB) at the least feedback gain. The second pole is the DDA's own, set by its output load and the UGF of the feedback pair.
 
 The unity-gain frequency moves with the corner, because R and C move with it and gmf with the bias, so C can restore it at one corner only. gmf R doubles at the same R with twice gmf, or at the same gmf with R doubled and C halved, which is the 1 Mohm and 2 pF point of the area front. The next point on the front must therefore keep R + 1/gmf times C at Ts/G and raise gmf R where the floor must come back.
 
-The reference paper takes the loss from the leak to be small when A is near OSR or above (Section III.A). The built Af is 51.4 dB (372) at tt and 47.8 dB (246) at the least feedback gain, against OSR = 500. The leak moves the first noise-transfer zero from DC to the pole p1, and over a band B the noise then rises by 10 log10(1 + (5/3)(p1/B)^2), which is 0.24 dB at tt (183 Hz) and 0.67 dB at the least feedback gain (316 Hz). With Af at OSR and the unity-gain frequency restored the pole is 159 Hz and the rise 0.18 dB. The model agrees: in the table, Af at OSR moves the floor by -0.1 dB at tt and +0.3 dB at the least feedback gain. One standard error of a floor, from the scatter of its 68 runs, is 0.28 dB at most, so the difference of two floors is known to about 0.4 dB.
+The reference paper takes the loss from the leak to be small when A is near OSR or above (Section III.A). The built Af is 51.4 dB (372) at tt and 47.8 dB (246) at the least feedback gain, against OSR = 500. The leak moves the first noise-transfer zero from DC to the pole p1, and over a band B the noise then rises by 10 log10(1 + (5/3)(p1/B)^2), which is 0.24 dB at tt (183 Hz) and 0.67 dB at the least feedback gain (316 Hz). With Af at OSR and the unity-gain frequency restored the pole is 159 Hz and the rise 0.18 dB. One standard error of a floor, from the scatter of its 68 runs, is 0.28 dB at most, so the difference of two floors is known to about 0.4 dB. At tt Af at OSR gains -0.1 dB of floor in the model and +0.14 dB by the formula, which agree within 0.8 dB. At the least feedback gain Af at OSR gains +0.3 dB of floor in the model and +0.52 dB by the formula, which agree within 0.8 dB.
 
 ## SNR against N and level
 
@@ -176,4 +176,4 @@ Each figure is the floor defined above, the S(Q)NR of a full-scale sine, with n 
 
 ![Output spectra](loop_spectrum.png)
 
-The model ran 2370 runs of 266240 clock periods in 28.3 s on 8 processes.
+The model ran 2370 runs of 266240 clock periods in 25.9 s on 8 processes.
