@@ -4,7 +4,7 @@ PYTHON_VERSION ?= 3.11
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 DESIGN := designs/integrator.json
-CONFIGS := signoff/integrator.toml
+CONFIGS := signoff/integrator.toml signoff/brownout.toml
 export PDK := ihp-sg13g2
 SHELL := bash
 
@@ -29,8 +29,9 @@ setup: $(VENV)/installed
 
 TABLES := build/tables/.built
 
-$(TABLES): $(VENV)/installed biaswright/tables.py biaswright/spice.py benches/tables/sweep.spice.j2
+$(TABLES): $(VENV)/installed biaswright/tables.py biaswright/hbt.py biaswright/spice.py benches/tables/sweep.spice.j2 benches/tables/hbt_sweep.spice.j2 benches/tables/rppd_sweep.spice.j2
 	@$(call clock,$(PYTHON) -m biaswright.tables,tables)
+	@$(call clock,$(PYTHON) -m biaswright.hbt --out build/tables,hbt tables)
 	@touch $@
 
 tables: $(TABLES)
@@ -39,6 +40,7 @@ tables: $(TABLES)
 # clock and writes the front into doc/ as well.
 size: $(TABLES)
 	@$(call clock,$(PYTHON) -m biaswright.area --fs 1e6 --out $(DESIGN),size)
+	@$(call clock,$(PYTHON) -m biaswright.sizing.brownout --out designs/brownout.json,size brownout)
 
 area: $(TABLES)
 	@$(call clock,$(PYTHON) -m biaswright.area --out $(DESIGN) --report doc/area.md,area)
@@ -77,6 +79,7 @@ signoff: all pex
 
 predict: setup
 	@$(call clock,$(PYTHON) -m biaswright.predict,predict)
+	@$(call clock,$(PYTHON) -m biaswright.predict --block brownout,predict brownout)
 
 # The modulator's loop with the ideal and the built first integrator, from the
 # last sign-off run's values; writes doc/loop.md and doc/loop_spectrum.png

@@ -5,7 +5,7 @@
 {% set edge = 2e-9 %}
 {% set sample = 100e-9 %}
 {% set settle = 200e-6 %}
-{% set record = 10e-3 %}
+{% set record = 5e-3 %}
 {% set tone_hz = 2e3 %}
 {% set tone_v = 200e-6 %}
 {% set feedback = 1 %}
@@ -130,7 +130,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata chopped_noise.txt inoise_spectrum
 
-* Run the clocked transient and keep the record after the settling start
+* Run the clocked transient and keep the record after the settling start.
+* The record must hold whole periods of the tone, because the post script
+* takes no window (benches/chopped_fft.py).
 save op on sig
 tran {{ "%g" % sample }} {{ "%g" % (settle + record) }} {{ "%g" % settle }} {{ "%g" % sample }}
 wrdata chopped_wave.txt v(op,on) v(sig)

@@ -60,11 +60,13 @@ def box_average(time: np.ndarray, value: np.ndarray, step: float) -> np.ndarray:
 
 
 def spectrum(samples: np.ndarray, step: float) -> np.ndarray:
-    """One-sided power density of a Hann-windowed record, in units squared per hertz."""
+    """One-sided power density of a record, in units squared per hertz."""
+    # Take no window. The tone is coherent and the band is white once chopped,
+    # and unwindowed bins of white noise are independent, so 5 bins scatter about
+    # as much as the 10 correlated bins of a Hann window over twice the record.
     count = len(samples)
-    window = np.hanning(count + 1)[:-1]
-    transform = np.fft.rfft(window * (samples - np.mean(samples)))
-    density = 2 * np.abs(transform) ** 2 * step / np.sum(window ** 2)
+    transform = np.fft.rfft(samples - np.mean(samples))
+    density = 2 * np.abs(transform) ** 2 * step / count
     density[0] /= 2
     return density
 

@@ -196,21 +196,46 @@ def least_area(candidates: list, fs: float = CHOSEN_FS_HZ) -> Candidate:
     return min(kept, key=lambda candidate: (candidate.price.total, candidate.r_ohm))
 
 
-def sweep(frequencies, resistances, tables, limits, pool, progress=print) -> list[Candidate]:
+def passive_floor(limits, fs: float, resistance: float) -> float:
+    """Least price of a point, from its capacitors and resistors alone."""
+    from biaswright.sizing import dda, switches
+
+    values = dda.integrator_values(limits, fs, resistance=resistance)
+    units = switches.passive_units(values["r_ohm"], values["c_f"])
+    passives = capacitor_array(values["c_f"], units["c_units"]) + resistor_strings(values["r_ohm"], units["r_segments"])
+    return ASSEMBLY_FACTOR * passives
+
+
+def sweep(frequencies, resistances, tables, limits, pool, progress=print, least_only=False) -> list[Candidate]:
+    """Size every point, or with least_only only those that can still be the least area at their clock."""
     from biaswright.sizing import dda
 
     found = []
     for fs in frequencies:
-        for resistance in resistances:
+        floors = {resistance: passive_floor(limits, fs, resistance) for resistance in resistances}
+        order = sorted(resistances, key=floors.get) if least_only else list(resistances)
+        least = math.inf
+        for resistance in order:
             c_f = dda.integrator_values(limits, fs, resistance=resistance)["c_f"]
             candidate = Candidate(fs, resistance, c_f)
+
+            # Skip a point whose passives alone cost more than a kept point in total
+            if least_only and floors[resistance] >= least:
+                candidate.refused.append(f"not sized: the passives alone price at {floors[resistance]:,.0f} um2, "
+                                         f"over the kept {least:,.0f} um2")
+                progress(line(candidate))
+                found.append(candidate)
+                continue
+
             try:
                 judge(candidate, dda.size(tables, limits, pool, fs=fs, resistance=resistance), limits)
             except dda.SizingError as error:
                 candidate.refused.append(f"not sized: {error}")
+            if candidate.kept:
+                least = min(least, candidate.price.total)
             progress(line(candidate))
             found.append(candidate)
-    return found
+    return sorted(found, key=lambda candidate: (frequencies.index(candidate.fs_hz), resistances.index(candidate.r_ohm)))
 
 
 # Report
@@ -368,9 +393,10 @@ def main(argv=None) -> int:
         return 1
     print(f"area: {len(args.fs)} clocks and {len(R_OHM)} resistances")
 
-    # Size every point and keep the least area at the design clock
+    # Size every point and keep the least area at the design clock; without a
+    # report only the points that can still be the least are sized
     with spice.executor(args.workers, dda.load_tables, (Path(args.tables),)) as pool:
-        candidates = sweep(args.fs, R_OHM, tables, limits, pool)
+        candidates = sweep(args.fs, R_OHM, tables, limits, pool, least_only=not args.report)
     try:
         chosen = least_area(candidates)
     except AreaError as error:

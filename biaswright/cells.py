@@ -148,3 +148,94 @@ def resistor_nets(name: str, segments: int) -> list[tuple[str, str]]:
     start, end = RESISTORS[name]
     nets = [start] + [f"{name.lower()}_{index}" for index in range(1, segments)] + [end]
     return list(zip(nets[:-1], nets[1:]))
+
+
+BROWNOUT_PORTS = ["vdd", "vss", "por_n"]
+
+# instance: sizing key, drain, gate, source. Mirrors of several units are
+# drawn as one kit device with m; the npn13G2 units below are separate.
+BROWNOUT = {
+    # PTAT core, its mirror outputs and its start-up
+    "MP1": ("core_p", "vb1", "pg", "vdd"),
+    "MP2": ("core_p", "pg", "pg", "vdd"),
+    "MPA": ("mirror_a", "x", "pg", "vdd"),
+    "MPN": ("core_p", "nb", "pg", "vdd"),
+    "MNB0": ("core_n", "nb", "nb", "vss"),
+    "MNB": ("core_n", "y", "nb", "vss"),
+    "MSU1": ("start_core", "pg", "su", "sux"),
+    "MSU4": ("start_core", "sux", "su", "vss"),
+    "MSU2": ("start_pull", "su", "vbp", "vdd"),
+    "MSU3": ("core_n", "su", "nb", "vss"),
+
+    # common-gate preamplifier, its level shift and the decision stage
+    "MCG": ("preamp", "y", "vg", "x"),
+    "MG": ("level", "vg", "vg", "vdd"),
+    "MNG": ("core_n", "vg", "nb", "vss"),
+    "MND": ("decision", "z", "y", "vss"),
+    "MPL": ("bias_p", "z", "vbp", "vdd"),
+
+    # core current detector
+    "MPQ": ("core_p", "qk", "qk", "vdd"),
+    "MPQ2": ("core_p", "okr", "qk", "vdd"),
+    "MNK": ("detect_n", "okr", "vbn", "vss"),
+    "MKC1": ("logic_n", "okb", "okr", "vss"),
+    "MKC2": ("logic_p", "okb", "okr", "vdd"),
+    "MKD1": ("logic_n", "okc", "okb", "vss"),
+    "MKD2": ("logic_p", "okc", "okb", "vdd"),
+
+    # release gate and output
+    "MR1": ("logic_n", "rst", "z", "r1n"),
+    "MR2": ("logic_n", "r1n", "okc", "r2n"),
+    "MR3": ("logic_n", "r2n", "bok", "vss"),
+    "MR4": ("logic_p", "rst", "z", "vdd"),
+    "MR5": ("logic_p", "rst", "okc", "vdd"),
+    "MR6": ("logic_p", "rst", "bok", "vdd"),
+    "MO1": ("out_n", "por_n", "rst", "vss"),
+    "MO2": ("out_p", "por_n", "rst", "vdd"),
+    "MH": ("switch", "t1", "rst", "vdd"),
+
+    # wide-swing beta multiplier
+    "MB1": ("bias_n", "n1", "vbn", "vss"),
+    "MBC1": ("bias_n", "vbn", "vnc", "n1"),
+    "MBP1": ("bias_p", "p1", "vbp", "vdd"),
+    "MBPC1": ("bias_p", "vbn", "vpc", "p1"),
+    "MB2": ("bias_k", "n2", "vbn", "rb"),
+    "MBC2": ("bias_n", "vbp", "vnc", "n2"),
+    "MBP2": ("bias_p", "p2", "vbp", "vdd"),
+    "MBPC2": ("bias_p", "vbp", "vpc", "p2"),
+    "MB5": ("bias_nc", "vnc", "vnc", "vss"),
+    "MBP3": ("bias_p", "vnc", "vbp", "vdd"),
+    "MBP5": ("bias_pc", "vpc", "vpc", "vdd"),
+    "MB6": ("bias_n", "vpc", "vbn", "vss"),
+
+    # bias start-up and its running flag
+    "MS2": ("start_bias_pull", "sb", "vss", "vdd"),
+    "MS1": ("bias_sense", "sb", "vbn", "vss"),
+    "MS3": ("start_bias", "vbp", "sb", "vss"),
+    "MK1": ("logic_n", "bok", "sb", "vss"),
+    "MK2": ("logic_p", "bok", "sb", "vdd"),
+}
+
+# npn13G2 groups: unit count key in the sizing file, collector, base, emitter
+BROWNOUT_HBT = {
+    "Q1": ("q1_units", "vb1", "vb1", "vss"),
+    "Q2": ("q2_units", "pg", "vb1", "e2"),
+    "Q3": ("q3_units", "x", "tap", "e3"),
+    "QK": ("detect_units", "qk", "vb1", "vss"),
+}
+
+# rppd strings of equal segments: segment count key, unit key, start, end
+BROWNOUT_RESISTORS = {
+    "R1": ("r1_segments", "r_unit_ohm", "e2", "vss"),
+    "RS": ("rs_segments", "r_unit_ohm", "e3", "vss"),
+    "RTA": ("tap_switched_segments", "tap_unit_ohm", "vdd", "t1"),
+    "RTB": ("tap_kept_segments", "tap_unit_ohm", "t1", "tap"),
+    "RTC": ("tap_bottom_segments", "tap_unit_ohm", "tap", "vss"),
+    "RB": ("beta_segments", "beta_unit_ohm", "rb", "vss"),
+}
+
+
+def string_nets(name: str, start: str, end: str, segments: int) -> list[tuple[str, str]]:
+    """The two ends of each segment of a brown-out resistor string, in order."""
+    nets = [start] + [f"{name.lower()}_{index}" for index in range(1, segments)] + [end]
+    return list(zip(nets[:-1], nets[1:]))

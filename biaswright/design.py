@@ -181,3 +181,43 @@ def load(path) -> dict:
                 check.fail(f"dda.devices.{key}.{field}", f"must equal {master}'s ({devices[master][field]})")
 
     return design
+
+
+BROWNOUT_COUNTS = ("q1_units", "q2_units", "q3_units", "detect_units", "mirror_m", "sink_b", "r1_segments",
+                   "rs_segments", "tap_switched_segments", "tap_kept_segments", "tap_bottom_segments",
+                   "beta_segments")
+BROWNOUT_VALUES = ("core_current_a", "r_unit_ohm", "tap_unit_ohm", "beta_unit_ohm", "rppd_width_um")
+KIT_MIN_UM = {"nmos": (0.15, 0.13), "pmos": (0.15, 0.13)}
+
+
+def load_brownout(path) -> dict:
+    """The monitor's sizing file, checked field by field."""
+    path = Path(path)
+    check = _Checker(path)
+    design = read_json(path, DesignError, "sizing")
+    check.string(design, "generator", "")
+    monitor, _ = check.get(design, "monitor", "")
+    for key in BROWNOUT_COUNTS:
+        check.integer(monitor, key, "monitor")
+    for key in BROWNOUT_VALUES:
+        check.number(monitor, key, "monitor")
+    devices, _ = check.get(design, "devices", "")
+    if not isinstance(devices, dict) or not devices:
+        check.fail("devices", "must be a non-empty object")
+    for key, entry in devices.items():
+        prefix = f"devices.{key}"
+        kind = check.string(entry, "type", prefix)
+        if kind not in KIT_MIN_UM:
+            check.fail(f"{prefix}.type", f"must be nmos or pmos, not {kind}")
+        width = check.number(entry, "w_um", prefix)
+        length = check.number(entry, "l_um", prefix)
+        fingers = check.integer(entry, "ng", prefix)
+        check.integer(entry, "units", prefix)
+        least_width, least_length = KIT_MIN_UM[kind]
+        if width / fingers < least_width - 1e-9:
+            check.fail(f"{prefix}.w_um", f"finger width {width / fingers:g} um is below the kit's {least_width} um")
+        if length < least_length - 1e-9:
+            check.fail(f"{prefix}.l_um", f"{length:g} um is below the kit's {least_length} um")
+        if not _on_grid(width / fingers) or not _on_grid(length):
+            check.fail(prefix, f"sizes must be multiples of {GRID_UM} um")
+    return design

@@ -8,7 +8,7 @@ from pathlib import Path
 import jinja2
 
 from biaswright import ROOT, cells
-from biaswright.design import DesignError, load
+from biaswright.design import DesignError, load, load_brownout
 from biaswright.spice import environment
 
 GENERATOR = "biaswright.netlist"
@@ -22,6 +22,13 @@ RENDERS = (
     ("benches/chopped.spice.j2", "bench/chopped.spice"),
     ("benches/integ_ac.spice.j2", "bench/integ_ac.spice"),
     ("benches/integ_swing.spice.j2", "bench/integ_swing.spice"),
+)
+
+BROWNOUT_RENDERS = (
+    ("templates/brownout.spice.j2", "netlist/brownout.spice"),
+    ("benches/ramp.spice.j2", "bench/ramp.spice"),
+    ("benches/bor_op.spice.j2", "bench/bor_op.spice"),
+    ("benches/bor_cmp.spice.j2", "bench/bor_cmp.spice"),
 )
 
 # cap_cmim at typical: area and edge capacitance
@@ -94,15 +101,49 @@ def render(design_path, out_dir) -> list[Path]:
     return written
 
 
+def brownout_context(design: dict, source: Path) -> dict:
+    try:
+        source = source.resolve().relative_to(ROOT)
+    except ValueError:
+        pass
+    monitor = design["monitor"]
+    lengths = {key: rppd_length(monitor[key], monitor["rppd_width_um"])
+               for key in ("r_unit_ohm", "tap_unit_ohm", "beta_unit_ohm")}
+    return {
+        "generator": GENERATOR,
+        "source": str(source),
+        "design": design,
+        "cells": cells,
+        "bulk": cells.BULK,
+        "devices": design["devices"],
+        "monitor": monitor,
+        "lengths": lengths,
+    }
+
+
+def render_brownout(design_path, out_dir) -> list[Path]:
+    design_path = Path(design_path)
+    values = brownout_context(load_brownout(design_path), design_path)
+    templates = environment()
+    written = []
+    for template, target in BROWNOUT_RENDERS:
+        path = Path(out_dir) / target
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(templates.get_template(template).render(values))
+        written.append(path)
+    return written
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m biaswright.netlist", description="Write the netlists and the benches.")
     parser.add_argument("--design", default=str(ROOT / "designs" / "integrator.json"))
+    parser.add_argument("--brownout", default=str(ROOT / "designs" / "brownout.json"))
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
 
     # Render every template
     try:
-        written = render(args.design, args.out)
+        written = render(args.design, args.out) + render_brownout(args.brownout, args.out)
     except (DesignError, jinja2.TemplateError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1

@@ -117,6 +117,44 @@ def test_an_unmet_flicker_corner_alone_keeps_a_point(limits):
     assert not point.kept
 
 
+def test_the_passive_floor_is_the_passives_of_the_price(limits):
+    design = committed()
+    integrator = design["integrator"]
+    parts = area.price(design).parts
+    floor = area.passive_floor(limits, integrator["fs_hz"], integrator["r_ohm"])
+    print(f"floor {floor:,.0f} um2, price {area.price(design).total:,.0f} um2")
+    assert floor == pytest.approx(area.ASSEMBLY_FACTOR * (parts["capacitors"] + parts["resistors"]), rel=1e-12)
+    assert floor < area.price(design).total
+
+
+def test_a_sweep_for_the_least_only_skips_points_that_cannot_win(limits, monkeypatch):
+    from biaswright.sizing import dda, switches
+
+    sized_at = []
+
+    def fake_size(tables, limits, pool, fs, resistance):
+        sized_at.append(resistance)
+        point = sized(60.0, 1.4e6)
+        values = dda.integrator_values(limits, fs, resistance=resistance)
+        point.integrator = dict(point.integrator, r_ohm=resistance, c_f=values["c_f"],
+                                **switches.passive_units(resistance, values["c_f"]))
+        return point
+
+    monkeypatch.setattr(dda, "size", fake_size)
+    every = area.sweep([1e6], area.R_OHM, None, limits, None, progress=lambda text: None)
+    count = len(sized_at)
+    sized_at.clear()
+    least = area.sweep([1e6], area.R_OHM, None, limits, None, progress=print, least_only=True)
+    chosen, found = area.least_area(every), area.least_area(least)
+    print(f"sized {count} points for the front and {len(sized_at)} for the least, "
+          f"both choose R {found.r_ohm / 1e3:g} kohm")
+    assert (found.r_ohm, found.price.total) == (chosen.r_ohm, chosen.price.total)
+    assert len(sized_at) < count
+    assert [point.r_ohm for point in least] == list(area.R_OHM)
+    skipped = [point for point in least if point.price is None]
+    assert skipped and all(point.r_ohm not in sized_at for point in skipped)
+
+
 def outline(path, width: float, height: float, name: str = "integrator"):
     layout = db.Layout()
     layout.dbu = 0.001

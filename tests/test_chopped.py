@@ -17,7 +17,7 @@ spec = importlib.util.spec_from_file_location("chopped_fft", SCRIPT)
 chopped_fft = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(chopped_fft)
 
-RECORD_S = 10e-3
+RECORD_S = 5e-3
 START_S = 200e-6
 STEP_S = 1e-6
 SEEDS = range(1, 49)
@@ -76,7 +76,7 @@ def run(tmp_path):
 
 
 def mean_band(run, **options) -> float:
-    """Rms in the band over many records, since one record of ten bins scatters by about 17 %."""
+    """Rms in the band over many records, since one record of five bins scatters by about 22 %."""
     power = [run(seed=seed, **options)["inband_v"] ** 2 for seed in SEEDS]
     found = math.sqrt(np.mean(power))
     print(f"in band over {len(power)} records {found * 1e6:.4f} uV, single records "
@@ -91,6 +91,32 @@ def test_white_records_give_band_rms(run):
 def test_white_and_flicker_records_give_band_rms(run):
     flicker = 300 * WHITE_V2_HZ
     assert_close(mean_band(run, white=WHITE_V2_HZ, flicker=flicker), expected_band(WHITE_V2_HZ, flicker), 0.05)
+
+
+def test_white_records_scatter_as_independent_bins():
+    count = int(round(RECORD_S / STEP_S))
+    bins = chopped_fft.band_bins(1 / RECORD_S)
+    generator = np.random.default_rng(7)
+    power = []
+    for _ in range(400):
+        samples = generator.normal(0.0, math.sqrt(WHITE_V2_HZ / (2 * STEP_S)), count)
+        power.append(np.sum(chopped_fft.spectrum(samples, STEP_S)[1:bins + 1]) / RECORD_S)
+    mean, spread = np.mean(power), np.std(power) / np.mean(power)
+    print(f"band power over {len(power)} records {mean / WHITE_V2_HZ:.1f} Hz times the density, "
+          f"spread {spread:.3f}, {math.sqrt(1 / bins):.3f} for {bins} independent bins")
+    assert mean == pytest.approx(WHITE_V2_HZ * bins / RECORD_S, rel=0.05)
+    assert spread == pytest.approx(math.sqrt(1 / bins), rel=0.15)
+
+
+def test_coherent_tone_stays_in_its_bin():
+    count = int(round(RECORD_S / STEP_S))
+    time = STEP_S * np.arange(count)
+    density = chopped_fft.spectrum(np.sin(2 * np.pi * TONE_HZ * time), STEP_S)
+    index = int(round(TONE_HZ * RECORD_S))
+    share = density[index] / np.sum(density)
+    print(f"tone bin {index} holds {share:.9f} of the power")
+    assert share > 1 - 1e-9
+    assert np.sum(density) / RECORD_S == pytest.approx(0.5, rel=1e-9)
 
 
 def test_density_sweep_is_integrated_over_the_band(run):
@@ -125,15 +151,15 @@ def test_tone_off_a_bin_fails(run):
         run(tone_hz=TONE_HZ + 37)
 
 
-@pytest.mark.parametrize("tone_hz", [500.0, 1100.0])
+@pytest.mark.parametrize("tone_hz", [600.0, 1200.0])
 def test_tone_in_or_next_to_the_band_fails(run, tone_hz):
     with pytest.raises(chopped_fft.RecordError, match="lies in the band"):
         run(tone_hz=tone_hz)
 
 
 def test_tone_two_bins_past_the_band_is_taken(run):
-    found = run(tone_hz=1200.0)
-    assert found["tone_hz"] == pytest.approx(1200.0)
+    found = run(tone_hz=1400.0)
+    assert found["tone_hz"] == pytest.approx(1400.0)
 
 
 @pytest.mark.parametrize("band_hz, last", [(1000.0, 10), (999.0, 9), (1099.0, 10), (100.0, 1)])
@@ -168,13 +194,13 @@ def test_record_started_late_gives_whole_bins(tmp_path):
     data[0, 0] += 6e-9
     np.savetxt(wave, data, fmt="%.12e", header=" ".join(chopped_fft.WAVE_COLUMNS), comments="")
     found = chopped_fft.analyse(wave, tmp_path / chopped_fft.DENSITY)
-    assert found["bin_hz"] == pytest.approx(100.0)
-    assert found["band_bins"] == 10
+    assert found["bin_hz"] == pytest.approx(200.0)
+    assert found["band_bins"] == 5
 
 
 def test_sweep_that_misses_the_band_edge_fails(tmp_path):
     write_record(tmp_path)
-    write_density(tmp_path, low=60.0)
+    write_density(tmp_path, low=120.0)
     with pytest.raises(chopped_fft.RecordError, match="does not cover"):
         chopped_fft.analyse(tmp_path / chopped_fft.WAVE, tmp_path / chopped_fft.DENSITY)
 

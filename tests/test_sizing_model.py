@@ -97,3 +97,44 @@ def test_noise_at_20khz(figures, where):
           f"engine flicker corner {engine.flicker_corner_hz / 1e3:.1f} kHz")
 
     assert abs(relative(where, "noise", engine.noise_nv, simulated["noise_nv"], "nV/rtHz")) <= NOISE
+
+
+# Stored operating points
+
+def fields(result: model.Result) -> dict:
+    return {name: value for name, value in vars(result).items() if name not in ("point", "devices")}
+
+
+def test_a_stored_operating_point_gives_the_figures_of_a_fresh_solve():
+    design = load(DESIGN)
+    devices, integrator = design["dda"]["devices"], design["integrator"]
+    tables = load_all()
+    point = POINTS["slow"]
+
+    # Solve once without the store, then twice through it
+    model._solved.clear()
+    fresh = model.evaluate(devices, integrator, point, tables)
+    model._solved.clear()
+    first = model.evaluate(devices, integrator, point, tables)
+    stored = len(model._solved)
+    second = model.evaluate(devices, integrator, point, tables)
+    print(f"{stored} operating point stored, idd {second.idd_ua:.4f} uA, vtop {second.nodes['vtop']:.6f} V")
+    assert stored == 1 and len(model._solved) == 1
+    assert fields(first) == fields(fresh) and fields(second) == fields(fresh)
+
+
+def test_the_replica_and_the_passives_stay_out_of_the_stored_point():
+    design = load(DESIGN)
+    devices, integrator = design["dda"]["devices"], design["integrator"]
+    tables = load_all()
+    point = POINTS["tt"]
+    model._solved.clear()
+    with_replica = model.evaluate(devices, integrator, point, tables)
+    bare = {name: device for name, device in devices.items() if name not in ("replica", "bias_rep")}
+    without = model.evaluate(bare, dict(integrator, r_ohm=2 * integrator["r_ohm"]), point, tables)
+    print(f"idd {with_replica.idd_ua:.4f} uA with the replica, {without.idd_ua:.4f} uA without")
+    assert len(model._solved) == 1
+    assert "vtop" in with_replica.nodes and "vtop" not in without.nodes
+    assert "replica" not in without.currents
+    assert with_replica.idd_ua > without.idd_ua
+    assert with_replica.rout == without.rout and with_replica.noise_nv != without.noise_nv

@@ -288,11 +288,9 @@ def load_tables(folder):
     _tables = load_all(folder)
 
 
-def _judge(job):
-    devices, integrator, limits = job
-    result = figures(devices, integrator, limits, _tables)
-    result.pop("slow", None)
-    return result
+def _solve(job):
+    devices, point, tail_f_units = job
+    return model.solve_core(devices, point, _tables, tail_f_units)
 
 
 def _pair_units(width: float) -> int:
@@ -300,8 +298,38 @@ def _pair_units(width: float) -> int:
     return max(2, 2 * math.ceil(width / 40 - 1e-9))
 
 
-def _judge_all(pool, jobs: list) -> list:
-    return list(pool.map(_judge, jobs, chunksize=max(1, len(jobs) // 64)))
+def judged_points(limits: model.Limits) -> list:
+    return model.corner_points(limits, "ss_wcs") + model.corner_points(limits, "tt")
+
+
+def _presolve(pool, tables: dict, entries: list) -> None:
+    """Solve in the pool every (devices, point, tail_f_units) whose operating point is not yet known."""
+    missing = {}
+    for devices, point, tail_f_units in entries:
+        key = model.core_key(devices, point, tables, tail_f_units)
+        if not model.known(key) and key not in missing:
+            missing[key] = (devices, point, tail_f_units)
+    solved = pool.map(_solve, list(missing.values()), chunksize=max(1, len(missing) // 64))
+    for key, entry in zip(list(missing), solved):
+        model.remember(key, entry)
+
+
+def _judge_all(pool, tables: dict, jobs: list) -> list:
+    """Figures of every (devices, integrator, limits) job.
+
+    Only the operating points are solved in the pool, each once over the
+    whole run: they do not depend on R or C, which change between the sizings
+    of a sweep while most candidates stay the same.
+    """
+    _presolve(pool, tables, [(devices, point, None) for devices, _, limits in jobs for point in judged_points(limits)])
+
+    # Judge every job from the stored operating points
+    judged = []
+    for devices, integrator, limits in jobs:
+        result = figures(devices, integrator, limits, tables)
+        result.pop("slow", None)
+        judged.append(result)
+    return judged
 
 
 def size(tables: dict, limits: model.Limits, pool, fs: float = 1e6, resistance: float = 1e5) -> Sizing:
@@ -324,7 +352,7 @@ def size(tables: dict, limits: model.Limits, pool, fs: float = 1e6, resistance: 
                                            dict(provisional, tail_f_units=tail, pair_f=pair_f))
                 loaded = dict(integrator, cggf_f=feedback_cgg(tables, limits, pair_f, side_current(tail)))
                 options.append((loaded, devices))
-        judged = _judge_all(pool, [(devices, loaded, limits) for loaded, devices in options])
+        judged = _judge_all(pool, tables, [(devices, loaded, limits) for loaded, devices in options])
         feedback = [
             (tail, result["ugf_slow_hz"], -devices["pair_f"]["w_um"] * devices["pair_f"]["l_um"], devices["pair_f"])
             for (_, devices), result in zip(options, judged)
@@ -351,7 +379,7 @@ def size(tables: dict, limits: model.Limits, pool, fs: float = 1e6, resistance: 
                         options.append(units_and_biases(tables, limits, sink_gm_id, pairs))
                     except TableError:
                         continue
-    judged = _judge_all(pool, [(devices, integrator, limits) for devices in options])
+    judged = _judge_all(pool, tables, [(devices, integrator, limits) for devices in options])
     ranked = []
     for devices, result in zip(options, judged):
         if result["problems"]:
@@ -374,6 +402,7 @@ def size(tables: dict, limits: model.Limits, pool, fs: float = 1e6, resistance: 
         broken, _, devices, result = min(flicker_only, key=lambda entry: entry[1])
 
     # CMFB capacitor from the largest Rout over every point
+    _presolve(pool, tables, [(devices, point, None) for point in limits.points])
     results = [model.evaluate(devices, integrator, point, tables) for point in limits.points]
     problems = [f"{result.point.where()}: {problem}" for result in results for problem in result.problems]
     if problems:
@@ -400,6 +429,7 @@ def size(tables: dict, limits: model.Limits, pool, fs: float = 1e6, resistance: 
     integrator.update(switches.passive_units(integrator["r_ohm"], integrator["c_f"]))
 
     # Every point with the final capacitors
+    _presolve(pool, tables, [(devices, point, tail_f / 2) for point in model.corner_points(limits, "ss_wcs")])
     final = figures(devices, integrator, limits, tables)
     results = [model.evaluate(devices, integrator, point, tables) for point in limits.points]
     halved = [model.evaluate(devices, integrator, point, tables, tail_f_units=tail_f / 2)

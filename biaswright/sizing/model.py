@@ -1,8 +1,9 @@
 """DDA operating point and small-signal model from the device tables"""
 
+import json
 import math
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -139,6 +140,14 @@ def _settle(update, start: float, name: str) -> float:
     raise ModelError(f"node {name} does not settle")
 
 
+# Devices that set the operating point apart from the replica
+CORE_DEVICES = ("bias_diode", "bias_n", "bias_nc", "bias_vbn", "bias_vbnc", "bias_pc", "bias_mpc",
+                "tail_i", "tail_f", "sink", "casc_n", "casc_p", "pair_i", "pair_f", "top")
+
+# Solved operating points without the replica, by core_key
+_solved = {}
+
+
 def evaluate(sizes: dict, integrator: dict, point: Point, tables: dict, tail_f_units: float | None = None) -> Result:
     """Operating point, gains, UGF, noise and current of the DDA in the dda_ac testbench at one point.
 
@@ -147,11 +156,16 @@ def evaluate(sizes: dict, integrator: dict, point: Point, tables: dict, tail_f_u
     """
     nmos = tables[("nmos", point.process, point.temp)]
     pmos = tables[("pmos", point.process, point.temp)]
-    vdd, vicm = point.vdd, point.vicm
-    vout = vdd / 2
-    result = Result(point, {}, {}, {}, {})
+    key = core_key(sizes, point, tables, tail_f_units)
+    if key not in _solved:
+        _solved[key] = solve_core(sizes, point, tables, tail_f_units)
+    core, mirrors = _solved[key]
+    result = replace(core, point=point, nodes=dict(core.nodes), devices=dict(core.devices),
+                     currents=dict(core.currents), margins=dict(core.margins), problems=list(core.problems))
+    if result.problems:
+        return result
     try:
-        _solve(result, sizes, nmos, pmos, vdd, vicm, vout, IBIAS, tail_f_units)
+        _replica_and_supply(result, sizes, nmos, pmos, point.vdd, IBIAS, mirrors)
     except (TableError, ModelError) as error:
         result.problems.append(f"no operating point: {error}")
         return result
@@ -159,7 +173,36 @@ def evaluate(sizes: dict, integrator: dict, point: Point, tables: dict, tail_f_u
     return result
 
 
-def _solve(result, sizes, nmos, pmos, vdd, vicm, vout, ibias, tail_f_units):
+def core_key(sizes: dict, point: Point, tables: dict, tail_f_units: float | None = None) -> tuple:
+    """Everything that the operating point without the replica depends on."""
+    devices = tuple(json.dumps(sizes[name], sort_keys=True) for name in CORE_DEVICES)
+    return (devices, tail_f_units, point.process, point.temp, point.vdd, point.vicm,
+            tables[("nmos", point.process, point.temp)], tables[("pmos", point.process, point.temp)])
+
+
+def solve_core(sizes: dict, point: Point, tables: dict, tail_f_units: float | None = None) -> tuple:
+    """The operating point without the replica, and the current of the bias mirrors."""
+    nmos = tables[("nmos", point.process, point.temp)]
+    pmos = tables[("pmos", point.process, point.temp)]
+    result = Result(point, {}, {}, {}, {})
+    try:
+        mirrors = _solve(result, sizes, nmos, pmos, point.vdd, point.vicm, point.vdd / 2, IBIAS, tail_f_units)
+    except (TableError, ModelError) as error:
+        result.problems.append(f"no operating point: {error}")
+        mirrors = 0.0
+    return result, mirrors
+
+
+def remember(key: tuple, solved: tuple) -> None:
+    """Store an operating point solved elsewhere, such as in a worker of a pool."""
+    _solved[key] = solved
+
+
+def known(key: tuple) -> bool:
+    return key in _solved
+
+
+def _solve(result, sizes, nmos, pmos, vdd, vicm, vout, ibias, tail_f_units) -> float:
     d = sizes
     tail_f = dict(d["tail_f"])
     if tail_f_units is not None:
@@ -233,17 +276,22 @@ def _solve(result, sizes, nmos, pmos, vdd, vicm, vout, ibias, tail_f_units):
         "tail_i": i_tail_i, "tail_f": i_tail_f, "bias_pc": i_mb5,
     }
     result.margins = {name: op.vds - op.vdsat for name, op in ops.items()}
+    return mirror(d["bias_n"], vdd - vbn) + mirror(d["bias_nc"], vdd - vbnc)
+
+
+def _replica_and_supply(result, sizes, nmos, pmos, vdd, ibias, mirrors):
+    d, nodes, currents = sizes, result.nodes, result.currents
 
     # Replica of a top source, the CMFB's reference level
     i_replica = 0.0
     if "bias_rep" in d:
-        i_replica = nmos.at(d["bias_rep"]["l_um"], vbn, vdd - vsg_top, 0.0, _width(d["bias_rep"])).id
+        i_replica = nmos.at(d["bias_rep"]["l_um"], nodes["vbn"], nodes["cmfb"], 0.0, _width(d["bias_rep"])).id
         nodes["vtop"] = vdd - _diode(pmos, d["replica"], i_replica)
-        result.currents["replica"] = i_replica
+        currents["replica"] = i_replica
 
     # Supply current: ibias diode, the bias mirrors, the replica, both tails and both top sources
-    mirrors = mirror(d["bias_n"], vdd - vbn) + mirror(d["bias_nc"], vdd - vbnc)
-    result.idd_ua = 1e6 * (ibias + mirrors + i_mb5 + i_replica + i_tail_i + i_tail_f + 2 * i_casc)
+    result.idd_ua = 1e6 * (ibias + mirrors + currents["bias_pc"] + i_replica + currents["tail_i"]
+                           + currents["tail_f"] + 2 * currents["casc"])
 
 
 def _small_signal(result: Result, integrator: dict, point: Point):

@@ -1,0 +1,22 @@
+* ramp: the supply rises from 0 V to vdd in trise, holds, and falls back to 0 V in trise
+* Written by {{ generator }} from {{ source }} and benches/ramp.spice.j2.
+
+.param trise=2e-3
+
+* Every node starts at 0 V with no current, so each run starts the monitor
+Vdd vdd 0 pwl(0 0 {trise} {vdd} {2*trise} {vdd} {3*trise} 0)
+Vss vss 0 0
+Xdut vdd vss por_n brownout
+
+.tran {trise/500} {3*trise} uic
+
+.control
+set num_threads=1
+save v(vdd) v(por_n) v(xdut.e2) v(xdut.x) v(xdut.tap)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ramp_wave.txt v(vdd) v(por_n) v(xdut.e2) v(xdut.x) v(xdut.tap)
+.endc
+
+.end

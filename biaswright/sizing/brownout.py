@@ -1,0 +1,471 @@
+"""Brown-out monitor sizing from the device tables"""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from biaswright import ROOT, hbt
+from biaswright.tables import DEFAULT_DIR, TableError, Table, name_of
+
+GENERATOR = "biaswright.sizing.brownout"
+
+# Window of the specification and the plan's targets inside it
+ASSERT_BELOW_V = 1.067
+RELEASE_ABOVE_V = 1.2
+RISING_TARGET_V = 1.146
+FALLING_TARGET_V = 1.121
+MARGIN_GOAL_V = 0.025
+
+TEMPS = (-20, 27, 125)
+SWEEP_TEMPS = tuple(range(-20, 126, 5))
+HBT_CORNERS = ("typ", "wcs", "bcs")
+RES_CORNERS = ("typ", "wcs", "bcs")
+
+# Fixed choices: PTAT current at 27 C, mirror ratios, units of the
+# detector's npn, tap current at 1.2 V and the bias current
+CORE_CURRENT_A = 0.257e-6
+MIRROR_M = 3
+SINK_B = 1
+Q3_UNITS = 4
+# The detector npn runs at a quarter of Q1, against a quarter-size bias mirror
+DETECT_SHARE = 4
+TAP_OHM = 1.2e6
+BETA_RATIO = 4
+BETA_OHM = 335e3
+RPPD_WIDTH_UM = 0.5
+
+# npn13G2 unit outline of the kit's PCell and its area share of mismatch
+HBT_UNIT_UM2 = 6.7 * 7.1
+HBT_AREA_SIGMA = 0.10
+
+# Kit mismatch of the lv devices, per square root of gate area (V um, um)
+PMOS_VTH_SIGMA_VUM = 0.0022
+NMOS_VTH_SIGMA_VUM = 0.0039
+
+# Sizing keys: device type, W, L, fingers and units of each
+DEVICES = {
+    "core_p": ("pmos", 6.4, 6.4, 1, 1),
+    "core_n": ("nmos", 3.2, 12.8, 1, 1),
+    "bias_p": ("pmos", 3.2, 12.8, 1, 1),
+    "bias_n": ("nmos", 3.2, 12.8, 1, 1),
+    "bias_k": ("nmos", 3.2, 12.8, 1, BETA_RATIO),
+    "bias_sense": ("nmos", 3.2, 12.8, 1, 4),
+    "bias_nc": ("nmos", 1.0, 51.2, 1, 1),
+    "bias_pc": ("pmos", 1.0, 51.2, 1, 1),
+    "detect_n": ("nmos", 1.6, 25.6, 1, 1),
+    "mirror_a": ("pmos", 6.4, 6.4, 1, MIRROR_M),
+    "preamp": ("pmos", 10.0, 1.0, 1, 1),
+    "level": ("pmos", 1.0, 20.0, 1, 1),
+    "decision": ("nmos", 1.0, 0.5, 1, 1),
+    "logic_n": ("nmos", 1.0, 0.13, 1, 1),
+    "logic_p": ("pmos", 1.0, 0.13, 1, 1),
+    "out_n": ("nmos", 4.0, 0.13, 1, 1),
+    "out_p": ("pmos", 0.3, 0.5, 1, 1),
+    "switch": ("pmos", 1.0, 0.13, 1, 1),
+    "start_core": ("nmos", 0.15, 10.0, 1, 1),
+    "start_pull": ("pmos", 0.3, 4.0, 1, 1),
+    "start_bias": ("nmos", 0.15, 1.0, 1, 1),
+    "start_bias_pull": ("pmos", 0.15, 80.0, 1, 1),
+}
+
+# Mirror devices, which must hold 40 um2 of gate area or more
+MIRRORS = ("core_p", "core_n", "bias_p", "bias_n", "bias_k", "bias_sense", "bias_nc", "bias_pc",
+           "detect_n", "mirror_a")
+MIRROR_AREA_UM2 = 40.0
+
+
+class SizingError(ValueError):
+    pass
+
+
+def thermal_voltage(temp: float) -> float:
+    return hbt.thermal_voltage(temp)
+
+
+@dataclass
+class Trip:
+    """Trips at one corner and temperature, from the table model."""
+
+    hbt_corner: str
+    res_corner: str
+    temp: float
+    sum_v: float
+    rising_v: float
+    falling_v: float
+
+
+@dataclass
+class Sizing:
+    units: tuple
+    core_current: float
+    r_unit: float
+    r1_segments: int
+    rs_segments: int
+    tap_unit: float
+    tap_segments: tuple
+    gain: float
+    trips: list = field(default_factory=list)
+    budget: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+
+
+# Table model of the trip
+
+def core_current(r1_ohm: float, units: tuple, hbt_corner: str, res_corner: str, temp: float, folder: Path) -> float:
+    """PTAT current, delta VBE of the two unit groups over R1 at temperature."""
+    n1, n2 = units
+    r1 = r1_ohm * resistance_scale(res_corner, temp, folder)
+    current = CORE_CURRENT_A
+    # Iterate, because delta VBE depends weakly on the current
+    for _ in range(4):
+        delta = hbt.delta_vbe(n2 / n1, current / n1, temp, hbt_corner, folder=folder)
+        current = delta / r1
+    return current
+
+
+def resistance_scale(res_corner: str, temp: float, folder: Path, length_um: float = 100.0) -> float:
+    """An rppd's resistance at a corner and temperature against typical at 27 C."""
+    return (hbt.rppd_ohm(length_um, res_corner, temp, RPPD_WIDTH_UM, folder)
+            / hbt.rppd_ohm(length_um, "typ", 27, RPPD_WIDTH_UM, folder))
+
+
+def sum_voltage(gain: float, r1_ohm: float, units: tuple, hbt_corner: str, res_corner: str, temp: float,
+                folder: Path) -> float:
+    """VBE3 plus the PTAT drop on Rs, the voltage that the tap must reach."""
+    current = core_current(r1_ohm, units, hbt_corner, res_corner, temp, folder)
+    q3_current = (MIRROR_M - SINK_B) * current
+    vbe3 = hbt.cached(hbt.HbtTable, hbt.hbt_path(folder, hbt_corner)).vbe(q3_current / Q3_UNITS, temp)
+    r1 = r1_ohm * resistance_scale(res_corner, temp, folder)
+    return vbe3 + gain * current * r1
+
+
+def flattest_gain(r1_ohm: float, units: tuple, folder: Path) -> float:
+    """The PTAT gain m Rs/R1 that gives the least spread of the sum from -20 C to 125 C at typical."""
+    # The sum is linear in the gain, so each temperature is two terms
+    parts = []
+    for temp in SWEEP_TEMPS:
+        base = sum_voltage(0.0, r1_ohm, units, "typ", "typ", temp, folder)
+        parts.append((base, sum_voltage(1.0, r1_ohm, units, "typ", "typ", temp, folder) - base))
+    best = None
+    for step in range(4001):
+        gain = 4.0 + 0.001 * step
+        values = [base + gain * slope for base, slope in parts]
+        spread = max(values) - min(values)
+        if best is None or spread < best[0]:
+            best = (spread, gain)
+    return best[1]
+
+
+def quantize(ratio: float, least: int, most: int) -> tuple[int, int]:
+    """Whole segment counts a and b, a from least to most, whose ratio b/a is nearest."""
+    choice = None
+    for first in range(least, most + 1):
+        second = max(1, round(ratio * first))
+        error = abs(second / first - ratio) / ratio
+        if choice is None or error < choice[0] - 1e-12:
+            choice = (error, first, second)
+    return choice[1], choice[2]
+
+
+def tap_segments(center_v: float, total: int = 96) -> tuple[int, int, int]:
+    """Segments switched out, left in above the tap, and below it, for the two trips."""
+    rising_k = center_v / RISING_TARGET_V
+    falling_k = center_v / FALLING_TARGET_V
+    best = None
+    for count in range(total - 8, total + 9):
+        bottom = round(rising_k * count)
+        kept = round(bottom / falling_k) - bottom
+        switched = count - bottom - kept
+        if switched < 1 or kept < 1:
+            continue
+        rising = center_v * count / bottom
+        falling = center_v * (bottom + kept) / bottom
+        error = abs(rising - RISING_TARGET_V) + abs(falling - FALLING_TARGET_V)
+        if best is None or error < best[0]:
+            best = (error, (switched, kept, bottom))
+    return best[1]
+
+
+def trips_at(gain: float, r1_ohm: float, units: tuple, taps: tuple, folder: Path) -> list[Trip]:
+    switched, kept, bottom = taps
+    rising_k = bottom / (switched + kept + bottom)
+    falling_k = bottom / (kept + bottom)
+    found = []
+    for hbt_corner in HBT_CORNERS:
+        for res_corner in RES_CORNERS:
+            for temp in TEMPS:
+                value = sum_voltage(gain, r1_ohm, units, hbt_corner, res_corner, temp, folder)
+                found.append(Trip(hbt_corner, res_corner, temp, value, value / rising_k, value / falling_k))
+    return found
+
+
+# Window budget
+
+def worst(trips: list, key: str, highest: bool) -> Trip:
+    """The trip with the highest (or lowest) value of key; the first one wins a tie."""
+    chosen = trips[0]
+    for trip in trips[1:]:
+        value, best = getattr(trip, key), getattr(chosen, key)
+        if (value > best) if highest else (value < best):
+            chosen = trip
+    return chosen
+
+
+def margins(rising_worst_v: float, falling_worst_v: float) -> tuple[float, float]:
+    """Margin below release_above for the rising trip and above assert_below for the falling one."""
+    return RELEASE_ABOVE_V - rising_worst_v, falling_worst_v - ASSERT_BELOW_V
+
+
+def window_met(rising_v: float, falling_v: float) -> bool:
+    """True when a rising and a falling trip both lie inside the window."""
+    return falling_v >= ASSERT_BELOW_V and rising_v <= RELEASE_ABOVE_V
+
+
+def mismatch_terms(units: tuple, gain: float, temp: float, rising_k: float) -> dict:
+    """One-sigma trip terms in volts at a temperature, each referred to the supply."""
+    n1, n2 = units
+    thermal = thermal_voltage(temp)
+    terms = {
+        "HBT area, Q1 against Q2": gain * thermal * HBT_AREA_SIGMA * math.sqrt(1 / n1 + 1 / n2),
+        "HBT area, Q3": thermal * HBT_AREA_SIGMA / math.sqrt(Q3_UNITS),
+    }
+    # Mirror offsets from the kit's threshold mismatch, with gm/ID of weak to
+    # moderate inversion at these currents
+    gm_id = 20.0
+    pmos = gm_id * PMOS_VTH_SIGMA_VUM / math.sqrt(DEVICES["core_p"][1] * DEVICES["core_p"][2])
+    nmos = gm_id * NMOS_VTH_SIGMA_VUM / math.sqrt(DEVICES["core_n"][1] * DEVICES["core_n"][2])
+    terms["core mirror MP1 against MP2"] = gain * thermal * pmos * math.sqrt(2)
+    comparison = gain * thermal * math.log(n2 / n1)
+    share = MIRROR_M / (MIRROR_M - SINK_B)
+    terms["comparison mirrors MPA and MNB"] = comparison * math.sqrt(
+        (pmos * share) ** 2 * (1 + 1 / MIRROR_M) + 2 * (nmos * SINK_B / (MIRROR_M - SINK_B)) ** 2)
+    return {name: value / rising_k for name, value in terms.items()}
+
+
+def root_sum(terms: dict) -> float:
+    return math.sqrt(sum(value ** 2 for value in terms.values()))
+
+
+def candidate(units: tuple, folder: Path) -> Sizing:
+    n1, n2 = units
+    delta = hbt.delta_vbe(n2 / n1, CORE_CURRENT_A / n1, 27, "typ", folder=folder)
+    r1_target = delta / CORE_CURRENT_A
+    gain = flattest_gain(r1_target, units, folder)
+
+    # R1 and Rs share one segment length, so their ratio holds over corners
+    rs_ratio = gain / (MIRROR_M - SINK_B)
+    r1_segments, rs_segments = quantize(rs_ratio, 12, 24)
+    r_unit = r1_target / r1_segments
+    gain = rs_segments / r1_segments * (MIRROR_M - SINK_B)
+
+    values = [sum_voltage(gain, r1_target, units, "typ", "typ", temp, folder) for temp in SWEEP_TEMPS]
+    center = 0.5 * (max(values) + min(values))
+    taps = tap_segments(center)
+    sizing = Sizing(units, CORE_CURRENT_A, r_unit, r1_segments, rs_segments, TAP_OHM / sum(taps), taps, gain)
+    sizing.trips = trips_at(gain, r1_target, units, taps, folder)
+
+    # Budget: corner column from the tables, mismatch column at 125 C
+    rising_k = taps[2] / sum(taps)
+    sizing.budget = mismatch_terms(units, gain, 125, rising_k)
+    return sizing
+
+
+def hbt_area(units: tuple) -> float:
+    """Unit array with Q3, the detector's units and a ring of dummies, as a square."""
+    active = sum(units) + Q3_UNITS + units[0] // DETECT_SHARE
+    side = math.ceil(math.sqrt(active)) + 2
+    return side * side * HBT_UNIT_UM2
+
+
+def choose(folder: Path) -> tuple[Sizing, list]:
+    """8:64 when its mismatch sigma at 125 C keeps 10 mV, else 16:128."""
+    options = [candidate(units, folder) for units in ((8, 64), (16, 128))]
+    small = options[0]
+    chosen = small if root_sum(small.budget) <= 0.010 else options[1]
+    return chosen, options
+
+
+# Output
+
+def design_dict(sizing: Sizing) -> dict:
+    n1, n2 = sizing.units
+    switched, kept, bottom = sizing.tap_segments
+    devices = {}
+    for key, (kind, width, length, fingers, units) in DEVICES.items():
+        devices[key] = {"type": kind, "w_um": width, "l_um": length, "ng": fingers, "units": units}
+    return {
+        "generator": f"{GENERATOR} from the device tables in build/tables (make size); do not edit",
+        "monitor": {
+            "q1_units": n1,
+            "q2_units": n2,
+            "q3_units": Q3_UNITS,
+            "detect_units": n1 // DETECT_SHARE,
+            "mirror_m": MIRROR_M,
+            "sink_b": SINK_B,
+            "core_current_a": round(sizing.core_current, 12),
+            "r_unit_ohm": round(sizing.r_unit, 1),
+            "r1_segments": sizing.r1_segments,
+            "rs_segments": sizing.rs_segments,
+            "tap_unit_ohm": round(sizing.tap_unit, 1),
+            "tap_switched_segments": switched,
+            "tap_kept_segments": kept,
+            "tap_bottom_segments": bottom,
+            "beta_segments": 8,
+            "beta_unit_ohm": round(BETA_OHM / 8, 1),
+            "rppd_width_um": RPPD_WIDTH_UM,
+        },
+        "devices": devices,
+    }
+
+
+def design_text(design: dict) -> str:
+    """The sizing file, one device a line, so that a patch of one field stays one line."""
+    lines = ["{", f'  "generator": {json.dumps(design["generator"])},', '  "monitor": {']
+    lines.append(",\n".join(f'    "{key}": {json.dumps(value)}' for key, value in design["monitor"].items()))
+    lines.append("  },")
+    lines.append('  "devices": {')
+    lines.append(",\n".join(f'    "{key}": {json.dumps(value)}' for key, value in design["devices"].items()))
+    lines.append("  }")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def report(chosen: Sizing, options: list) -> list[str]:
+    lines = []
+    for option in options:
+        n1, n2 = option.units
+        lines.append(f"size: {n1}:{n2} units, HBT array {hbt_area(option.units):.0f} um2, "
+                     f"mismatch sigma at 125 C {1e3 * root_sum(option.budget):.1f} mV")
+    # Ratio from the mirror, for comparison
+    thermal = thermal_voltage(125)
+    mirror_sigma = chosen.gain * thermal * HBT_AREA_SIGMA * math.sqrt(2 / 32) / (chosen.tap_segments[2] / sum(chosen.tap_segments))
+    lines.append(f"size: 32:32 units with a mirror ratio of 8 would take {hbt_area((32, 32)):.0f} um2 with an HBT "
+                 f"sigma of {1e3 * mirror_sigma:.1f} mV, but leaves no unit ratio for hbt_ratio_one to break and adds "
+                 f"the mirror's own offset; not used")
+    n1, n2 = chosen.units
+    switched, kept, bottom = chosen.tap_segments
+    lines.append(f"size: chose {n1}:{n2}, Q3 of {Q3_UNITS} units, PTAT gain {chosen.gain:.3f}")
+    lines.append(f"size: R1 {chosen.r1_segments} and Rs {chosen.rs_segments} segments of {chosen.r_unit / 1e3:.2f} kohm; "
+                 f"tap {switched} + {kept} + {bottom} segments of {chosen.tap_unit / 1e3:.2f} kohm")
+
+    # Corner column
+    lines.append("size: trips from the tables (MOS corners do not enter this model)")
+    lines.append("size:   HBT  res  temp   sum V  rising V  falling V")
+    for trip in chosen.trips:
+        lines.append(f"size:   {trip.hbt_corner:4} {trip.res_corner:4} {trip.temp:4.0f}  {trip.sum_v:.4f}  "
+                     f"{trip.rising_v:.4f}    {trip.falling_v:.4f}")
+    high = worst(chosen.trips, "rising_v", True)
+    low = worst(chosen.trips, "falling_v", False)
+    rise_margin, fall_margin = margins(high.rising_v, low.falling_v)
+    lines.append(f"size: highest rising trip {high.rising_v:.4f} V ({high.hbt_corner}, {high.res_corner}, "
+                 f"{high.temp:g} C), margin {1e3 * rise_margin:.1f} mV")
+    lines.append(f"size: lowest falling trip {low.falling_v:.4f} V ({low.hbt_corner}, {low.res_corner}, "
+                 f"{low.temp:g} C), margin {1e3 * fall_margin:.1f} mV")
+
+    # Mismatch column
+    lines.append("size: mismatch column at 125 C, one sigma on the supply")
+    for name, value in chosen.budget.items():
+        lines.append(f"size:   {name:34} {1e3 * value:5.2f} mV")
+    sigma = root_sum(chosen.budget)
+    lines.append(f"size:   {'root sum':34} {1e3 * sigma:5.2f} mV, three sigma {3e3 * sigma:.1f} mV")
+    lines.append(f"size: margins after three sigma: rising {1e3 * (rise_margin - 3 * sigma):.1f} mV, "
+                 f"falling {1e3 * (fall_margin - 3 * sigma):.1f} mV (goal {1e3 * MARGIN_GOAL_V:.0f} mV)")
+    return lines
+
+
+def q3_collector_base(folder: Path, design: dict, trips: list) -> str:
+    """Q3's collector-base voltage at the highest rising trip, from the MOS tables."""
+    high = worst(trips, "rising_v", True)
+    hot = round(high.temp)
+    line = []
+    for corner in ("ss", "tt", "ff"):
+        table = Table(Path(folder) / f"{name_of('pmos', corner, hot)}.npz")
+        level = design["devices"]["level"]
+        preamp = design["devices"]["preamp"]
+        current = CORE_CURRENT_A * (1 + 0.004 * (hot - 27))
+        # The tables stop at L = 10 um, so the level shift is read at the same W/L
+        scale = min(1.0, 10.0 / level["l_um"])
+        drop = (table.vgs_for(level["l_um"] * scale, level["w_um"] * scale, current, 0.5)
+                - table.vgs_for(preamp["l_um"], preamp["w_um"], SINK_B * current, 0.3))
+        switched, kept, bottom = (design["monitor"][key] for key in
+                                  ("tap_switched_segments", "tap_kept_segments", "tap_bottom_segments"))
+        tap = high.rising_v * bottom / (switched + kept + bottom)
+        line.append(f"{corner} {high.rising_v - drop - tap:+.3f} V")
+    return (f"size: Q3 collector-base voltage at the highest rising trip ({hot} C), collector held "
+            f"below the supply by the level shift: " + ", ".join(line))
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m biaswright.sizing.brownout", description="Size the brown-out monitor.")
+    parser.add_argument("--tables", default=str(DEFAULT_DIR))
+    parser.add_argument("--out", default=str(ROOT / "designs" / "brownout.json"))
+    args = parser.parse_args(argv)
+
+    try:
+        chosen, options = choose(Path(args.tables))
+        design = design_dict(chosen)
+        lines = report(chosen, options)
+        lines.append(q3_collector_base(Path(args.tables), design, chosen.trips))
+    except (hbt.HbtError, TableError, SizingError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+
+    # Write the design and the engine's predictions
+    Path(args.out).write_text(design_text(design))
+    predict = ROOT / "build" / "predict" / "brownout.json"
+    predict.parent.mkdir(parents=True, exist_ok=True)
+    predict.write_text(json.dumps(predictions(chosen, design), indent=1) + "\n")
+    print(f"size: wrote {args.out} and {predict}")
+    return 0
+
+
+def predictions(sizing: Sizing, design: dict) -> dict:
+    """Supply current and the comparator's first stage, as the benches measure them."""
+    entries = []
+    monitor = design["monitor"]
+    tap_ohm = monitor["tap_unit_ohm"] * (monitor["tap_kept_segments"] + monitor["tap_bottom_segments"])
+    for temp in TEMPS:
+        scale = (273.15 + temp) / 300.15
+        core = sizing.core_current * scale
+        beta = 0.146e-6 * scale
+        supply = (core * (2 + MIRROR_M + SINK_B + 1 + monitor["detect_units"] / monitor["q1_units"])
+                  + beta * (4 + 0.25) + 1.2 / tap_ohm)
+        entries.append({"row": "supply_current", "figure": "bor_op.idd_ua", "unit": "uA",
+                        "where": f"tt, {temp} C", "value": 1e6 * supply})
+
+    # First stage: Q3 degenerated by Rs into the common gate, loaded by MNB
+    rs = monitor["r_unit_ohm"] * monitor["rs_segments"]
+    rising_k = monitor["tap_bottom_segments"] / (monitor["tap_switched_segments"] + monitor["tap_kept_segments"]
+                                                 + monitor["tap_bottom_segments"])
+    current = sizing.core_current
+    gm3 = (MIRROR_M - SINK_B) * current / thermal_voltage(27)
+    transconductance = 1 / (rs + 1 / gm3)
+    early_v = 20.0
+    output_ohm = early_v / (SINK_B * current)
+    gain = transconductance * output_ohm
+    load_f = 0.5e-12
+    ugf = transconductance / (2 * math.pi * load_f)
+    boltzmann = 1.380649e-23 * 300.15
+    density = math.sqrt(4 * boltzmann * rs) / rising_k
+    bandwidth = ugf / gain * math.pi / 2
+    entries += [
+        {"row": "cmp_gain", "figure": "bor_cmp.gain_db", "unit": "dB", "where": "tt, 27 C", "value": 20 * math.log10(gain)},
+        {"row": "cmp_ugf", "figure": "bor_cmp.ugf_hz", "unit": "Hz", "where": "tt, 27 C", "value": ugf},
+        {"row": "cmp_noise", "figure": "bor_cmp.noise_uv", "unit": "uVrms", "where": "tt, 27 C",
+         "value": 1e6 * density * math.sqrt(bandwidth)},
+    ]
+    rise = [trip for trip in sizing.trips if trip.hbt_corner == "typ" and trip.res_corner == "typ" and trip.temp == 27][0]
+    entries += [
+        {"row": "rising_trip", "figure": "ramp.rise_v", "unit": "V", "where": "tt, 27 C", "value": rise.rising_v},
+        {"row": "falling_trip", "figure": "ramp.fall_v", "unit": "V", "where": "tt, 27 C", "value": rise.falling_v},
+    ]
+    return {"generator": GENERATOR, "block": "brownout", "predictions": entries}
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+"""Brown-out monitor: trip arithmetic, sizing file and ramp figures"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from biaswright import ROOT
+from biaswright.design import DesignError, load_brownout
+from biaswright.sizing import brownout
+
+sys.path.insert(0, str(ROOT / "benches"))
+import ramp_trips  # noqa: E402
+
+
+def trip(rising, falling, temp=27):
+    return brownout.Trip("typ", "typ", temp, 1.03, rising, falling)
+
+
+# Worst trips, unequal values in both orders
+
+def test_worst_rising_picks_highest_in_either_order():
+    low, high = trip(1.15, 1.12, 27), trip(1.17, 1.13, 125)
+    assert brownout.worst([low, high], "rising_v", True) is high
+    assert brownout.worst([high, low], "rising_v", True) is high
+
+
+def test_worst_falling_picks_lowest_in_either_order():
+    low, high = trip(1.15, 1.10, -20), trip(1.17, 1.13, 125)
+    assert brownout.worst([low, high], "falling_v", False) is low
+    assert brownout.worst([high, low], "falling_v", False) is low
+
+
+# Window limits, a case just inside and just past each
+
+def test_window_just_inside_and_just_past_each_limit():
+    assert brownout.window_met(1.2, 1.067)
+    assert not brownout.window_met(1.2001, 1.12)
+    assert not brownout.window_met(1.15, 1.0669)
+
+
+def test_margins_take_each_side_of_the_window():
+    rising, falling = brownout.margins(1.175, 1.092)
+    assert rising == pytest.approx(0.025)
+    assert falling == pytest.approx(0.025)
+
+
+def test_mismatch_grows_with_temperature_and_falls_with_units():
+    cold = brownout.root_sum(brownout.mismatch_terms((8, 64), 7.6, -20, 0.9))
+    hot = brownout.root_sum(brownout.mismatch_terms((8, 64), 7.6, 125, 0.9))
+    larger = brownout.root_sum(brownout.mismatch_terms((16, 128), 7.6, 125, 0.9))
+    assert hot > cold
+    assert larger < hot
+
+
+def test_tap_segments_give_the_target_trips():
+    switched, kept, bottom = brownout.tap_segments(1.03)
+    rising = 1.03 * (switched + kept + bottom) / bottom
+    falling = 1.03 * (kept + bottom) / bottom
+    assert rising == pytest.approx(brownout.RISING_TARGET_V, abs=0.005)
+    assert falling == pytest.approx(brownout.FALLING_TARGET_V, abs=0.005)
+
+
+# Sizing file
+
+def test_committed_design_loads():
+    design = load_brownout(ROOT / "designs" / "brownout.json")
+    assert design["monitor"]["q2_units"] == 8 * design["monitor"]["q1_units"]
+
+
+def test_garbled_design_names_the_file(tmp_path):
+    path = tmp_path / "brownout.json"
+    path.write_text('{"generator": "x", "monitor": {')
+    with pytest.raises(DesignError, match=str(path)):
+        load_brownout(path)
+
+
+def test_design_with_a_gate_below_the_kit_fails(tmp_path):
+    design = json.loads((ROOT / "designs" / "brownout.json").read_text())
+    design["devices"]["core_p"]["l_um"] = 0.05
+    path = tmp_path / "brownout.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(DesignError, match="devices.core_p.l_um"):
+        load_brownout(path)
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(DesignError, match="no such sizing file"):
+        load_brownout(tmp_path / "brownout.json")
+
+
+# Ramp figures
+
+def ramp(release_up, assert_down, peak=1.3, points=2001):
+    time = np.linspace(0, 3, points)
+    supply = np.interp(time, [0, 1, 2, 3], [0, peak, peak, 0])
+    reached = peak >= release_up
+    released = np.where(time <= 1, supply >= release_up, reached & ((time <= 2) | (supply > assert_down)))
+    output = np.where(released, supply, 0.0)
+    zeros = np.zeros_like(time)
+    return np.column_stack([time, supply, output, zeros + 0.05, supply - 0.2, 0.9 * supply])
+
+
+def test_ramp_figures_name_both_trips():
+    found = ramp_trips.figures(ramp(1.15, 1.12), 2e5)
+    assert found["rise_v"] == pytest.approx(1.15, abs=0.002)
+    assert found["fall_v"] == pytest.approx(1.12, abs=0.002)
+    assert found["hysteresis_mv"] == pytest.approx(30, abs=3)
+    assert found["lowest_release_v"] >= 1.12 - 0.002
+    assert found["highest_assert_v"] <= 1.15 + 0.002
+    assert found["core_ua"] == pytest.approx(0.25)
+
+
+def test_ramp_that_never_releases_gives_no_release_figure():
+    found = ramp_trips.figures(ramp(2.0, 2.0), 2e5)
+    assert "lowest_release_v" not in found
+    assert "rise_v" not in found
+    assert found["highest_assert_v"] == pytest.approx(1.3)
+
+
+def test_ramp_ignores_the_output_below_a_tenth_of_a_volt():
+    data = ramp(1.15, 1.12)
+    low = data[:, 1] < 0.1
+    data[low, 2] = data[low, 1]
+    found = ramp_trips.figures(data, 2e5)
+    assert found["lowest_release_v"] >= 1.1
+
+
+def test_garbled_ramp_record_fails(tmp_path):
+    (tmp_path / "ramp_wave.txt").write_text("time v(vdd)\n0 0\n")
+    assert ramp_trips.main(["--dir", str(tmp_path), "--design", str(ROOT / "designs" / "brownout.json")]) == 1

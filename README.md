@@ -2,7 +2,7 @@
 
 bias-wright sizes and lays out the 1.2 V acquisition front end of a sensor chip on IHP SG13G2. It writes the netlists and the layouts of each block from one sizing file, so the schematic and the layout always describe the same devices, and it hands both to `signoff`, which runs the kit's DRC and LVS, extracts the parasitics and holds the benches to the specification tables.
 
-The first block is the DDA-based continuous-time R-C integrator of the delta-sigma front end (Delta-Sigma Modulator based Compact Sensor Signal Acquisition Front-end System, Section III.A and Section IV.A), which also serves as the instrumentation amplifier. The whole integrator (the DDA, its choppers, the switched-capacitor CMFB, the feedback resistors and the integrating capacitors) is built and laid out, and `doc/integrator.md` describes it. The brown-out and power-on-reset monitor comes later.
+The first block is the DDA-based continuous-time R-C integrator of the delta-sigma front end (Delta-Sigma Modulator based Compact Sensor Signal Acquisition Front-end System, Section III.A and Section IV.A), which also serves as the instrumentation amplifier. The whole integrator (the DDA, its choppers, the switched-capacitor CMFB, the feedback resistors and the integrating capacitors) is built and laid out, and `doc/integrator.md` describes it. The brown-out and power-on-reset monitor is built and sized by the engine but not yet signed off (`doc/brownout.md`).
 
 ## Commands
 
@@ -35,8 +35,8 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 
 | Step | Reads | Writes | Command |
 |---|---|---|---|
-| Device tables | the kit's MOS models at mos_tt, mos_ss and mos_ff, -20 C to 125 C | `build/tables/*.npz` | `make tables` |
-| Sizing | the tables, `signoff/integrator.limits.toml`, `biaswright/equations.py` | `designs/integrator.json`, `build/predict/integrator.json` | `make size` |
+| Device tables | the kit's MOS models at mos_tt, mos_ss and mos_ff, -20 C to 125 C, and npn13G2 and rppd at their corners | `build/tables/*.npz` | `make tables` |
+| Sizing | the tables, `signoff/integrator.limits.toml`, `biaswright/equations.py` | `designs/integrator.json`, `designs/brownout.json`, `build/predict/*.json` | `make size` |
 | Area front | the same, over fs of 0.5 MHz to 4 MHz | `doc/area.md`, `doc/area_front.png`, `designs/integrator.json` | `make area` |
 | Netlists and benches | `designs/integrator.json`, `templates/`, `benches/` | `build/netlist/`, `build/bench/` | `make netlists` |
 | Layouts | `designs/integrator.json`, the kit's PCells | `build/gds/` | `make layouts` |
@@ -66,7 +66,7 @@ Each generator also writes `build/gds/CELL.nets.json`, which places the clock ne
 
 ## State of the blocks
 
-The integrator is sized by the engine at the point of least area that the area model finds at fs = 1 MHz, R = 500 kohm and C = 4 pF (`doc/area.md`). The `make signoff` run of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing. The brown-out monitor has its own configuration to come. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC, LVS and the rule script, and after extraction (the integrator by the own extractor, the other cells by Magic) every binding row of the integrator is met at all 54 points: `dda_gain` 61.89 dB and `dda_ugf` 1.423 MHz at worst, `white_noise` 61.00 nV/rtHz and `supply_current` 22.97 uA at worst. The integrator measures 124.3 um by 162.2 um, 20,162 um2 against the limits of 160,000 um2 and 80,000 um2 (stretch), and the area model priced it at 24,555 um2 (+21.8%). The three planted faults are caught:
+The integrator is sized by the engine at the point of least area that the area model finds at fs = 1 MHz, R = 500 kohm and C = 4 pF (`doc/area.md`). The `make signoff` run of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing. The brown-out monitor has its own configuration, `signoff/brownout.toml`, whose rows are all open (`signoff/pending`). The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC, LVS and the rule script, and after extraction (the integrator by the own extractor, the other cells by Magic) every binding row of the integrator is met at all 54 points: `dda_gain` 61.89 dB and `dda_ugf` 1.423 MHz at worst, `white_noise` 61.00 nV/rtHz and `supply_current` 22.97 uA at worst. The integrator measures 124.3 um by 162.2 um, 20,162 um2 against the limits of 160,000 um2 and 80,000 um2 (stretch), and the area model priced it at 24,555 um2 (+21.8%). The three planted faults are caught:
 
 | Fault | Patch | Fails |
 |---|---|---|
@@ -74,7 +74,7 @@ The integrator is sized by the engine at the point of least area that the area m
 | the DDA ports `on` and `cmfb` shorted on Metal3 | `tests/faults/layout_short.patch` | `lvs` |
 | contacts 0.14 um apart in gate bars and guard rings | `tests/faults/cut_spacing.patch` | `drc` (Cnt.b) |
 
-The stretch row `inband_noise` is measured by the `chopped` testbench, a 10 ms transient with trnoise sources that took about 23 minutes on 2026-12-22 and from 32 to 44 minutes in the runs of 2026-12-23, which makes it the longest step of CI; five runs on the own extraction at the same design gave from 0.63 uV to 1.39 uV against 3.3 uV, because trnoise cannot be seeded and one record scatters widely (`doc/integrator.md`). The stretch row `dda_gain_feedback` is missed: 46.4 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (26.3 kHz) and Af of 54 dB (45.7 dB in the tables). Both stay on the open list.
+The stretch row `inband_noise` is measured by the `chopped` testbench, a 5 ms transient with trnoise sources, analysed without a window, that took 24 minutes in a `signoff sim` run of 2026-12-23 (the earlier 10 ms record took 23 to 44 minutes), which makes it the longest step of CI; five runs on the own extraction at the same design gave from 0.63 uV to 1.39 uV against 3.3 uV, because trnoise cannot be seeded and one record scatters widely (`doc/integrator.md`). The stretch row `dda_gain_feedback` is missed: 46.4 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (26.3 kHz) and Af of 54 dB (45.7 dB in the tables). Both stay on the open list.
 
 The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-order 1-bit modulator at fs = 1 MHz and OSR 500, first with an ideal first integrator and then with the built one, whose transfer, noise and output swing it reads from the sign-off run's `spec/values.csv`. On the `make signoff` run of 2026-12-23 at commit 369ae42, the ideal loop gives the same bit stream at N = 1, 2, 4 and 8 (a spread of 0.00 dB against the limit of 1 dB), a noise floor of 123.2 dB against the textbook estimate of 123.8 dB, and a peak SQNR of 115.7 dB at -5 dBFS. The built integrator's transfer lowers the floor by 2.8 dB at tt and 2.7 dB at the least feedback gain, mostly because its unity-gain frequency is 0.85 of the intended one at tt (its resistance is R + 1/gmf, not R) and because gmf R is only 5 to 7. The output swing of ±0.265 V at the slow corner does not bind, and the overload level stays at -0.5 dBFS. With the chopped noise of that run (1.389 uV) the SNR of a full-scale sine is 78.9 dB at N = 1 and falls by 6 dB for each doubling of N. With the power mean of five chopped runs (0.95 uV) it would be 3.3 dB higher. `doc/loop.md` also gives the R, C and gmf R that would recover the floor. `make loop` fails when the ideal loop's spread over N passes 1 dB.
 

@@ -75,7 +75,7 @@ The engine reads the on-resistance of the input chopper from the tables at a VDS
 
 `benches/chopped.spice.j2` measures the stretch row `inband_noise` at tt. It first runs the `.op` and `.noise` of `integ_noise` with the clocks held and splits the input-referred density into the resistors' share (4kTR of both resistors in series, measured by an `.ac` run and referred to the input by a second `.noise` run) and the DDA's share, whose white floor and 1/f coefficient come from the densities at 1 kHz and 10 kHz. It then sets two trnoise sources from these levels (`alter @vdda[trnoise]`), with a step of 100 ns. The DDA's source is multiplied by the chopper's sign before the input chopper, so that it reaches the DDA's input unchopped and the choppers move its flicker out of the band. The resistors' source is in series with `fp` and `fn`. A behavioural feedback from the outputs to `fp` and `fn` closes the loop with a pole near 80 kHz, so the output stays in range over the run.
 
-The transient runs 10 ms after 200 us of settling, with every clock running at fs. Its clocks are smooth tanh waveforms with edges of about 2 ns, because a `pulse` corner within femtoseconds of a trnoise sample stops the transient. A tone of 200 uV at 2 kHz gives the referral to the input. The post script `benches/chopped_fft.py` averages the record over 1 us, applies a Hann window and sums the 100 Hz bins up to 1 kHz into `inband_uv`. It also integrates the `.noise` density over the same band into `noise_inband_uv`, the unchopped figure. Because trnoise cannot be seeded, every run draws a new record, so the figure of one run is a score and not a gate.
+The transient runs 5 ms after 200 us of settling, with every clock running at fs. Its clocks are smooth tanh waveforms with edges of about 2 ns, because a `pulse` corner within femtoseconds of a trnoise sample stops the transient. A tone of 200 uV at 2 kHz gives the referral to the input. The post script `benches/chopped_fft.py` averages the record over 1 us and sums the five 200 Hz bins up to 1 kHz into `inband_uv`, without a window. The record holds exactly ten periods of the tone, so the tone stays in its own bin, and the band is white once chopped, so no window is needed against leakage. It also integrates the `.noise` density over the same band into `noise_inband_uv`, the unchopped figure. Because trnoise cannot be seeded, every run draws a new record, so the figure of one run is a score and not a gate.
 
 | Run | Netlist | `inband_uv` | `.noise` over the band | Wall time |
 |---|---|---|---|---|
@@ -83,9 +83,9 @@ The transient runs 10 ms after 200 us of settling, with every clock running at f
 | chopped | schematic | 1.107 uV | 7.89 uV | 11.2 min |
 | choppers held | schematic | 6.62 uV | 7.89 uV | 8.9 min |
 
-The figures come from `signoff sim signoff/integrator.toml chopped --corner tt` runs of 2026-12-22 (with `--schematic` on the schematic, and `--at chopping=0` for the held run). The held run is the second calculation: its transient figure lies 16% under the integral of the `.noise` density, within the 20% that one record allows. Chopped, the record on the schematic is flat at about 31 nV/rtHz, which `.noise` predicts for the DDA's white floor and the resistors together (about 0.99 uV over 1 kHz). The first extracted figure was about a third lower than that. The later runs below show that it was a low draw. The extracted run took about 23 minutes on one thread on 2026-12-22 and from 32 to 44 minutes in the runs of 2026-12-23, against the bench's `minutes = 50`.
+The figures come from `signoff sim signoff/integrator.toml chopped --corner tt` runs of 2026-12-22 with the 10 ms record and Hann window of that time (with `--schematic` on the schematic, and `--at chopping=0` for the held run). The held run is the second calculation: its transient figure lies 16% under the integral of the `.noise` density, within the 20% that one record allows. Chopped, the record on the schematic is flat at about 31 nV/rtHz, which `.noise` predicts for the DDA's white floor and the resistors together (about 0.99 uV over 1 kHz). The first extracted figure was about a third lower than that. The later runs below show that it was a low draw. The extracted run took about 23 minutes on one thread on 2026-12-22 and from 32 to 44 minutes in the runs of 2026-12-23, against the bench's `minutes = 50`.
 
-Five runs of the extracted integrator at the same design show how far one record scatters.
+Five runs of the extracted integrator at the same design, each with a 10 ms record, show how far one record scatters.
 
 | Run | `inband_uv` |
 |---|---|
@@ -96,6 +96,18 @@ Five runs of the extracted integrator at the same design show how far one record
 | `signoff sim`, 2026-12-23, third of three | 0.731 uV |
 
 Their power mean is 0.95 uV, within 4% of the 0.99 uV that `.noise` predicts, but single runs lie from 0.64 to 1.40 times that figure. This is far wider than the 15% that was assumed for one 10 ms record before these runs. A figure that must be known within 20% therefore needs the power mean of several runs or a longer record. The loop model takes the figure of the sign-off run that it reads, and `doc/loop.md` names that run.
+
+The record is 5 ms instead of 10 ms, which halves the run. The time steps are set by the circuit itself, because 100 us of the transient takes the same number of steps with the trnoise sources off and without the 100 ns step limit, so the run time follows the length of the transient. The 200 us of settling were kept, as they are 4% of the run. Without a window the five bins of white noise in the band are independent, and the figure of one record scatters as much as the ten correlated bins of the 10 ms Hann record did (about 22% rms, and 0.62 to 1.35 times the mean for 90% of records, against 0.64 to 1.35). The band, the tone, the trnoise sizing and the netlist are unchanged, and the `.noise` figures that size the sources print the same values. Only `noise_inband_uv`, the unchopped figure, falls (7.98 uV to 7.10 uV), because the band of five 200 Hz bins starts at 100 Hz rather than 50 Hz and the unchopped density is mostly flicker there. The runs below are on the extracted integrator, and the deck's `dda_white_nv` and `res_white_nv` (27.6 nV/rtHz and 20.7 nV/rtHz) predict 1.09 uV over 1 kHz for the chopped record.
+
+| Run | Record | Window | `inband_uv` | Wall time |
+|---|---|---|---|---|
+| `signoff sim`, before the change | 10 ms | Hann | 0.798 uV | 42.4 min |
+| the same record | 10 ms | none | 0.842 uV | |
+| its first and second half | 5 ms each | none | 0.831 uV and 1.005 uV | |
+| ngspice on the deck that `signoff` wrote, record cut to 5 ms | 5 ms | none | 1.141 uV | 23.0 min |
+| `signoff sim`, after the change | 5 ms | none | 1.904 uV | 24.2 min |
+
+The last record lies at 1.75 times the prediction. Its five bins in the band read 27 to 83 nV/rtHz, while the bins from 1.2 kHz to 5 kHz average 38.8 nV/rtHz and those from 5 kHz to 20 kHz 32.2 nV/rtHz, and a Hann window on the same record gives 1.866 uV, so the excess is not leakage. Note that a draw this high is rare for ten degrees of freedom, and more runs are needed before the figure of one run is compared with another.
 
 ## Testbenches `integ_ac` and `integ_swing`
 
