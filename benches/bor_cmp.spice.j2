@@ -25,8 +25,8 @@ let gain_db = db(gain_low)
 print gain_db
 meas ac ugf_hz when gain=1 fall=1
 
-* Noise at the input, referred to the supply, from 1 Hz to the unity-gain frequency
-noise v(xdut.y) vac dec 20 1 $&ugf_hz
+* Noise at the input, referred to the supply, from 1 Hz to 10 MHz
+noise v(xdut.y) vac dec 20 1 10e6
 setplot noise2
 let noise_uv = 1e6*inoise_total
 print noise_uv

@@ -55,3 +55,16 @@ These come from `signoff sim signoff/brownout.toml ramp --schematic --corner tt 
 The engine predicts 1.1477 V rising and 1.1216 V falling at tt and 27 C. The 2 ms ramp gives 1.1465 V and 1.1193 V, 1.2 mV and 2.3 mV lower. As a hand check from the trip equation, the tables give VBE3 = 0.611 V at 0.1285 uA a unit and delta VBE = 55.0 mV at 27 C, so G delta VBE = 0.418 V and the sum is 1.029 V. With k = 88/98 this gives 1.146 V rising and, with k = 88/96, 1.123 V falling, within 0.3 mV and 3.6 mV of the 2 ms run. A swapped edge would put the two 27 mV apart the other way, and a factor of 2 in the PTAT term would move the trip by about 0.46 V.
 
 These runs leave the monitor unmet on the schematic. The 50 us ramps are 37 mV to 42 mV late on both edges, so the preamplifier's delay is far above the plan's 5 mV. At 125 C the fast rising trip is 1.2375 V, past 1.2 V, and the slow trip rises 49 mV from 27 C to 125 C, where the tables predict 2 mV. Q3's collector sits 0.19 V to 0.35 V below its base, so the level shift does not achieve the fix of review M3. The 2 ms run at -20 C stops in the start-up. The corners other than tt and the 40 samples are run by `signoff run signoff/brownout.toml` in CI and are not met. The supply current at 1.2 V is about 3.4 uA at -20 C to 4.9 uA at 125 C in exploratory runs of an earlier sizing, above the goal of 3 uA and below the stretch row of 5 uA.
+
+## Sign-off run
+
+`signoff run signoff/brownout.toml` in the `.ci/run` of commit ddfe566 on a clean clone (8 cores) ran every corner, temperature and ramp, and the 40 samples at tt, on the schematic. Per run the post script printed these figures, and their summary is below.
+
+| Runs | Lowest release | Highest assert | Runs that stopped | Runs outside the window |
+|---|---|---|---|---|
+| 7 corners, 3 temperatures, 2 ramps (42) | 0.185 V (ss_wcs, 125 C, 2 ms) | 1.300 V (ff_wcs, 125 C, 50 us) | 5 | 2 below 1.067 V, 12 above 1.2 V |
+| 40 samples at tt (240) | 0.100 V (125 C, 2 ms, sample 31) | 1.2635 V (125 C, 50 us, sample 29) | 33 | 13 below 1.067 V, 63 above 1.2 V |
+
+Where the runs complete and start cleanly, the 2 ms ramps keep the window at 27 C at every corner (rising 1.1335 V to 1.1569 V, falling 1.1115 V to 1.1297 V). The trip then rises by about 50 mV to 125 C, and the 50 us ramps add 37 mV to 47 mV of delay, which together push the rising trip past 1.2 V. The window margins at the worst corner and in the worst sample are therefore negative on the rising side (1.2 V less 1.300 V, and 1.2 V less 1.2635 V). On the falling side the release glitches at 0.1 V to 0.3 V in a few slow runs are the worst cases. The runs that stop all stop in the 2 ms ramp's start-up at -20 C or 27 C with a time step too small.
+
+The supply current at 1.2 V (`bor_op`) is 2.98 uA to 5.87 uA over the corners and temperatures, and 11.72 uA at fs_bcs and 125 C, where the stretch limit of 5 uA is missed at 4 of 21 points. `bor_cmp` (`signoff sim signoff/brownout.toml bor_cmp --schematic --corner tt`) gives 23.3 dB from the tap to the preamplifier's output and 1,259 uVrms of noise from 1 Hz to 10 MHz referred to the supply. Its gain stays above 1 up to 1 GHz, so no unity-gain frequency is found. A gain this low means that the bench's operating point, or the stage, is not what the engine models, and that is still open.
