@@ -1,14 +1,19 @@
-* ramp: the supply rises from 0 V to vdd in trise, holds, and falls back to 0 V in trise
+* ramp: the supply rises from 0 V to vdd in trise, holds for a fifth of trise,
+* and falls back to 0 V in trise
 * Written by {{ generator }} from {{ source }} and benches/ramp.spice.j2.
 
 .param trise=2e-3
 
 * Every node starts at 0 V with no current, so each run starts the monitor
-Vdd vdd 0 pwl(0 0 {trise} {vdd} {2*trise} {vdd} {3*trise} 0)
+Vdd vdd 0 pwl(0 0 {trise} {vdd} {1.2*trise} {vdd} {2.2*trise} 0)
 Vss vss 0 0
 Xdut vdd vss por_n brownout
 
-.tran {trise/500} {3*trise} uic
+* Gear integration and a step of at most 1 us (trise/1000 on the fast ramp):
+* with longer steps the npn13G2 model stops the run with a time step too small
+* where the output switches
+.options method=gear klu
+.tran {trise/500} {2.2*trise} 0 {min(trise/1000, 1e-6)} uic
 
 .control
 set num_threads=1

@@ -3,7 +3,9 @@
 # Both the netlist templates and the layout generators read these tables,
 # so that LVS compares the drawing with the same circuit the benches run.
 
-BULK = {"pmos": "vdd", "nmos": "vss"}
+BULK = {"pmos": "vdd", "nmos": "vss", "nmos_hv": "vss"}
+# kit model of each device type
+MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos", "nmos_hv": "sg13_hv_nmos"}
 
 DDA_PORTS = ["vdd", "vss", "ip", "in", "fp", "fn", "op", "on", "cmfb", "ibias", "vtop", "chop", "chop_b"]
 
@@ -162,17 +164,25 @@ BROWNOUT = {
     "MPN": ("core_p", "nb", "pg", "vdd"),
     "MNB0": ("core_n", "nb", "nb", "vss"),
     "MNB": ("core_n", "y", "nb", "vss"),
-    "MSU1": ("start_core", "pg", "su", "sux"),
-    "MSU4": ("start_core", "sux", "su", "vss"),
+    "MSU1": ("start_core", "pg", "su", "vss"),
     "MSU2": ("start_pull", "su", "vbp", "vdd"),
-    "MSU3": ("core_n", "su", "nb", "vss"),
+    "MSU3": ("start_sense", "su", "nb", "vss"),
 
-    # common-gate preamplifier, its level shift and the decision stage
+    # common-gate preamplifier and its level shift
     "MCG": ("preamp", "y", "vg", "x"),
     "MG": ("level", "vg", "vg", "vdd"),
     "MNG": ("core_n", "vg", "nb", "vss"),
+
+    # decision: a diode clamp on y mirrored into z, a follower that holds y
+    # up while z is high, and two stages back to full logic levels
+    "MCL": ("clamp", "y", "y", "vss"),
     "MND": ("decision", "z", "y", "vss"),
-    "MPL": ("bias_p", "z", "vbp", "vdd"),
+    "MPL": ("decision_load", "z", "pg", "vdd"),
+    "MFN": ("follower", "vdd", "z", "y"),
+    "MZ1": ("restore_n", "zb", "z", "vss"),
+    "MZ2": ("bias_p", "zb", "vbp", "vdd"),
+    "MZ3": ("logic_n", "zc", "zb", "vss"),
+    "MZ4": ("logic_p", "zc", "zb", "vdd"),
 
     # core current detector
     "MPQ": ("core_p", "qk", "qk", "vdd"),
@@ -184,10 +194,10 @@ BROWNOUT = {
     "MKD2": ("logic_p", "okc", "okb", "vdd"),
 
     # release gate and output
-    "MR1": ("logic_n", "rst", "z", "r1n"),
+    "MR1": ("logic_n", "rst", "zc", "r1n"),
     "MR2": ("logic_n", "r1n", "okc", "r2n"),
     "MR3": ("logic_n", "r2n", "bok", "vss"),
-    "MR4": ("logic_p", "rst", "z", "vdd"),
+    "MR4": ("logic_p", "rst", "zc", "vdd"),
     "MR5": ("logic_p", "rst", "okc", "vdd"),
     "MR6": ("logic_p", "rst", "bok", "vdd"),
     "MO1": ("out_n", "por_n", "rst", "vss"),
@@ -208,12 +218,29 @@ BROWNOUT = {
     "MBP5": ("bias_pc", "vpc", "vpc", "vdd"),
     "MB6": ("bias_n", "vpc", "vbn", "vss"),
 
-    # bias start-up and its running flag
+    # bias start-up, which pulls both the PMOS gate and the PMOS cascode
+    # gate low, and its running flag
     "MS2": ("start_bias_pull", "sb", "vss", "vdd"),
     "MS1": ("bias_sense", "sb", "vbn", "vss"),
     "MS3": ("start_bias", "vbp", "sb", "vss"),
+    "MS4": ("start_bias", "vpc", "sb", "vss"),
     "MK1": ("logic_n", "bok", "sb", "vss"),
     "MK2": ("logic_p", "bok", "sb", "vdd"),
+}
+
+# cap_cmim: sizing key, top plate, bottom plate. CX takes from x, while the
+# supply moves, about what the collector capacitance of Q2 adds to the core's
+# mirror current, so that a fast ramp trips near a slow one. The release gate
+# and the bias flag are held towards reset by coupling to the supply while it
+# rises faster than leakage can set them; por_n is held towards vss; vb1 and z
+# are steadied.
+BROWNOUT_CAPS = {
+    "CX": ("ramp_comp", "x", "vss"),
+    "CR": ("hold_rst", "rst", "vdd"),
+    "CS": ("hold_flag", "sb", "vdd"),
+    "CP": ("hold_out", "por_n", "vss"),
+    "CV": ("core_node", "vb1", "vss"),
+    "CZ": ("decision_node", "z", "vss"),
 }
 
 # npn13G2 groups: unit count key in the sizing file, collector, base, emitter

@@ -187,7 +187,9 @@ BROWNOUT_COUNTS = ("q1_units", "q2_units", "q3_units", "detect_units", "mirror_m
                    "rs_segments", "tap_switched_segments", "tap_kept_segments", "tap_bottom_segments",
                    "beta_segments")
 BROWNOUT_VALUES = ("core_current_a", "r_unit_ohm", "tap_unit_ohm", "beta_unit_ohm", "rppd_width_um")
-KIT_MIN_UM = {"nmos": (0.15, 0.13), "pmos": (0.15, 0.13)}
+KIT_MIN_UM = {"nmos": (0.15, 0.13), "pmos": (0.15, 0.13), "nmos_hv": (0.3, 0.45)}
+# Least side of a square cap_cmim in the kit
+CMIM_MIN_SIDE_UM = 1.14
 
 
 def load_brownout(path) -> dict:
@@ -208,7 +210,7 @@ def load_brownout(path) -> dict:
         prefix = f"devices.{key}"
         kind = check.string(entry, "type", prefix)
         if kind not in KIT_MIN_UM:
-            check.fail(f"{prefix}.type", f"must be nmos or pmos, not {kind}")
+            check.fail(f"{prefix}.type", f"must be nmos, nmos_hv or pmos, not {kind}")
         width = check.number(entry, "w_um", prefix)
         length = check.number(entry, "l_um", prefix)
         fingers = check.integer(entry, "ng", prefix)
@@ -220,4 +222,13 @@ def load_brownout(path) -> dict:
             check.fail(f"{prefix}.l_um", f"{length:g} um is below the kit's {least_length} um")
         if not _on_grid(width / fingers) or not _on_grid(length):
             check.fail(prefix, f"sizes must be multiples of {GRID_UM} um")
+    capacitors, _ = check.get(design, "capacitors", "")
+    if not isinstance(capacitors, dict) or not capacitors:
+        check.fail("capacitors", "must be a non-empty object")
+    for key in capacitors:
+        side = check.number(capacitors, key, "capacitors")
+        if side < CMIM_MIN_SIDE_UM - 1e-9:
+            check.fail(f"capacitors.{key}", f"side {side:g} um is below the kit's {CMIM_MIN_SIDE_UM} um")
+        if not _on_grid(side):
+            check.fail(f"capacitors.{key}", f"side must be a multiple of {GRID_UM} um")
     return design

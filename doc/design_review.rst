@@ -76,7 +76,7 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - The monitor's PTAT core (Q1, Q2 and the PMOS mirror) has a stable zero-current state. On a very slow supply rise the comparator is already biased while the PTAT current is zero, so Q3 alone decides and ``por_n`` is released near 0.78 V at -20 C instead of above 1.067 V. Both locked ramps can start the core through capacitive coupling, so every row can pass with the fault present.
      - Built, not signed off.
      - The PTAT core gets a static start-up circuit of its own, and ``por_n`` is held low until the PTAT current flows. The monitor's benches must include a slow ramp that starts from the zero-current state, and the ``hbt_ratio_one`` fault is rechecked against the row it then fails.
-     - The core has a start-up of its own (MSU1 to MSU4) and release needs the detector's flag ``okc`` (``doc/brownout.md``). ``ramp`` starts every run from all nodes at 0 V. The ``hbt_ratio_one`` fault names ``spec:asserted_below``. The rows are not yet met (``signoff/pending``).
+     - The core has a start-up of its own (MSU1 to MSU3) and release needs the detector's flag ``okc`` (``doc/brownout.md``). ``ramp`` starts every run from all nodes at 0 V. The ``hbt_ratio_one`` fault names ``spec:asserted_below``. The rows are not yet met (``signoff/pending``).
    * - S2
      - No block makes the CMFB's reference level. The switched capacitors settle the output common mode at ``vcm`` plus the difference between the top sources' gate voltage and the level Cs is charged to. The top sources' gate sits at VDD - VSG, which moves from 0.64 V to 1.02 V over supply and corners, so no fixed input level holds the outputs inside their 0.15 V of swing.
      - Built.
@@ -96,14 +96,14 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - The PTAT core has a zero-current state of its own. On the 50 us ramp from 0 V it carries 2.5 to 33 nA at 1.0 V while Q3 conducts from about 0.55 V, so a biased comparator releases reset far below 1.067 V.
      - Built, not signed off.
      - The core has its own start-up, and release is gated by a detector that needs the core current above half its nominal value. With no core current the output holds ``por_n`` low.
-     - ``ramp`` from all nodes at 0 V at every corner, temperature and both ramps, with the core current at the release point printed as ``core_ua`` (row ``core_current_at_release``). At tt it is 0.22 uA to 0.36 uA, against 0.257 uA nominal at 27 C.
+     - ``ramp`` from all nodes at 0 V at every corner, temperature and both ramps, with the core current at the release point printed as ``core_ua`` (row ``core_current_at_release``). At tt it is 0.215 uA to 0.361 uA, against 0.257 uA nominal at 27 C; over the corners it is 0.215 uA to 0.367 uA wherever the release is above 0.9 V.
    * - M2
      - The PTAT term's mismatch grows with absolute temperature, so a budget worked at 27 C underestimates the trip sigma at 125 C.
      - Built, not signed off.
      - 16:128 units unless the engine's budget at 125 C keeps 10 mV with 8:64. Hysteresis from switching part of the supply tap. The budget's mismatch column is worked at 125 C.
-     - ``make size`` prints the budget at 125 C: 14.6 mV for 8:64 and 12.2 mV for 16:128, so 16:128 is chosen. The 40-sample rows at 125 C are run by ``signoff run signoff/brownout.toml`` and are not met yet.
+     - ``make size`` prints the budget at 125 C: 14.5 mV for 8:64 and 12.1 mV for 16:128, so 16:128 is chosen. The 40-sample rows are run by ``signoff run signoff/brownout.toml``: no sample releases below 1.067 V, and at 125 C on the 50 us ramp two pass 1.2 V (1.2031 V at worst); 13 runs stop (``doc/brownout.md``).
    * - M3
      - With Q3's collector into a PMOS diode, the collector junction is forward-biased at ss_bcs and 125 C and moves the trip.
      - Built, not signed off.
      - Q3's collector is held below the supply by the common-gate PMOS input MCG of the comparator.
-     - ``make size`` prints Q3's collector-base voltage at the highest rising trip, and ``ramp`` prints it at the release point (row ``q3_collector_base``). At tt the collector sits 0.19 V to 0.35 V below the base, so the junction is forward-biased and the fix is not achieved yet (``doc/brownout.md``).
+     - ``make size`` prints Q3's collector-base voltage at the highest rising trip, and ``ramp`` prints it at the release point (row ``q3_collector_base``). With the level shift at 1/8 the collector sits 0.08 V to 0.21 V below the base over all corners (0.19 V to 0.35 V in the first sizing), largest at 125 C (``doc/brownout.md``).

@@ -15,6 +15,11 @@ X{{ name }}_{{ index + 1 }} {{ collector }} {{ base }} {{ emitter }} vss npn13G2
 {% endfor %}
 {% endfor %}
 
+* cap_cmim capacitors, square
+{% for name, (key, top, bottom) in cells.BROWNOUT_CAPS.items() %}
+X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ design.capacitors[key] }}u l={{ design.capacitors[key] }}u
+{% endfor %}
+
 * rppd strings of equal segments
 {% for name, (count, unit, start, end) in cells.BROWNOUT_RESISTORS.items() %}
 {% for first, second in cells.string_nets(name, start, end, monitor[count]) %}

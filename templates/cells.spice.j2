@@ -1,6 +1,6 @@
 {% macro mos(name, key, drain, gate, source, devices) %}
 {% set unit = devices[key] %}
-X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk[unit.type] }} sg13_lv_{{ unit.type }} w={{ unit.w_um }}u l={{ unit.l_um }}u ng={{ unit.ng }} m={{ unit.units }}
+X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk[unit.type] }} {{ models[unit.type] }} w={{ unit.w_um }}u l={{ unit.l_um }}u ng={{ unit.ng }} m={{ unit.units }}
 {% endmacro %}
 {% macro subcircuit(name, ports, instances, devices) %}
 .subckt {{ name }} {{ ports | join(" ") }}

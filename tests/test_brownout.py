@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from biaswright import ROOT
+from biaswright import ROOT, cells, netlist
 from biaswright.design import DesignError, load_brownout
 from biaswright.sizing import brownout
 
@@ -77,13 +77,58 @@ def test_garbled_design_names_the_file(tmp_path):
         load_brownout(path)
 
 
-def test_design_with_a_gate_below_the_kit_fails(tmp_path):
+def edited_design(tmp_path, edit):
+    """A copy of the committed sizing file with one edit applied, and its path."""
     design = json.loads((ROOT / "designs" / "brownout.json").read_text())
-    design["devices"]["core_p"]["l_um"] = 0.05
+    edit(design)
     path = tmp_path / "brownout.json"
     path.write_text(json.dumps(design))
+    return path
+
+
+def test_design_with_a_gate_below_the_kit_fails(tmp_path):
+    path = edited_design(tmp_path, lambda design: design["devices"]["core_p"].update(l_um=0.05))
     with pytest.raises(DesignError, match="devices.core_p.l_um"):
         load_brownout(path)
+
+
+def test_thick_oxide_gate_just_below_its_least_length_fails(tmp_path):
+    path = edited_design(tmp_path, lambda design: design["devices"]["clamp"].update(l_um=0.4))
+    with pytest.raises(DesignError, match="devices.clamp.l_um"):
+        load_brownout(path)
+    load_brownout(edited_design(tmp_path, lambda design: design["devices"]["clamp"].update(l_um=0.45)))
+
+
+def test_unknown_device_type_fails(tmp_path):
+    path = edited_design(tmp_path, lambda design: design["devices"]["clamp"].update(type="pmos_hv"))
+    with pytest.raises(DesignError, match="devices.clamp.type"):
+        load_brownout(path)
+
+
+@pytest.mark.parametrize("side, fails", [(1.13, True), (1.14, False), ("8", True)])
+def test_capacitor_side_is_checked(tmp_path, side, fails):
+    path = edited_design(tmp_path, lambda design: design["capacitors"].update(decision_node=side))
+    if fails:
+        with pytest.raises(DesignError, match="capacitors.decision_node"):
+            load_brownout(path)
+    else:
+        load_brownout(path)
+
+
+def test_design_without_capacitors_fails(tmp_path):
+    path = edited_design(tmp_path, lambda design: design.pop("capacitors"))
+    with pytest.raises(DesignError, match="capacitors"):
+        load_brownout(path)
+
+
+def test_netlist_places_every_capacitor_and_the_thick_oxide_devices(tmp_path):
+    written = netlist.render_brownout(ROOT / "designs" / "brownout.json", tmp_path)
+    text = (tmp_path / "netlist" / "brownout.spice").read_text()
+    for name, (key, top, bottom) in cells.BROWNOUT_CAPS.items():
+        assert f"X{name} {top} {bottom} cap_cmim" in text
+    assert "XMCL y y vss vss sg13_hv_nmos" in text
+    assert "XMPL z pg vdd vdd sg13_lv_pmos" in text
+    assert written
 
 
 def test_missing_design_fails(tmp_path):

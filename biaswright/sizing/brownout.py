@@ -15,8 +15,13 @@ GENERATOR = "biaswright.sizing.brownout"
 # Window of the specification and the plan's targets inside it
 ASSERT_BELOW_V = 1.067
 RELEASE_ABOVE_V = 1.2
-RISING_TARGET_V = 1.146
-FALLING_TARGET_V = 1.121
+# The plan's trips, lowered by half of what the collector-substrate leakage of
+# Q2's 128 units adds at 125 C and the table model leaves out: it feeds the
+# core's mirror, and simulation put the 125 C trips about 24 mV above the
+# engine's at every HBT corner (doc/brownout.md)
+HOT_LEAKAGE_ALLOWANCE_V = 0.012
+RISING_TARGET_V = 1.146 - HOT_LEAKAGE_ALLOWANCE_V
+FALLING_TARGET_V = 1.121 - HOT_LEAKAGE_ALLOWANCE_V
 MARGIN_GOAL_V = 0.025
 
 TEMPS = (-20, 27, 125)
@@ -32,6 +37,9 @@ SINK_B = 1
 Q3_UNITS = 4
 # The detector npn runs at a quarter of Q1, against a quarter-size bias mirror
 DETECT_SHARE = 4
+# The decision device is this many clamp units, so that the current left in
+# the clamp when z turns is the decision load's over this ratio
+DECISION_RATIO = 8
 TAP_OHM = 1.2e6
 BETA_RATIO = 4
 BETA_OHM = 335e3
@@ -48,7 +56,11 @@ NMOS_VTH_SIGMA_VUM = 0.0039
 # Sizing keys: device type, W, L, fingers and units of each
 DEVICES = {
     "core_p": ("pmos", 6.4, 6.4, 1, 1),
-    "core_n": ("nmos", 3.2, 12.8, 1, 1),
+    # Thick-oxide NMOS for the core's sink mirror, so that MNB at y (near the
+    # decision threshold of the thick-oxide clamp) and its diode sit at the
+    # same drain voltage
+    "core_n": ("nmos_hv", 3.2, 12.8, 1, 1),
+    "start_sense": ("nmos_hv", 3.2, 12.8, 1, 4),
     "bias_p": ("pmos", 3.2, 12.8, 1, 1),
     "bias_n": ("nmos", 3.2, 12.8, 1, 1),
     "bias_k": ("nmos", 3.2, 12.8, 1, BETA_RATIO),
@@ -58,22 +70,34 @@ DEVICES = {
     "detect_n": ("nmos", 1.6, 25.6, 1, 1),
     "mirror_a": ("pmos", 6.4, 6.4, 1, MIRROR_M),
     "preamp": ("pmos", 10.0, 1.0, 1, 1),
-    "level": ("pmos", 1.0, 20.0, 1, 1),
-    "decision": ("nmos", 1.0, 0.5, 1, 1),
+    "level": ("pmos", 1.0, 8.0, 1, 1),
+    # The clamp and the decision device are thick-oxide, so that their
+    # threshold stays well above the floor of y at 125 C
+    "clamp": ("nmos_hv", 0.5, 2.0, 1, 1),
+    "decision": ("nmos_hv", 0.5, 2.0, 1, DECISION_RATIO),
+    "decision_load": ("pmos", 1.6, 25.6, 1, 1),
+    "follower": ("nmos", 0.3, 0.3, 1, 1),
+    "restore_n": ("nmos", 0.3, 2.0, 1, 1),
     "logic_n": ("nmos", 1.0, 0.13, 1, 1),
     "logic_p": ("pmos", 1.0, 0.13, 1, 1),
     "out_n": ("nmos", 4.0, 0.13, 1, 1),
     "out_p": ("pmos", 0.3, 0.5, 1, 1),
     "switch": ("pmos", 1.0, 0.13, 1, 1),
-    "start_core": ("nmos", 0.15, 10.0, 1, 1),
+    "start_core": ("nmos", 0.3, 2.0, 1, 1),
     "start_pull": ("pmos", 0.3, 4.0, 1, 1),
-    "start_bias": ("nmos", 0.15, 1.0, 1, 1),
-    "start_bias_pull": ("pmos", 0.15, 80.0, 1, 1),
+    "start_bias": ("nmos", 0.15, 4.0, 1, 1),
+    "start_bias_pull": ("pmos", 0.15, 24.0, 1, 1),
 }
 
+# cap_cmim sides in um: the ramp-rate compensation at x (a gate capacitor
+# there leaks enough at 1 V to move the trip), coupling that holds rst and the
+# bias flag towards reset on a fast ramp, por_n towards vss, and the steadying
+# of vb1 and z
+CAPACITORS = {"ramp_comp": 36.0, "hold_rst": 10.0, "hold_flag": 8.0, "hold_out": 12.0, "core_node": 10.0, "decision_node": 3.0}
+
 # Mirror devices, which must hold 40 um2 of gate area or more
-MIRRORS = ("core_p", "core_n", "bias_p", "bias_n", "bias_k", "bias_sense", "bias_nc", "bias_pc",
-           "detect_n", "mirror_a")
+MIRRORS = ("core_p", "core_n", "start_sense", "bias_p", "bias_n", "bias_k", "bias_sense", "bias_nc", "bias_pc",
+           "detect_n", "mirror_a", "decision_load")
 MIRROR_AREA_UM2 = 40.0
 
 
@@ -318,6 +342,7 @@ def design_dict(sizing: Sizing) -> dict:
             "rppd_width_um": RPPD_WIDTH_UM,
         },
         "devices": devices,
+        "capacitors": dict(CAPACITORS),
     }
 
 
@@ -328,7 +353,8 @@ def design_text(design: dict) -> str:
     lines.append("  },")
     lines.append('  "devices": {')
     lines.append(",\n".join(f'    "{key}": {json.dumps(value)}' for key, value in design["devices"].items()))
-    lines.append("  }")
+    lines.append("  },")
+    lines.append('  "capacitors": ' + json.dumps(design["capacitors"]))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
