@@ -25,7 +25,7 @@ Every unit of npn13G2 is a separate instance, because the kit draws the area mis
 
 A wide-swing beta multiplier (MB1 to MBP5, Rβ in rppd) biases the detector's threshold and the restoring stage MZ2. Its start-up pulls both `vbp` and the PMOS cascode gate `vpc` down (MS3, MS4) while the sense device MS1 sees no current. With only `vbp` pulled, the cascode gate stayed high at ss and -20 C on the 50 us ramp and the multiplier did not start until about 1.17 V. The cascoded branches need VGS plus two saturation voltages, about 0.75 V at ss and -20 C, so the wide-swing form fits at 1.067 V and was kept. Rβ is rppd rather than rhigh, because with rhigh the bias current rose 2.8 times from -20 C to 125 C against 1.6 times for the core current.
 
-The decision pair MCL and MND is a mirror of 1 um2 and 8 um2 of gate, below the plan's 40 um2. Its mismatch moves only the small residue of current left in MCL when `z` turns, but the rule is not met for it and it is named in `signoff/pending`. The other mirrors (the core's, MPA, MNB, the detector's and the bias's, and MPL and MZ2) keep 40 um2 or more.
+The decision pair MCL and MND is a mirror of 1 um2 and 8 um2 of gate, below the plan's 40 um2. Its mismatch moves only the small residue of current left in MCL when `z` turns, but the rule is not met for it. The level shift MG against MCG and the start-up pull MSU2 are also below 40 um2. None of these has a row of its own in `signoff/pending`, whose rows come from the locked list; the monitor's rows stay open there in any case. The other mirrors (the core's, MPA, MNB, the detector's and the bias's, and MPL and MZ2) keep 40 um2 or more.
 
 ## Start-up and release
 
