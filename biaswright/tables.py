@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from biaswright import ROOT, spice
+from biaswright import ROOT, cells, spice
 
 GENERATOR = "biaswright.tables"
 
-DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+# The thin-oxide devices that the tables cover, with the kit model of each
+DEVICES = {kind: cells.MODELS[kind] for kind in ("nmos", "pmos")}
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-20, 27, 125)
 

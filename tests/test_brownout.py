@@ -65,6 +65,11 @@ def test_tap_segments_give_the_target_trips():
 
 # Sizing file
 
+def test_every_mirror_device_holds_40_um2_of_gate():
+    for key in brownout.MIRRORS:
+        kind, width, length, fingers, units = brownout.DEVICES[key]
+        assert width * length >= brownout.MIRROR_AREA_UM2, key
+
 def test_committed_design_loads():
     design = load_brownout(ROOT / "designs" / "brownout.json")
     assert design["monitor"]["q2_units"] == 8 * design["monitor"]["q1_units"]

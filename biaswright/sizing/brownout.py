@@ -15,10 +15,11 @@ GENERATOR = "biaswright.sizing.brownout"
 # Window of the specification and the plan's targets inside it
 ASSERT_BELOW_V = 1.067
 RELEASE_ABOVE_V = 1.2
-# The plan's trips, lowered by half of what the collector-substrate leakage of
-# Q2's 128 units adds at 125 C and the table model leaves out: it feeds the
-# core's mirror, and simulation put the 125 C trips about 24 mV above the
-# engine's at every HBT corner (doc/brownout.md)
+# The plan's trips, lowered by about half of what the collector-substrate
+# leakage of Q2's 128 units adds at 125 C and the table model leaves out: it
+# feeds the core's mirror, and the sign-off's 2 ms runs at tt put the 125 C
+# rising trip 27 mV above the engine's and about 40 mV above the one at
+# -20 C (doc/brownout.md)
 HOT_LEAKAGE_ALLOWANCE_V = 0.012
 RISING_TARGET_V = 1.146 - HOT_LEAKAGE_ALLOWANCE_V
 FALLING_TARGET_V = 1.121 - HOT_LEAKAGE_ALLOWANCE_V
