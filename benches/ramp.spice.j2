@@ -9,11 +9,12 @@ Vdd vdd 0 pwl(0 0 {trise} {vdd} {1.2*trise} {vdd} {2.2*trise} 0)
 Vss vss 0 0
 Xdut vdd vss por_n brownout
 
-* Gear integration and a step of at most 1 us (trise/1000 on the fast ramp):
-* with longer steps the npn13G2 model stops the run with a time step too small
-* where the output switches
-.options method=gear klu
-.tran {trise/500} {2.2*trise} 0 {min(trise/1000, 1e-6)} uic
+* Gear integration, a relative tolerance of 1e-4 and a step of at most 0.5 us
+* (trise/1000 on the fast ramp). With the default tolerance, with KLU or with
+* longer steps, a Newton step at the trips returns NaN from the device models
+* and some runs stop with a time step too small.
+.options method=gear reltol=1e-4
+.tran {trise/500} {2.2*trise} 0 {min(trise/1000, 0.5e-6)} uic
 
 .control
 set num_threads=1

@@ -158,7 +158,7 @@ BROWNOUT_PORTS = ["vdd", "vss", "por_n"]
 # drawn as one kit device with m; the npn13G2 units below are separate.
 BROWNOUT = {
     # PTAT core, its mirror outputs and its start-up
-    "MP1": ("core_p", "vb1", "pg", "vdd"),
+    "MP1": ("core_ratio", "vb1", "pg", "vdd"),
     "MP2": ("core_p", "pg", "pg", "vdd"),
     "MPA": ("mirror_a", "x", "pg", "vdd"),
     "MPN": ("core_p", "nb", "pg", "vdd"),
@@ -171,16 +171,20 @@ BROWNOUT = {
     # common-gate preamplifier and its level shift
     "MCG": ("preamp", "y", "vg", "x"),
     "MG": ("level", "vg", "vg", "vdd"),
-    "MNG": ("core_n", "vg", "nb", "vss"),
+    "MNG": ("level_n", "vg", "nb", "vss"),
 
-    # decision: a diode clamp on y mirrored into z, a follower that holds y
-    # up while z is high, and two stages back to full logic levels
+    # decision: a diode clamp on y mirrored into z, and a follower that holds
+    # y up while z is high. That loop holds z near its threshold once reset is
+    # released, so a second mirror against twice the load current gives w,
+    # which swings rail to rail, and two inverters give logic levels.
     "MCL": ("clamp", "y", "y", "vss"),
     "MND": ("decision", "z", "y", "vss"),
     "MPL": ("decision_load", "z", "pg", "vdd"),
     "MFN": ("follower", "vdd", "z", "y"),
-    "MZ1": ("restore_n", "zb", "z", "vss"),
-    "MZ2": ("bias_p", "zb", "vbp", "vdd"),
+    "MND2": ("decision_sense", "w", "y", "vss"),
+    "MPL2": ("decision_sense_load", "w", "pg", "vdd"),
+    "MZ1": ("logic_n", "zb", "w", "vss"),
+    "MZ2": ("logic_p", "zb", "w", "vdd"),
     "MZ3": ("logic_n", "zc", "zb", "vss"),
     "MZ4": ("logic_p", "zc", "zb", "vdd"),
 
@@ -193,13 +197,24 @@ BROWNOUT = {
     "MKD1": ("logic_n", "okc", "okb", "vss"),
     "MKD2": ("logic_p", "okc", "okb", "vdd"),
 
-    # release gate and output
+    # start-up finished: the core's own copy has pulled su low. The weak
+    # pull-up and CSU make sun rise some microseconds late, so that x and y
+    # have settled before the comparator's decision can count.
+    "MSI1": ("logic_n", "sun", "su", "vss"),
+    "MSI2": ("delay_p", "sun", "su", "vdd"),
+
+    # release gate and output; the thick-oxide lockout in the pull-down
+    # cannot conduct below about half a volt, where the weak pull-up holds rst
     "MR1": ("logic_n", "rst", "zc", "r1n"),
     "MR2": ("logic_n", "r1n", "okc", "r2n"),
-    "MR3": ("logic_n", "r2n", "bok", "vss"),
+    "MR3": ("logic_n", "r2n", "bok", "r3n"),
+    "MR7": ("logic_n", "r3n", "sun", "r4n"),
+    "MLK": ("lockout", "r4n", "vdd", "vss"),
     "MR4": ("logic_p", "rst", "zc", "vdd"),
     "MR5": ("logic_p", "rst", "okc", "vdd"),
     "MR6": ("logic_p", "rst", "bok", "vdd"),
+    "MR8": ("logic_p", "rst", "sun", "vdd"),
+    "MRW": ("hold_p", "rst", "vss", "vdd"),
     "MO1": ("out_n", "por_n", "rst", "vss"),
     "MO2": ("out_p", "por_n", "rst", "vdd"),
     "MH": ("switch", "t1", "rst", "vdd"),
@@ -224,8 +239,12 @@ BROWNOUT = {
     "MS1": ("bias_sense", "sb", "vbn", "vss"),
     "MS3": ("start_bias", "vbp", "sb", "vss"),
     "MS4": ("start_bias", "vpc", "sb", "vss"),
-    "MK1": ("logic_n", "bok", "sb", "vss"),
-    "MK2": ("logic_p", "bok", "sb", "vdd"),
+
+    # bias running: a copy of the bias current must beat a copy of the core's
+    "MSB": ("bias_flag", "sbn", "vbn", "vss"),
+    "MPB": ("bias_p", "sbn", "pg", "vdd"),
+    "MK1": ("logic_n", "bok", "sbn", "vss"),
+    "MK2": ("logic_p", "bok", "sbn", "vdd"),
 }
 
 # cap_cmim: sizing key, top plate, bottom plate. CX takes from x, while the
@@ -233,7 +252,7 @@ BROWNOUT = {
 # mirror current, so that a fast ramp trips near a slow one. The release gate
 # and the bias flag are held towards reset by coupling to the supply while it
 # rises faster than leakage can set them; por_n is held towards vss; vb1 and z
-# are steadied.
+# are steadied; CSU delays the start-up flag sun.
 BROWNOUT_CAPS = {
     "CX": ("ramp_comp", "x", "vss"),
     "CR": ("hold_rst", "rst", "vdd"),
@@ -241,6 +260,7 @@ BROWNOUT_CAPS = {
     "CP": ("hold_out", "por_n", "vss"),
     "CV": ("core_node", "vb1", "vss"),
     "CZ": ("decision_node", "z", "vss"),
+    "CSU": ("hold_start", "sun", "vss"),
 }
 
 # npn13G2 groups: unit count key in the sizing file, collector, base, emitter

@@ -1,6 +1,7 @@
 """Brown-out monitor: trip arithmetic, sizing file and ramp figures"""
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -53,6 +54,26 @@ def test_mismatch_grows_with_temperature_and_falls_with_units():
     larger = brownout.root_sum(brownout.mismatch_terms((16, 128), 7.6, 125, 0.9))
     assert hot > cold
     assert larger < hot
+
+
+def sized(sigma_v):
+    """A sizing whose mismatch column has a single term of sigma_v."""
+    sizing = brownout.Sizing((8, 64), 0.257e-6, 3e4, 12, 28, 1.25e4, (2, 5, 89), 4.7)
+    sizing.budget = {"one term": sigma_v}
+    return sizing
+
+
+def test_left_over_just_inside_and_just_past_ten_millivolts():
+    edge = (brownout.PLAN_MARGIN_V - brownout.FIXED_TERMS_V - brownout.LEFT_OVER_V) / 3
+    assert brownout.left_over(sized(edge - 1e-5)) >= brownout.LEFT_OVER_V
+    assert brownout.left_over(sized(edge + 1e-5)) < brownout.LEFT_OVER_V
+
+
+def test_core_ratio_raises_delta_vbe_above_the_unit_ratio():
+    assert brownout.CORE_RATIO > 1
+    thermal = brownout.thermal_voltage(27)
+    ratio = brownout.CORE_RATIO * 64 / 8
+    assert thermal * math.log(ratio) > thermal * math.log(8) * 1.5
 
 
 def test_tap_segments_give_the_target_trips():

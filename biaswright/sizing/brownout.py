@@ -15,15 +15,21 @@ GENERATOR = "biaswright.sizing.brownout"
 # Window of the specification and the plan's targets inside it
 ASSERT_BELOW_V = 1.067
 RELEASE_ABOVE_V = 1.2
-# The plan's trips, lowered by about half of what the collector-substrate
-# leakage of Q2's 128 units adds at 125 C and the table model leaves out: it
-# feeds the core's mirror, and the sign-off's 2 ms runs at tt put the 125 C
-# rising trip 27 mV above the engine's and about 40 mV above the one at
-# -20 C (doc/brownout.md)
-HOT_LEAKAGE_ALLOWANCE_V = 0.012
-RISING_TARGET_V = 1.146 - HOT_LEAKAGE_ALLOWANCE_V
-FALLING_TARGET_V = 1.121 - HOT_LEAKAGE_ALLOWANCE_V
+# The plan's trips, moved by what the corner runs of the schematic show and
+# the table model leaves out: the comparison's own offset puts the trips
+# about 15 mV below the model at -20 C and 27 C, and the collector-substrate
+# leakage of Q2's 64 units lifts them by about 12 mV at 125 C. The targets
+# centre the corner runs in the window (doc/brownout.md).
+CENTRE_SHIFT_V = -0.003
+RISING_TARGET_V = 1.146 - CENTRE_SHIFT_V
+FALLING_TARGET_V = 1.121 - CENTRE_SHIFT_V
 MARGIN_GOAL_V = 0.025
+# Mismatch column of the plan's window budget: the margin of the plan's
+# trips, the fixed terms (temperature residue, Q3's collector, fast ramp) and
+# what must be left over after the worst of 40 samples, taken as three sigma
+PLAN_MARGIN_V = 0.054
+FIXED_TERMS_V = 0.003 + 0.001 + 0.005
+LEFT_OVER_V = 0.010
 
 TEMPS = (-20, 27, 125)
 SWEEP_TEMPS = tuple(range(-20, 126, 5))
@@ -33,15 +39,23 @@ RES_CORNERS = ("typ", "wcs", "bcs")
 # Fixed choices: PTAT current at 27 C, mirror ratios, units of the
 # detector's npn, tap current at 1.2 V and the bias current
 CORE_CURRENT_A = 0.257e-6
+# Q1 carries this many times Q2's current, so that delta VBE is VT ln(p N):
+# the PTAT gain, and with it the trip's share of HBT mismatch, drop by
+# ln(p N) / ln N for the same units
+CORE_RATIO = 4
 MIRROR_M = 3
 SINK_B = 1
 Q3_UNITS = 4
-# The detector npn runs at a quarter of Q1, against a quarter-size bias mirror
-DETECT_SHARE = 4
+# The detector npn has an eighth of Q1's units, so it carries half the PTAT
+# current, against a bias mirror of half the core's share
+DETECT_SHARE = 8
+# The level shift runs at half the PTAT current. At an eighth, the level
+# shift left MPA 0.05 V at 1.04 V and -20 C and the comparison failed.
+LEVEL_SHARE = 2
 # The decision device is this many clamp units, so that the current left in
 # the clamp when z turns is the decision load's over this ratio
 DECISION_RATIO = 8
-TAP_OHM = 1.2e6
+TAP_OHM = 3.6e6
 BETA_RATIO = 4
 BETA_OHM = 335e3
 RPPD_WIDTH_UM = 0.5
@@ -56,11 +70,12 @@ NMOS_VTH_SIGMA_VUM = 0.0039
 
 # Sizing keys: device type, W, L, fingers and units of each
 DEVICES = {
-    "core_p": ("pmos", 6.4, 6.4, 1, 1),
+    "core_p": ("pmos", 9.6, 9.6, 1, 1),
+    "core_ratio": ("pmos", 9.6, 9.6, 1, CORE_RATIO),
     # Thick-oxide NMOS for the core's sink mirror, so that MNB at y (near the
     # decision threshold of the thick-oxide clamp) and its diode sit at the
     # same drain voltage
-    "core_n": ("nmos_hv", 3.2, 12.8, 1, 1),
+    "core_n": ("nmos_hv", 3.2, 12.8, 1, 2),
     "start_sense": ("nmos_hv", 3.2, 12.8, 1, 4),
     "bias_p": ("pmos", 3.2, 12.8, 1, 1),
     "bias_n": ("nmos", 3.2, 12.8, 1, 1),
@@ -68,37 +83,47 @@ DEVICES = {
     "bias_sense": ("nmos", 3.2, 12.8, 1, 4),
     "bias_nc": ("nmos", 1.0, 51.2, 1, 1),
     "bias_pc": ("pmos", 1.0, 51.2, 1, 1),
-    "detect_n": ("nmos", 1.6, 25.6, 1, 1),
-    "mirror_a": ("pmos", 6.4, 6.4, 1, MIRROR_M),
+    "detect_n": ("nmos", 1.6, 25.6, 1, CORE_RATIO // 2),
+    "mirror_a": ("pmos", 9.6, 9.6, 1, MIRROR_M),
     "preamp": ("pmos", 10.0, 1.0, 1, 1),
     "level": ("pmos", 1.0, 8.0, 1, 1),
+    "level_n": ("nmos_hv", 3.2, 12.8, 1, 1),
     # The clamp and the decision device are thick-oxide, so that their
     # threshold stays well above the floor of y at 125 C
     "clamp": ("nmos_hv", 0.5, 2.0, 1, 1),
     "decision": ("nmos_hv", 0.5, 2.0, 1, DECISION_RATIO),
     "decision_load": ("pmos", 1.6, 25.6, 1, 1),
+    # A quarter of the decision device against half its load current
+    "decision_sense": ("nmos_hv", 0.5, 2.0, 1, DECISION_RATIO // 4),
+    "decision_sense_load": ("pmos", 1.6, 51.2, 1, 1),
     "follower": ("nmos", 0.3, 0.3, 1, 1),
-    "restore_n": ("nmos", 0.3, 2.0, 1, 1),
-    "logic_n": ("nmos", 1.0, 0.13, 1, 1),
-    "logic_p": ("pmos", 1.0, 0.13, 1, 1),
-    "out_n": ("nmos", 4.0, 0.13, 1, 1),
+    "logic_n": ("nmos", 1.0, 0.5, 1, 1),
+    "logic_p": ("pmos", 1.0, 0.5, 1, 1),
+    "out_n": ("nmos", 4.0, 0.5, 1, 1),
     "out_p": ("pmos", 0.3, 0.5, 1, 1),
-    "switch": ("pmos", 1.0, 0.13, 1, 1),
-    "start_core": ("nmos", 0.3, 2.0, 1, 1),
+    "switch": ("pmos", 4.0, 0.5, 1, 1),
+    # Thick oxide, so that its leakage at 125 C does not feed the core's mirror
+    "start_core": ("nmos_hv", 0.3, 2.0, 1, 1),
     "start_pull": ("pmos", 0.3, 4.0, 1, 1),
     "start_bias": ("nmos", 0.15, 4.0, 1, 1),
     "start_bias_pull": ("pmos", 0.15, 24.0, 1, 1),
+    "bias_flag": ("nmos", 3.2, 12.8, 1, 2),
+    "lockout": ("nmos_hv", 1.0, 0.5, 1, 1),
+    "hold_p": ("pmos", 0.15, 40.0, 1, 1),
+    "delay_p": ("pmos", 0.15, 10.0, 1, 1),
 }
 
 # cap_cmim sides in um: the ramp-rate compensation at x (a gate capacitor
 # there leaks enough at 1 V to move the trip), coupling that holds rst and the
-# bias flag towards reset on a fast ramp, por_n towards vss, and the steadying
-# of vb1 and z
-CAPACITORS = {"ramp_comp": 36.0, "hold_rst": 10.0, "hold_flag": 8.0, "hold_out": 12.0, "core_node": 10.0, "decision_node": 3.0}
+# bias flag towards reset on a fast ramp, por_n towards vss, the steadying of
+# vb1 and z, and the delay of the start-up flag sun
+CAPACITORS = {"ramp_comp": 30.0, "hold_rst": 10.0, "hold_flag": 8.0, "hold_out": 12.0, "core_node": 10.0, "decision_node": 3.0,
+              "hold_start": 14.0}
 
 # Mirror devices, which must hold 40 um2 of gate area or more
-MIRRORS = ("core_p", "core_n", "start_sense", "bias_p", "bias_n", "bias_k", "bias_sense", "bias_nc", "bias_pc",
-           "detect_n", "mirror_a", "decision_load")
+MIRRORS = ("core_p", "core_ratio", "core_n", "start_sense", "bias_p", "bias_n", "bias_k", "bias_sense", "bias_flag",
+           "bias_nc", "bias_pc", "detect_n", "level_n", "mirror_a", "decision_load",
+           "decision_sense_load")
 MIRROR_AREA_UM2 = 40.0
 
 
@@ -146,7 +171,7 @@ def core_current(r1_ohm: float, units: tuple, hbt_corner: str, res_corner: str, 
     current = CORE_CURRENT_A
     # Iterate, because delta VBE depends weakly on the current
     for _ in range(4):
-        delta = hbt.delta_vbe(n2 / n1, current / n1, temp, hbt_corner, folder=folder)
+        delta = hbt.delta_vbe(CORE_RATIO * n2 / n1, CORE_RATIO * current / n1, temp, hbt_corner, folder=folder)
         current = delta / r1
     return current
 
@@ -262,8 +287,8 @@ def mismatch_terms(units: tuple, gain: float, temp: float, rising_k: float) -> d
     gm_id = 20.0
     pmos = gm_id * PMOS_VTH_SIGMA_VUM / math.sqrt(DEVICES["core_p"][1] * DEVICES["core_p"][2])
     nmos = gm_id * NMOS_VTH_SIGMA_VUM / math.sqrt(DEVICES["core_n"][1] * DEVICES["core_n"][2])
-    terms["core mirror MP1 against MP2"] = gain * thermal * pmos * math.sqrt(2)
-    comparison = gain * thermal * math.log(n2 / n1)
+    terms["core mirror MP1 against MP2"] = gain * thermal * pmos * math.sqrt(1 + 1 / CORE_RATIO)
+    comparison = gain * thermal * math.log(CORE_RATIO * n2 / n1)
     share = MIRROR_M / (MIRROR_M - SINK_B)
     terms["comparison mirrors MPA and MNB"] = comparison * math.sqrt(
         (pmos * share) ** 2 * (1 + 1 / MIRROR_M) + 2 * (nmos * SINK_B / (MIRROR_M - SINK_B)) ** 2)
@@ -276,7 +301,7 @@ def root_sum(terms: dict) -> float:
 
 def candidate(units: tuple, folder: Path) -> Sizing:
     n1, n2 = units
-    delta = hbt.delta_vbe(n2 / n1, CORE_CURRENT_A / n1, 27, "typ", folder=folder)
+    delta = hbt.delta_vbe(CORE_RATIO * n2 / n1, CORE_RATIO * CORE_CURRENT_A / n1, 27, "typ", folder=folder)
     r1_target = delta / CORE_CURRENT_A
     gain = flattest_gain(r1_target, units, folder)
 
@@ -305,11 +330,16 @@ def hbt_area(units: tuple) -> float:
     return side * side * HBT_UNIT_UM2
 
 
+def left_over(sizing: Sizing) -> float:
+    """What the mismatch column leaves after three sigma at 125 C."""
+    return PLAN_MARGIN_V - FIXED_TERMS_V - 3 * root_sum(sizing.budget)
+
+
 def choose(folder: Path) -> tuple[Sizing, list]:
-    """8:64 when its mismatch sigma at 125 C keeps 10 mV, else 16:128."""
+    """8:64 when its budget at 125 C leaves 10 mV over, else 16:128."""
     options = [candidate(units, folder) for units in ((8, 64), (16, 128))]
     small = options[0]
-    chosen = small if root_sum(small.budget) <= 0.010 else options[1]
+    chosen = small if left_over(small) >= LEFT_OVER_V else options[1]
     return chosen, options
 
 
@@ -365,7 +395,8 @@ def report(chosen: Sizing, options: list) -> list[str]:
     for option in options:
         n1, n2 = option.units
         lines.append(f"size: {n1}:{n2} units, HBT array {hbt_area(option.units):.0f} um2, "
-                     f"mismatch sigma at 125 C {1e3 * root_sum(option.budget):.1f} mV")
+                     f"mismatch sigma at 125 C {1e3 * root_sum(option.budget):.1f} mV, "
+                     f"left over {1e3 * left_over(option):.1f} mV")
     # Ratio from the mirror, for comparison
     thermal = thermal_voltage(125)
     mirror_sigma = chosen.gain * thermal * HBT_AREA_SIGMA * math.sqrt(2 / 32) / (chosen.tap_segments[2] / sum(chosen.tap_segments))
@@ -412,11 +443,11 @@ def q3_collector_base(folder: Path, design: dict, trips: list) -> str:
         table = Table(Path(folder) / f"{name_of('pmos', corner, hot)}.npz")
         level = design["devices"]["level"]
         preamp = design["devices"]["preamp"]
-        current = CORE_CURRENT_A * (1 + 0.004 * (hot - 27))
+        current = CORE_CURRENT_A * (1 + 0.004 * (hot - 27)) / LEVEL_SHARE
         # The tables stop at L = 10 um, so the level shift is read at the same W/L
         scale = min(1.0, 10.0 / level["l_um"])
         drop = (table.vgs_for(level["l_um"] * scale, level["w_um"] * scale, current, 0.5)
-                - table.vgs_for(preamp["l_um"], preamp["w_um"], SINK_B * current, 0.3))
+                - table.vgs_for(preamp["l_um"], preamp["w_um"], SINK_B * LEVEL_SHARE * current, 0.3))
         switched, kept, bottom = (design["monitor"][key] for key in
                                   ("tap_switched_segments", "tap_kept_segments", "tap_bottom_segments"))
         tap = high.rising_v * bottom / (switched + kept + bottom)
@@ -451,17 +482,27 @@ def main(argv=None) -> int:
     return 0
 
 
+def pmos_share(design: dict, key: str) -> float:
+    """A PMOS on pg carries this share of the PTAT current, by W/L against the core's."""
+    device, core = design["devices"][key], design["devices"]["core_p"]
+    return device["w_um"] / device["l_um"] * device["units"] / (core["w_um"] / core["l_um"] * core["units"])
+
+
 def predictions(sizing: Sizing, design: dict) -> dict:
     """Supply current and the comparator's first stage, as the benches measure them."""
     entries = []
     monitor = design["monitor"]
     tap_ohm = monitor["tap_unit_ohm"] * (monitor["tap_kept_segments"] + monitor["tap_bottom_segments"])
+    # Copies of the PTAT current: the core, the comparison, the detector and
+    # its mirror, the level shift, and the PMOS loads and flags on pg
+    detector = CORE_RATIO * monitor["detect_units"] / monitor["q1_units"]
+    copies = (1 + CORE_RATIO + MIRROR_M + SINK_B + 2 * detector + 1 / LEVEL_SHARE
+              + sum(pmos_share(design, key) for key in ("decision_load", "decision_sense_load", "bias_p")))
     for temp in TEMPS:
         scale = (273.15 + temp) / 300.15
         core = sizing.core_current * scale
         beta = 0.146e-6 * scale
-        supply = (core * (2 + MIRROR_M + SINK_B + 1 + monitor["detect_units"] / monitor["q1_units"])
-                  + beta * (4 + 0.25) + 1.2 / tap_ohm)
+        supply = core * copies + beta * (4 + 0.25) + 1.2 / tap_ohm
         entries.append({"row": "supply_current", "figure": "bor_op.idd_ua", "unit": "uA",
                         "where": f"tt temp={temp} vdd=1.2", "value": 1e6 * supply})
 
