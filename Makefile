@@ -11,7 +11,7 @@ SHELL := bash
 # Print how long a step took
 clock = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup tables size area area-check rules pex netlists layouts test check signoff predict loop guide gain-check clean
+.PHONY: all setup tables size area area-check rules pex netlists layouts test check signoff predict loop guide monitor-figures gain-check clean
 
 # Sizing rewrites designs/integrator.json; the planted faults patch that file
 # and rebuild only the netlists and layouts, so they never resize.
@@ -69,13 +69,20 @@ test: setup
 
 check: all test rules area-check signoff predict loop
 
+# Both blocks are signed off at once, so that the monitor's ramps fill the
+# cores while the integrator's single chopped run holds one of them
 signoff: all pex
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		start=$$(date +%s); signoff run $$config; status=$$?; \
-		echo "step signoff $$config: $$(( $$(date +%s) - start )) s"; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		log=build/logs/signoff-$$(basename $$config .toml).txt; \
+		echo "signoff run $$config, output in $$log"; \
+		( start=$$(date +%s); signoff run $$config > $$log 2>&1; status=$$?; \
+		  echo "step signoff $$config: $$(( $$(date +%s) - start )) s" >> $$log; exit $$status ) & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/signoff-$$(basename $$config .toml).txt; done; \
+	exit $$status
 
 predict: setup
 	@$(call clock,$(PYTHON) -m biaswright.predict,predict)
@@ -86,9 +93,15 @@ predict: setup
 loop: setup
 	@$(call clock,$(PYTHON) -m biaswright.loop,loop)
 
-# Tables of sizes for the integrator's guide
+# Tables of sizes for the guides of both blocks
 guide: setup
 	@$(call clock,$(PYTHON) -m biaswright.guide,guide)
+	@$(call clock,$(PYTHON) -m biaswright.monitor_guide,guide brownout)
+
+# The monitor's figures from the last sign-off run; RUN names that run
+RUN ?= the last sign-off run
+monitor-figures: setup
+	@$(PYTHON) -m biaswright.monitor_guide --values build/signoff/brownout/spec/values.csv --run "$(RUN)"
 
 # Transients of the whole integrator with its clocks running, against dda_ac
 # on the schematic; writes doc/gain_check.md. Takes about five minutes.

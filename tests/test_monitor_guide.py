@@ -1,0 +1,83 @@
+"""Brown-out monitor tables: sizes and the figures of a sign-off run"""
+
+from pathlib import Path
+
+import pytest
+
+from biaswright import ROOT, monitor_guide
+
+DESIGN = ROOT / "designs" / "brownout.json"
+COMMITTED = ROOT / "doc" / "brownout_sizes.md"
+CASES = Path(__file__).parent / "cases" / "monitor"
+
+
+def row(name, value, where="tt temp=27 trise=0.002"):
+    return {"row": name, "value": value, "unit": "V", "where": where}
+
+
+def test_the_committed_sizes_follow_the_committed_sizing():
+    assert COMMITTED.read_text() == monitor_guide.sizes(DESIGN), \
+        "doc/brownout_sizes.md is stale: run python -m biaswright.monitor_guide"
+    print(f"{COMMITTED.name} matches {DESIGN.name}")
+
+
+def test_every_instance_of_the_cell_is_listed_once():
+    text = monitor_guide.sizes(DESIGN)
+    for key in ("core_ratio", "mirror_a", "lockout", "decision_sense"):
+        assert f"| `{key}` |" in text
+    assert "| Q2 | `pg`, `vb1`, `e2` | 64 npn13G2 units" in text
+
+
+def test_worst_picks_the_least_in_either_order():
+    low, high = row("asserted_below", 1.07), row("asserted_below", 1.09)
+    assert monitor_guide.worst([low, high], "asserted_below", "min") is low
+    assert monitor_guide.worst([high, low], "asserted_below", "min") is low
+
+
+def test_worst_picks_the_greatest_in_either_order():
+    low, high = row("released_above", 1.15), row("released_above", 1.19)
+    assert monitor_guide.worst([low, high], "released_above", "max") is high
+    assert monitor_guide.worst([high, low], "released_above", "max") is high
+
+
+def test_margin_just_inside_and_just_past_each_limit():
+    assert monitor_guide.margin(1.0671, "min", 1.067) > 0
+    assert monitor_guide.margin(1.0669, "min", 1.067) < 0
+    assert monitor_guide.margin(1.1999, "max", 1.2) > 0
+    assert monitor_guide.margin(1.2001, "max", 1.2) < 0
+
+
+def test_figures_name_the_worst_point_and_a_miss():
+    text = monitor_guide.figures(CASES / "values.csv", "the case run")
+    assert "| `asserted_below` | at least 1.067 V | 1.0669 V | ff_wcs temp=125 trise=5e-05 | -0.1 mV |" in text
+    assert "| `released_above` | at most 1.2 V | 1.2001 V | ff_wcs temp=125 trise=5e-05 | -0.1 mV |" in text
+    assert "| `released_above_mc` | at most 1.2 V | 1.1700 V | tt temp=125 trise=5e-05 sample 2 | +30.0 mV |" in text
+    assert "3.10 uA (ss_wcs temp=-20 vdd=1.2) to 5.20 uA (ff_bcs temp=125 vdd=1.2)" in text
+    assert "the case run" in text.splitlines()[0]
+
+
+def test_a_row_without_a_value_fails():
+    with pytest.raises(monitor_guide.FiguresError, match="row asserted_below has no value"):
+        monitor_guide.worst([row("released_above", 1.1)], "asserted_below", "min")
+
+
+def test_garbled_value_fails_with_its_line():
+    with pytest.raises(monitor_guide.FiguresError, match="garbled.csv:2"):
+        monitor_guide.read_values(CASES / "garbled.csv")
+
+
+def test_unreadable_point_fails():
+    with pytest.raises(monitor_guide.FiguresError, match="cannot be read"):
+        monitor_guide.read_values(CASES / "unreadable_point.csv")
+
+
+def test_missing_values_file_fails(tmp_path):
+    assert monitor_guide.main(["--out", str(tmp_path / "sizes.md"), "--values", str(tmp_path / "none.csv"),
+                               "--figures", str(tmp_path / "figures.md")]) == 1
+    assert not (tmp_path / "figures.md").exists()
+
+
+def test_point_with_only_a_corner_reads():
+    rows = monitor_guide.read_values(CASES / "values.csv")
+    gain = [row for row in rows if row["row"] == "cmp_gain"]
+    assert gain and gain[0]["corner"] == "tt" and gain[0]["temp"] is None and gain[0]["point"] is None
