@@ -21,7 +21,7 @@ The plan of bias-wright was read against the specification tables before any des
      - The brown-out window fails in the 40-sample mismatch run. The kit draws every npn13G2's area with a sigma of 10%, so a 1:8 array puts a sigma of 21 to 29 mV on the trip against about 50 mV of margin.
      - Blocks ``asserted_below_mc`` and ``released_above_mc``.
      - An 8:64 array in common centroid, mirror gates of 40 um2 or more, a preamplifier for the fast ramp, and a window budget with a corner column and a mismatch column. The ratio fault becomes 8:8.
-     - Not built yet: the monitor, its ``ramp`` runs, the 40-sample rows and the ``hbt_ratio_one`` fault.
+     - The monitor has an 8:64 array under a core mirror of ratio 4 (``doc/brownout.md``). In the sign-off run of 2026-12-24 the 40-sample rows are met on the schematic, with 20.3 mV and 23.8 mV left in the worst sample, and the ``hbt_ratio_one`` fault (Q2 of 8 units) fails ``asserted_below``. Mirror gates are 40 um2 or more except the decision pair, MND2, the level shift and MSU2, which the guide lists. The common-centroid array comes with the layout, and the rows stay open under the layout's name.
    * - R3
      - An area model free to choose fs would pick 2 or 4 MHz, and a DDA sized for a UGF of fs still passes the 1 MHz row with its feedback tail halved, so the planted fault is no longer caught.
      - Blocks the ``tail_mirror_halved`` fault.
@@ -51,7 +51,7 @@ The plan of bias-wright was read against the specification tables before any des
      - No monitor bench gave the gain, UGF or noise that the predictions must match within 25%.
      - Blocks the monitor's prediction item.
      - A bench ``bor_cmp`` of the comparator's first stage at the rising trip, with stretch rows for its gain, UGF and noise.
-     - Not built yet: ``bor_cmp`` and ``make predict``.
+     - ``bor_cmp`` is built, and ``make predict`` compares it at tt. In the sign-off run of 2026-12-24 it gives 19.7 dB and 598 uVrms against the engine's 38.9 dB and 10.4 uVrms, because the bench's gain is that of the clamp on ``y``, which the engine does not model, and no unity-gain frequency is found. The supply current is held within 14.7%. The prediction item stays open in ``signoff/pending``.
    * - R9
      - CI time. On two cores the plan came to about two hours, and a chopped transient-noise run at a 10 ns step over 10 ms would take hours more.
      - Blocks CI within 60 minutes.
@@ -74,9 +74,9 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - Covered by
    * - S1
      - The monitor's PTAT core (Q1, Q2 and the PMOS mirror) has a stable zero-current state. On a very slow supply rise the comparator is already biased while the PTAT current is zero, so Q3 alone decides and ``por_n`` is released near 0.78 V at -20 C instead of above 1.067 V. Both locked ramps can start the core through capacitive coupling, so every row can pass with the fault present.
-     - Built, not signed off.
+     - Met on the schematic.
      - The PTAT core gets a static start-up circuit of its own, and ``por_n`` is held low until the PTAT current flows. The monitor's benches must include a slow ramp that starts from the zero-current state, and the ``hbt_ratio_one`` fault is rechecked against the row it then fails.
-     - The core has a start-up of its own (MSU1 to MSU3) and release needs the detector's flag ``okc`` (``doc/brownout.md``). ``ramp`` starts every run from all nodes at 0 V. The ``hbt_ratio_one`` fault names ``spec:asserted_below``. The rows are not yet met (``signoff/pending``).
+     - The core has a start-up of its own (MSU1 to MSU3) and release needs the detector's flag ``okc`` (``doc/brownout.md``). ``ramp`` starts every run from all nodes at 0 V. In the sign-off run of 2026-12-24 every window row is met on the schematic and the core carries its full current at each release. The ``hbt_ratio_one`` fault fails ``spec:asserted_below``: with Q2 of 8 units the core carries about 40% of its current, the detector never lets ``por_n`` rise, and 40 of 42 runs give no release figure. The rows stay open under the layout's name.
    * - S2
      - No block makes the CMFB's reference level. The switched capacitors settle the output common mode at ``vcm`` plus the difference between the top sources' gate voltage and the level Cs is charged to. The top sources' gate sits at VDD - VSG, which moves from 0.64 V to 1.02 V over supply and corners, so no fixed input level holds the outputs inside their 0.15 V of swing.
      - Built.
@@ -94,16 +94,41 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - ``dda_gain`` at all 54 points in ``signoff run``.
    * - M1
      - The PTAT core has a zero-current state of its own. On the 50 us ramp from 0 V it carries 2.5 to 33 nA at 1.0 V while Q3 conducts from about 0.55 V, so a biased comparator releases reset far below 1.067 V.
-     - Built, not signed off.
-     - The core has its own start-up, and release is gated by a detector that needs the core current above half its nominal value. With no core current the output holds ``por_n`` low.
-     - ``ramp`` from all nodes at 0 V at every corner, temperature and both ramps, with the core current at the release point printed as ``core_ua`` (row ``core_current_at_release``). At tt it is 0.215 uA to 0.361 uA, against 0.257 uA nominal at 27 C; over the corners it is 0.215 uA to 0.367 uA wherever the release is above 0.9 V.
+     - Met on the schematic.
+     - The core has its own start-up, and release is gated by a detector that needs the core current above about 60% of its nominal value, and by the start-up's own flag. With no core current the output holds ``por_n`` low.
+     - ``ramp`` from all nodes at 0 V at every corner, temperature and both ramps, with the core current at the release point printed as ``core_ua`` (row ``core_current_at_release``). In the sign-off run of 2026-12-24 the core carries 0.210 uA to 0.361 uA at the release point over all 282 runs, its full PTAT current at each temperature, and no run releases ``por_n`` below 1.0873 V.
    * - M2
      - The PTAT term's mismatch grows with absolute temperature, so a budget worked at 27 C underestimates the trip sigma at 125 C.
-     - Built, not signed off.
-     - 16:128 units unless the engine's budget at 125 C keeps 10 mV with 8:64. Hysteresis from switching part of the supply tap. The budget's mismatch column is worked at 125 C.
-     - ``make size`` prints the budget at 125 C: 14.5 mV for 8:64 and 12.1 mV for 16:128, so 16:128 is chosen. The 40-sample rows are run by ``signoff run signoff/brownout.toml``: no sample releases below 1.067 V, and at 125 C on the 50 us ramp two pass 1.2 V (1.2031 V at worst); 13 runs stop (``doc/brownout.md``).
+     - Met on the schematic.
+     - 16:128 units unless the engine's budget at 125 C leaves 10 mV over with 8:64. Hysteresis from switching part of the supply tap. The budget's mismatch column is worked at 125 C.
+     - ``make size`` prints the budget at 125 C for both arrays: a sigma of 10.0 mV for 8:64 and 8.8 mV for 16:128, which leaves 15.0 mV and 18.6 mV over after three sigma, so 8:64 is chosen. Its PTAT gain is 4.67, because the core mirror's ratio of 4 adds to the units' ratio of 8. The 40-sample rows in ``signoff run signoff/brownout.toml``: in the sign-off run of 2026-12-24 both are met, and the 40 samples on the 2 ms ramp spread with a sigma of 9.3 mV on the rising trip at 125 C against 7.8 mV at 27 C and 7.2 mV at -20 C. The worst sample keeps 20.3 mV on the falling side and 23.8 mV on the rising side, short of the goal of 25 mV (``doc/brownout.md``).
    * - M3
      - With Q3's collector into a PMOS diode, the collector junction is forward-biased at ss_bcs and 125 C and moves the trip.
-     - Built, not signed off.
+     - Met on the schematic.
      - Q3's collector is held below the supply by the common-gate PMOS input MCG of the comparator.
-     - ``make size`` prints Q3's collector-base voltage at the highest rising trip, and ``ramp`` prints it at the release point (row ``q3_collector_base``). With the level shift at 1/8 the collector sits 0.08 V to 0.21 V below the base over all corners (0.19 V to 0.35 V in the first sizing), largest at 125 C (``doc/brownout.md``).
+     - ``make size`` prints Q3's collector-base voltage at the highest rising trip, and ``ramp`` prints it at the release point (row ``q3_collector_base``). ``make size`` gives -0.148 V at ss, and in the sign-off run of 2026-12-24 Q3's collector sits 0.111 V and 0.113 V below its base at ss_bcs and 125 C on the two ramps, at most 0.113 V over every corner (``doc/brownout.md``). The plan's PMOS diode is not used, because it leaves MPA no headroom at 1.067 V and -20 C.
+   * - M4
+     - Runs of the 2 ms ramp stop with a time step too small, most at the trips, some in start-up, and which runs stop moves with any change of solver setting. The stops had hidden a start-up release.
+     - Met on the schematic.
+     - One solver setting for every run, and no loop of the decision that switches faster than the solver can follow.
+     - The ramp bench runs Gear with a relative tolerance of 1e-4 and a step of at most 0.5 us. The logic gates are 0.5 um long: with 0.13 um, 8 of 40 samples at 125 C stopped where a gate switched, and none with 0.5 um. At 1 us, 4 of the 282 runs of a sign-off still stopped, and at 2 us 4 of 40. The sign-off run of this sizing has no stopped run in 282 (``doc/brownout.md``).
+   * - M5
+     - Reset is released at start-up at 0.36 V to 0.62 V, because each flag that gates the release reads release while its reference is still dead or starting.
+     - Met on the schematic.
+     - Every flag reads release only on a current from a running reference, and a thick-oxide lockout in the release pull-down blocks the release below about half a volt.
+     - The bias flag compares a copy of the bias current with a copy of the core's, the start-up's flag ``sun`` rises some microseconds after the core runs, and MLK holds the release pull-down open below its threshold. With the three flags of the first build, 9 of 42 corner runs released at 0.33 V to 0.58 V, and before ``sun`` was delayed, 4 of 240 samples released at 0.81 V to 0.85 V on the 50 us ramp. The lowest release in the sign-off run of 2026-12-24 is 1.0955 V over the corners and 1.0873 V over the samples (``doc/brownout_figures.md``).
+   * - M6
+     - At 125 C the collector-substrate leakage of Q2's units and the leakage of a thin-oxide start-up device on ``pg`` lift the rising trip, by about 3.1 mV per nA.
+     - Met on the schematic.
+     - No thin-oxide NMOS on ``pg``, and the leakage of the npn13G2 units kept small against the core current by the unit count.
+     - MSU1 is thick oxide, and Q2 has 64 units, half the first build's 128. At ff_wcs and 125 C the 2 ms rising trip fell from 1.2062 V (first build) to 1.1777 V with 64 units and a thin MSU1. A later sizing made MSU1 thick together with other changes, so the share of the thick MSU1 alone was not measured. In the sign-off run of 2026-12-24 that trip is 1.1548 V, 8.2 mV above tt at 125 C. The engine's table model still leaves the leakage out, and its targets are moved by the corner runs (``doc/brownout.md``).
+   * - M7
+     - The comparison mirrors dominate the mismatch budget, and their terms are estimates at an assumed gm/ID.
+     - Open in part.
+     - The comparison mirrors get the area that the budget needs, and their terms are worked from the tables.
+     - MPA and the core mirror are 9.6 um by 9.6 um units (92 um2, from 41 um2) and MNB0 and MNB two units each, which brought the sigma of the 40 samples at 125 C from 11 mV to 9.3 mV (the sign-off run of 2026-12-24), against 10.0 mV in the engine's column. The engine's terms are still estimates at gm/ID = 20 /V and not read from the tables.
+   * - M8
+     - The supply current at 1.2 V passes the 5 uA stretch row, mostly through the 1.2 Mohm tap and the copies of the core current.
+     - Open.
+     - A tap of about three times the resistance, fewer copies of the core current, and the unit count of M6.
+     - The tap is 3.6 Mohm and the detector and level shift carry half the PTAT current each. In the sign-off run of 2026-12-24 the supply current at 1.2 V is 3.37 uA to 6.67 uA (4.23 uA at tt and 27 C), so the 5 uA stretch row is still missed at 6 of 21 points, all at 125 C, and the 3 uA goal everywhere.

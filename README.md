@@ -2,7 +2,7 @@
 
 bias-wright sizes and lays out the 1.2 V acquisition front end of a sensor chip on IHP SG13G2. It writes the netlists and the layouts of each block from one sizing file, so the schematic and the layout always describe the same devices, and it hands both to `signoff`, which runs the kit's DRC and LVS, extracts the parasitics and holds the benches to the specification tables.
 
-The first block is the DDA-based continuous-time R-C integrator of the delta-sigma front end (Delta-Sigma Modulator based Compact Sensor Signal Acquisition Front-end System, Section III.A and Section IV.A), which also serves as the instrumentation amplifier. The whole integrator (the DDA, its choppers, the switched-capacitor CMFB, the feedback resistors and the integrating capacitors) is built and laid out, and `doc/integrator.md` describes it. The brown-out and power-on-reset monitor is built and sized by the engine but not yet signed off (`doc/brownout.md`).
+The first block is the DDA-based continuous-time R-C integrator of the delta-sigma front end (Delta-Sigma Modulator based Compact Sensor Signal Acquisition Front-end System, Section III.A and Section IV.A), which also serves as the instrumentation amplifier. The whole integrator (the DDA, its choppers, the switched-capacitor CMFB, the feedback resistors and the integrating capacitors) is built and laid out, and `doc/integrator.md` describes it. The brown-out and power-on-reset monitor is built, sized by the engine and meets its four window rows on the schematic, while its layout is still to come (`doc/brownout.md`).
 
 ## Commands
 
@@ -14,7 +14,7 @@ Run the tests and the sign-off:
 
     make check
 
-Both set up a Python 3.11 virtual environment in `.venv` on first use, with every package pinned in `requirements.txt` to the version CI installs. `make check` runs the unit tests and then `signoff run` on each block's configuration, and fails when a sign-off fails.
+Both set up a Python 3.11 virtual environment in `.venv` on first use, with every package pinned in `requirements.txt` to the version CI installs. `make check` runs the unit tests and then `signoff run` on both blocks' configurations at once, so that the monitor's ramps use the cores that the integrator's single chopped run leaves idle. It prints each sign-off's output when both have ended (each is also kept in `build/logs/`) and fails when a sign-off fails.
 
 ## Required tools
 
@@ -38,7 +38,7 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 | Device tables | the kit's MOS models at mos_tt, mos_ss and mos_ff, -20 C to 125 C, and npn13G2 and rppd at their corners | `build/tables/*.npz` | `make tables` |
 | Sizing | the tables, `signoff/integrator.limits.toml`, `biaswright/equations.py` | `designs/integrator.json`, `designs/brownout.json`, `build/predict/*.json` | `make size` |
 | Area front | the same, over fs of 0.5 MHz to 4 MHz | `doc/area.md`, `doc/area_front.png`, `designs/integrator.json` | `make area` |
-| Netlists and benches | `designs/integrator.json`, `templates/`, `benches/` | `build/netlist/`, `build/bench/` | `make netlists` |
+| Netlists and benches | `designs/*.json`, `templates/`, `benches/` | `build/netlist/`, `build/bench/` | `make netlists` |
 | Layouts | `designs/integrator.json`, the kit's PCells | `build/gds/` | `make layouts` |
 | Own extraction | `build/gds/`, `build/netlist/`, the kit's LVS deck and layer stack | `build/pex/CELL.spice` | `make pex` |
 | Rule script | `build/gds/CELL.gds`, `build/gds/CELL.nets.json` | `build/reports/rules_CELL.txt` | `make rules` |
@@ -47,7 +47,8 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 | Sign-off | all of the above | `build/signoff/NAME/` | `make signoff` |
 | Predictions | `build/predict/NAME.json`, `build/signoff/NAME/spec/values.csv` | | `make predict` |
 | Loop model | `designs/integrator.json`, `build/signoff/integrator/spec/values.csv` | `doc/loop.md`, `doc/loop_spectrum.png` | `make loop` |
-| Tables of sizes | `designs/integrator.json` | `doc/integrator_sizes.md` | `make guide` |
+| Tables of sizes | `designs/integrator.json`, `designs/brownout.json` | `doc/integrator_sizes.md`, `doc/brownout_sizes.md` | `make guide` |
+| Monitor figures | `build/signoff/brownout/spec/values.csv` | `doc/brownout_figures.md` | `make monitor-figures RUN="..."` |
 | Clocked gain check | the netlists, `dda_ac` on the schematic at tt | `doc/gain_check.md` | `make gain-check` |
 
 `make` runs every step up to the layouts, and `make check` adds the tests, the rule script, the area check, the own extraction, the sign-off, the predictions and the loop model. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
@@ -66,7 +67,7 @@ Each generator also writes `build/gds/CELL.nets.json`, which places the clock ne
 
 ## State of the blocks
 
-The integrator is sized by the engine at the point of least area that the area model finds at fs = 1 MHz, R = 500 kohm and C = 4 pF (`doc/area.md`). The `make signoff` run of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing. The brown-out monitor has its own configuration, `signoff/brownout.toml`, whose rows are all open (`signoff/pending`). The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC, LVS and the rule script, and after extraction (the integrator by the own extractor, the other cells by Magic) every binding row of the integrator is met at all 54 points: `dda_gain` 61.89 dB and `dda_ugf` 1.423 MHz at worst, `white_noise` 61.00 nV/rtHz and `supply_current` 22.97 uA at worst. The integrator measures 124.3 um by 162.2 um, 20,162 um2 against the limits of 160,000 um2 and 80,000 um2 (stretch), and the area model priced it at 24,555 um2 (+21.8%). The three planted faults are caught:
+The integrator is sized by the engine at the point of least area that the area model finds at fs = 1 MHz, R = 500 kohm and C = 4 pF (`doc/area.md`). The `make signoff` run of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing. The brown-out monitor has its own configuration, `signoff/brownout.toml`. Its rows stay open in `signoff/pending` until the monitor is laid out, and their `ROW/schematic` items hold the schematic to them meanwhile. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC, LVS and the rule script, and after extraction (the integrator by the own extractor, the other cells by Magic) every binding row of the integrator is met at all 54 points: `dda_gain` 61.89 dB and `dda_ugf` 1.423 MHz at worst, `white_noise` 61.00 nV/rtHz and `supply_current` 22.97 uA at worst. The integrator measures 124.3 um by 162.2 um, 20,162 um2 against the limits of 160,000 um2 and 80,000 um2 (stretch), and the area model priced it at 24,555 um2 (+21.8%). The three planted faults are caught:
 
 | Fault | Patch | Fails |
 |---|---|---|
@@ -78,7 +79,7 @@ The stretch row `inband_noise` is measured by the `chopped` testbench, a 5 ms tr
 
 The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-order 1-bit modulator at fs = 1 MHz and OSR 500, first with an ideal first integrator and then with the built one, whose transfer, noise and output swing it reads from the sign-off run's `spec/values.csv`. On the `make signoff` run of 2026-12-23 at commit 369ae42, the ideal loop gives the same bit stream at N = 1, 2, 4 and 8 (a spread of 0.00 dB against the limit of 1 dB), a noise floor of 123.2 dB against the textbook estimate of 123.8 dB, and a peak SQNR of 115.7 dB at -5 dBFS. The built integrator's transfer lowers the floor by 2.8 dB at tt and 2.7 dB at the least feedback gain, mostly because its unity-gain frequency is 0.85 of the intended one at tt (its resistance is R + 1/gmf, not R) and because gmf R is only 5 to 7. The output swing of ±0.265 V at the slow corner does not bind, and the overload level stays at -0.5 dBFS. With the chopped noise of that run (1.389 uV) the SNR of a full-scale sine is 78.9 dB at N = 1 and falls by 6 dB for each doubling of N. With the power mean of five chopped runs (0.95 uV) it would be 3.3 dB higher. `doc/loop.md` also gives the R, C and gmf R that would recover the floor. `make loop` fails when the ideal loop's spread over N passes 1 dB.
 
-`make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. The brown-out monitor is built, sized by the engine and run on its schematic, but not signed off (`doc/brownout.md`); `signoff/pending` lists its open rows with every other open item.
+`make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. On its schematic the brown-out monitor keeps reset asserted below 1.067 V and releases it below 1.2 V at every corner, temperature and ramp and in all 40 samples, and its planted fault `hbt_ratio_one` is caught. In the sign-off run of 2026-12-24 the worst corner leaves 28.5 mV above 1.067 V and 29.4 mV below 1.2 V, and the worst sample 20.3 mV and 23.8 mV, short of the block's goal of 25 mV. The supply current at 1.2 V is 3.37 uA to 6.67 uA, above the stretch row of 5 uA at 6 of 21 points and above the goal of 3 uA everywhere (`doc/brownout.md`, with the figures of the run in `doc/brownout_figures.md`). The monitor is not signed off, because it has no layout yet. `signoff/pending` lists its open rows with every other open item.
 
 ## Folders
 
@@ -92,6 +93,6 @@ The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-or
 | `designs/` | sized parameters of each block |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest tests, `tests/faults/` the planted-fault patches |
-| `doc/` | the integrator guide and its generated tables of sizes, sizing notes, the engine check, the gain check, the loop model and the design review table |
+| `doc/` | the guides of both blocks and their generated tables of sizes and figures, sizing notes, the engine check, the gain check, the loop model and the design review table |
 
 GDS files, waveforms, extracted netlists and every other output stay in `build/`, which is not committed.

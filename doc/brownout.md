@@ -1,6 +1,6 @@
 # Brown-out monitor
 
-`brownout` holds `por_n` low while the 1.2 V rail is too low for the front end and releases it once the rail is up. It must assert reset at every supply below 1.067 V and release it at every supply of 1.2 V or more. The engine sizes it into `designs/brownout.json` (`make size`), and `build/netlist/brownout.spice` is written from that file and the instance tables in `biaswright/cells.py`. The monitor is not signed off yet, and the layout comes later. What is open stands in `signoff/pending`.
+`brownout` holds `por_n` low while the 1.2 V rail is too low for the front end and releases it once the rail is up. It must assert reset at every supply below 1.067 V and release it at every supply of 1.2 V or more, on a 2 ms and a 50 us ramp, at the seven corners of `signoff/brownout.limits.toml`, at -20 C, 27 C and 125 C, and in each of 40 mismatch samples. The engine sizes it into `designs/brownout.json` (`make size`), and `build/netlist/brownout.spice` is written from that file and the instance tables in `biaswright/cells.py`. The sizes are listed in `doc/brownout_sizes.md` and the figures of the last sign-off run in `doc/brownout_figures.md`, both generated. The monitor meets its four binding rows on the schematic. It has no layout yet, so the rows stay open in `signoff/pending` under the layout's name.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -9,74 +9,90 @@
 
 ## Design
 
-A PTAT core compares with a supply-sensing branch. Q1 (16 npn13G2 units, diode-connected) and Q2 (128 units, with R1 in its emitter) are forced to equal currents by the PMOS mirror MP1 and MP2, so the core carries I_P = delta VBE / R1, about 0.257 uA at 27 C. Q3 (4 units) has its base on a resistive tap k of the supply and Rs in its emitter. The mirror MPA brings 3 I_P to Q3's collector, and MNB takes I_P back out of the preamplifier's output, so the comparison is between Q3's current and 2 I_P. The trip is
+A PTAT core is compared with a supply-sensing branch. Q1 (8 npn13G2 units, diode-connected) and Q2 (64 units, with R1 in its emitter) sit under the PMOS mirror MP2 (the diode, on `pg`) and MP1 (4 units of the same device). Q1 therefore carries 4 times Q2's current on an eighth of its area, and
+
+    I_P = delta VBE / R1,   delta VBE = VT ln(4 * 64 / 8) = VT ln 32
+
+which is 0.257 uA at 27 C. Q3 (4 units) has its base on the supply tap and Rs in its emitter. MPA (3 units of the mirror) brings 3 I_P to Q3's collector `x`, and MNB takes I_P back out of the preamplifier's output `y`, so reset is released once Q3 carries more than 2 I_P. The trip is
 
     VDD_trip = (VBE3 + G delta VBE) / k,   G = (m - b) Rs / R1
 
-with m = 3 and b = 1. The engine chooses G for the least spread of the sum over -20 C to 125 C from the npn13G2 and rppd tables (7.600). R1 and Rs are strings of one segment length (15 and 57 segments of 14.27 kohm), so their ratio holds over the resistor corners. The tap (2 + 7 + 88 segments of 12.37 kohm) aims at the plan's targets of 1.146 V rising and 1.121 V falling, each lowered by 12 mV. The table model leaves out the collector-substrate leakage of Q2's 128 units, which feeds the core's mirror and lifts the simulated trips at 125 C by about 40 mV over 27 C (the 2 ms runs of the sign-off below); half of it is taken off at the centre. Once reset is released, the PMOS switch MH shorts the top 2 segments, so the hysteresis is a fixed fraction of the trip (about 23 mV).
+with m = 3, b = 1 and k the tap ratio. R1 and Rs are strings of one rppd segment (12 and 28 segments of 29.74 kohm), so G = 4.667 holds over the resistor corners. The engine picks G for the least spread of the sum VBE3 + G delta VBE from -20 C to 125 C in the npn13G2 and rppd tables. The tap is a string of 2 + 7 + 85 segments of 38.3 kohm (3.6 Mohm), with Q3's base above the bottom 85. k is 85/94 while reset is asserted. Once it is released, the PMOS switch MH shorts the top 2 segments and k becomes 85/92, so the hysteresis is a fixed fraction of the trip (24 mV at 27 C) and does not drift with temperature.
 
-Q3's collector `x` is held about 0.2 V below the supply by the common-gate PMOS MCG, whose gate comes from the level shift MG (1/8). With Q3's base about 0.1 V below the supply, its collector-base junction stays within about 0.1 V of zero (M3). MCG is the preamplifier: it passes the difference of the two currents to `y`. A deeper level shift (MG 1/20, the first sizing) left `x` 0.3 V to 0.45 V down, forward-biased Q3's collector by up to 0.35 V at 125 C and cut the preamplifier's gain, which lifted the hot trip by about 50 mV.
+The engine aims at 1.149 V rising and 1.124 V falling, which are the plan's trips of 1.146 V and 1.121 V moved up by 3 mV. The corner runs of the schematic showed two effects that the table model leaves out. The comparison's own offset puts the trips about 15 mV below the model at -20 C and 27 C, and the collector-substrate leakage of Q2's units lifts them by about 12 mV at 125 C. The 3 mV centre the corner runs in the window.
 
-The decision stage is built so that `y` moves little. The excess current flows into the thick-oxide diode MCL, which the decision device MND mirrors 8 times into `z` against the small load MPL (a 1/16 share of the core's mirror). When the excess turns into a deficit, `z` rises and the follower MFN feeds `y` from the supply, so `y` stays near the threshold in both states and only tens of millivolts of it are crossed while the supply ramps. MZ1 to MZ4 bring `z` back to full logic levels. A first sizing with thin-oxide MCL and MND locked up at 125 C: the decision device's leakage at the floor of `y` was more than its load, so `z` never rose. The thick-oxide pair keeps its threshold about 0.45 V above that floor. MNB and its diode MNB0 are thick-oxide too, so that MNB's drain, at the thick-oxide threshold, and its diode sit at about the same voltage; with thin-oxide mirrors the drain difference moved MNB's current by 4% to 10% over the MOS corners.
+### Preamplifier and decision
 
-On the 50 us ramp the supply moves at 26 mV/us, and the collector capacitance of Q2's 128 units (on `pg`, which follows the supply) adds about 3% to the core's mirror current on the way up and takes it off on the way down. The cap_cmim CX (36 um square, about 2 pF) on `x` draws the same share back out of the comparison while the supply moves, so the fast ramp trips within a few millivolts of the slow one. A thin-oxide gate capacitor of the same value was tried first; its gate leakage at 0.9 V moved the slow trip by 7 mV, so a cap_cmim is used.
+Q3's collector `x` is held about 0.2 V below the supply by the common-gate PMOS MCG, whose gate comes from the level shift MG (fed by MNG at half the PTAT current). MCG is the preamplifier and passes the difference of Q3's current and 3 I_P to `y`. With Q3's base about 0.1 V below the supply, its collector-base junction is forward-biased by at most 0.11 V. The plan's PMOS diode on `x` would leave no headroom for MPA at 1.067 V and -20 C, where VBE3, the PTAT drop and MPA's VSG and VDS must all fit under the supply, so the common-gate input replaces it.
 
-Every unit of npn13G2 is a separate instance, because the kit draws the area mismatch of each instance on its own. Self-heating is turned off in each instance (`selft=0`), because at these currents it moves VBE by about 30 uV and it makes the transient stop with a time step too small.
+The decision stage keeps `y` from moving far. The excess current flows into the thick-oxide diode MCL, which the decision device MND mirrors 8 times into `z` against the small load MPL. When the excess turns into a deficit, `z` rises and the follower MFN feeds `y` from the supply. `y` therefore stays near the threshold in both states and only tens of millivolts of it are crossed while the supply ramps. This loop holds `z` near its own threshold once reset is released, so MND2 (a quarter of MND) against MPL2 (half of MPL's current) makes a second copy `w` that swings from rail to rail, and the inverters MZ1 to MZ4 give the decision `zc`. MCL and MND are thick oxide, because with thin oxide the decision device's leakage at the floor of `y` was more than its load at 125 C and `z` never rose. MNB and its diode MNB0 are thick oxide too, so that MNB's drain near the clamp's threshold and its diode sit at about the same voltage.
 
-A wide-swing beta multiplier (MB1 to MBP5, Rβ in rppd) biases the detector's threshold and the restoring stage MZ2. Its start-up pulls both `vbp` and the PMOS cascode gate `vpc` down (MS3, MS4) while the sense device MS1 sees no current. With only `vbp` pulled, the cascode gate stayed high at ss and -20 C on the 50 us ramp and the multiplier did not start until about 1.17 V. The cascoded branches need VGS plus two saturation voltages, about 0.75 V at ss and -20 C, so the wide-swing form fits at 1.067 V and was kept. Rβ is rppd rather than rhigh, because with rhigh the bias current rose 2.8 times from -20 C to 125 C against 1.6 times for the core current.
+On the 50 us ramp the supply moves at 26 mV/us, and the collector capacitance of Q2's 64 units on `pg` adds to the mirror's current on the way up and takes it off on the way down. The cap_cmim CX (30 um square) on `x` draws about the same share back out of the comparison while the supply moves. At tt the 50 us trips lie within 12.2 mV of the 2 ms trips on the rising edge and 7.9 mV on the falling edge. CX of 36 um left the comparison with too much current at start-up, and 5 corner runs of the 50 us ramp released `por_n` at 0.64 V to 0.79 V.
 
-The decision pair MCL and MND is a mirror of 1 um2 and 8 um2 of gate, below the plan's 40 um2. Its mismatch moves only the small residue of current left in MCL when `z` turns, but the rule is not met for it. The level shift MG against MCG and the start-up pull MSU2 are also below 40 um2. None of these has a row of its own in `signoff/pending`, whose rows come from the locked list; the monitor's rows stay open there in any case. The other mirrors (the core's, MPA, MNB, the detector's and the bias's, and MPL and MZ2) keep 40 um2 or more.
+Every npn13G2 unit is a separate instance, because the kit draws the area mismatch of each instance on its own. Self-heating is off in each instance (`selft=0`), because at these currents it moves VBE by about 30 uV and it makes the transient stop with a time step too small.
 
-## Start-up and release
+### Bias and start-up
 
-The core has a zero-current state, so it has a start-up of its own. MSU3 (four units of the core's sink) mirrors the core's current into node `su` against the pull-up MSU2 from the bias. With too little core current `su` is high and MSU1 pulls the mirror's gate `pg` down until the core runs.
+A wide-swing beta multiplier (MB1 to MBP5, RB in rppd) biases the core detector and the start-up pull-up. Its start-up pulls both `vbp` and the PMOS cascode gate `vpc` down (MS3, MS4) while the sense device MS1 sees no current. The cascoded branches need VGS plus two saturation voltages, about 0.75 V at ss and -20 C, so the wide-swing form fits at 1.067 V. RB is rppd, because with rhigh the bias current rose 2.8 times from -20 C to 125 C against 1.6 times for the core current.
 
-`por_n` rises only when three flags agree. `zc` is the comparator's decision. `okc` is high only when the npn QK (a quarter of Q1's units, base on Q1) carries more than the bias's quarter-size mirror MNK, which is about 65% of the nominal core current. `bok` is high when the bias's start-up has let go. With no core current or no bias current `rst` stays high and `por_n` stays low.
+The core has a zero-current state, so it has a start-up of its own. MSU3 (4 units of the core's sink) copies the core's current into node `su` against the weak pull-up MSU2 from the bias. With too little core current `su` is high and the thick-oxide MSU1 pulls the mirror's gate `pg` down until the core runs. MSU1 is thick oxide because a thin-oxide device on `pg` leaks enough at 125 C to lift the rising trip.
 
-Below about 0.6 V the flags are set by leakage and coupling, not by the circuit's currents. Three cap_cmim hold them towards reset while the supply rises faster than leakage can act: CR couples `rst` to the supply, CS couples the bias flag's node `sb` to the supply (with the pull-up MS2 at 0.15/24), and CP holds `por_n` to vss. With only these, the 50 us ramps at ff and -20 C released `por_n` at 0.29 V to 0.37 V; with them, the releases below 0.9 V left in the sign-off run are the three at 125 C listed below.
+## Release
+
+`por_n` is released only when four flags agree and the supply is above the lockout.
+
+| Flag | High when |
+|---|---|
+| `zc` | the comparison reads release (Q3 carries more than 2 I_P) |
+| `okc` | the detector npn QK (1 unit on Q1's base, so half the PTAT current) carries more than the bias copy MNK, which in the engine's model needs the core above about 57% of its nominal current |
+| `bok` | a copy of the bias current (MSB) beats a copy of the core current (MPB), so the bias runs |
+| `sun` | the start-up has let go (`su` low), a few microseconds late |
+
+The pull-down of `rst` is MR1, MR2, MR3 and MR7 in series with the thick-oxide lockout MLK, whose gate is the supply. MLK cannot conduct below about half a volt, where the weak pull-up MRW holds `rst` high. Each PMOS of MR4 to MR8 pulls `rst` high when its flag is low, and MO1 and MO2 invert `rst` to `por_n`. With no core current or no bias current `rst` stays high and `por_n` stays low.
+
+`sun` is the inverse of `su` through MSI1 against the weak pull-up MSI2, with CSU on `sun`, so that it rises microseconds after the core runs and `x` and `y` have settled before the decision can count. Without the delay, 4 of 240 samples on the 50 us ramp released `por_n` at 0.81 V to 0.85 V. Below about 0.6 V the flags are set by leakage and coupling, not by the circuit's currents, so three cap_cmim hold them towards reset while the supply rises faster than leakage can act: CR couples `rst` to the supply, CS couples the bias start-up's node `sb` to the supply, and CP holds `por_n` to vss.
 
 ## Window budget
 
-`make size` prints the budget in two columns. The corner column takes the HBT and resistor corners from the tables (the MOS corners and the Q2 leakage do not enter this model). Its highest rising trip is 1.1513 V (hbt wcs, res bcs, 125 C) and its lowest falling trip 1.1011 V (hbt bcs, res wcs, 125 C), which leaves 48.7 mV and 34.1 mV. The mismatch column is worked at 125 C, where the PTAT term's mismatch is largest.
+`make size` prints the budget in two columns. The corner column takes the HBT and resistor corners from the tables over -20 C to 125 C. The MOS corners and the Q2 leakage do not enter this model. Its highest rising trip is 1.1644 V (HBT wcs, resistor bcs, 125 C) and its lowest falling trip 1.1119 V (HBT bcs, resistor wcs, 125 C), 35.6 mV and 44.9 mV inside the window. The mismatch column is worked at 125 C, where the PTAT term's mismatch is largest.
 
 | Term at 125 C | One sigma on the supply |
 |---|---|
-| HBT area, Q1 against Q2 | 7.62 mV |
-| HBT area, Q3 | 1.89 mV |
-| core mirror MP1 against MP2 | 2.79 mV |
-| comparison mirrors MPA and MNB | 8.79 mV |
-| root sum | 12.11 mV |
+| HBT area, Q1 against Q2 | 6.64 mV |
+| HBT area, Q3 | 1.90 mV |
+| core mirror MP1 against MP2 | 0.91 mV |
+| comparison mirrors MPA and MNB | 7.19 mV |
+| root sum | 10.01 mV |
 
-The 8:64 array would give 14.5 mV, so the engine takes 16:128 (about 10,700 um2 of array with a dummy ring). A ratio of 8 from the mirror with 32:32 units would need about 5,760 um2 with 7.2 mV from the HBTs, but it leaves `hbt_ratio_one` no unit ratio to break and adds the mirror's own offset, so it is printed and not used. After three sigma the budget leaves 12.3 mV on the rising side and -2.3 mV on the falling side, below the goal of 25 mV. The mirror terms assume gm/ID = 20 /V and the kit's threshold mismatch for thin oxide (MNB is now thick oxide). They are estimates, not taken from the tables.
+The engine takes the plan's margin of 54 mV, less 9 mV of fixed terms (temperature residue, Q3's collector, fast ramp) and three sigma, and keeps the 8:64 array when 10 mV or more is left. 8:64 leaves 15.0 mV (5,756 um2 of array with a dummy ring) and 16:128 would leave 18.6 mV (10,703 um2), so 8:64 is used. The core mirror's ratio of 4 lowers the PTAT gain from 7.6 (for delta VBE = VT ln 8) to 4.667 (VT ln 32), which cuts the HBT term by the same factor. A 32:32 array with a mirror ratio of 8 would give 4.4 mV from the HBTs on the same area, but it leaves the fault `hbt_ratio_one` no unit ratio to break and adds the mirror's own offset, so it is printed and not used. After three sigma the engine's budget leaves 5.5 mV on the rising side and 14.9 mV on the falling side, below the goal of 25 mV. The mirror terms assume gm/ID = 20 /V and the kit's threshold mismatch, and are estimates, not read from the tables.
 
 ## Measured figures
 
-These come from the sign-off run below (`signoff run signoff/brownout.toml`, on the sizing now in `designs/brownout.json`), at tt.
+The sign-off run of 2026-12-24 (`signoff run signoff/brownout.toml`, 8 cores, 7 minutes) ran the 42 corner points and the 40 samples at tt on the schematic, 282 ramp runs in all. No run stopped, every row is met, and the fault `hbt_ratio_one` is caught. Its worst points are:
 
-| Temperature | Ramp | Rising trip | Falling trip | Hysteresis | Core current at release | Q3 collector less base |
-|---|---|---|---|---|---|---|
-| -20 C | 2 ms | 1.1264 V | 1.1025 V | 24 mV | 0.215 uA | -0.080 V |
-| -20 C | 50 us | 1.1348 V | 1.0963 V | 39 mV | 0.222 uA | -0.084 V |
-| 27 C | 2 ms | stopped, time step too small | | | | |
-| 27 C | 50 us | 1.1345 V | 1.0975 V | 37 mV | 0.265 uA | -0.120 V |
-| 125 C | 2 ms | 1.1634 V | 1.1408 V | 23 mV | 0.354 uA | -0.192 V |
-| 125 C | 50 us | 1.1695 V | 1.1393 V | 30 mV | 0.361 uA | -0.194 V |
-
-As a hand check from the trip equation, the tables give a sum VBE3 + G delta VBE of 1.0293 V at tt and 27 C (VBE3 = 0.611 V at 0.1285 uA a unit, delta VBE = 55.0 mV, G = 7.6). With k = 88/97 this gives 1.1346 V rising and, with k = 88/95, 1.1112 V falling. The 50 us run at 27 C gives 1.1345 V and 1.0975 V, 0.1 mV and 13.7 mV lower. A swapped edge would put the two 23 mV apart the other way, and a factor of 2 in the PTAT term would move the trip by about 0.46 V. At -20 C the 2 ms rising trip is 10 mV below the table model, and at 125 C it is 27 mV above it: the Q2 leakage that the model leaves out.
-
-At tt, at -20 C and 125 C, the 50 us ramps now trip within 9 mV of the 2 ms ramps on the rising edge and within 7 mV on the falling edge (the compensation on `x`); the first sizing was 37 mV to 47 mV late. Q3's collector sits 0.08 V to 0.21 V below its base at the release point over all corners, against 0.19 V to 0.35 V before. The forward bias is smallest at -20 C and largest at 125 C, because the level shift grows with temperature; review M3 counts as met only within that 0.21 V.
-
-## Sign-off run
-
-`signoff run signoff/brownout.toml` on this sizing ran every corner, temperature and ramp, and the 40 samples at tt, on the schematic (8 cores, 588 s for the spec check). Per run the post script printed these figures, and their summary is below.
-
-| Runs | Lowest release | Highest assert | Runs that stopped | Runs outside the window |
+| Runs | Lowest release | Margin | Highest assert | Margin |
 |---|---|---|---|---|
-| 7 corners, 3 temperatures, 2 ramps (42) | 0.356 V (sf_wcs, 125 C, 2 ms) | 1.2103 V (ff_wcs, 125 C, 50 us) | 7 | 3 below 1.067 V, 2 above 1.2 V |
-| 40 samples at tt (240) | 1.0758 V (27 C, 50 us, sample 21) | 1.2031 V (125 C, 50 us, sample 29) | 13 | 0 below 1.067 V, 2 above 1.2 V |
+| 7 corners, 3 temperatures, 2 ramps (42) | 1.0955 V (fs_bcs, 27 C, 50 us) | 28.5 mV | 1.1706 V (sf_wcs, 125 C, 50 us) | 29.4 mV |
+| 40 samples at tt (240) | 1.0873 V (27 C, 50 us, sample 21) | 20.3 mV | 1.1762 V (125 C, 50 us, sample 2) | 23.8 mV |
 
-The first sizing (commit ddfe566) gave 0.185 V and 1.300 V over the corners, with 5 runs stopped, and 0.100 V and 1.2635 V over the samples, with 33 runs stopped.
+At the worst corner both sides keep the goal of 25 mV. In the worst sample neither does (20.3 mV and 23.8 mV). Over the 240 sample runs the trips spread from 1.1183 V to 1.1763 V rising and from 1.0873 V to 1.1447 V falling. `doc/brownout_figures.md` gives the trips at tt, with the hysteresis, the core current and Q3's collector-base voltage at the release point.
 
-The window margins are therefore: at the worst corner -10.3 mV on the rising side (ff_wcs at 125 C) and, leaving out the three start-up releases, 25.7 mV on the falling side (1.0927 V, fs_bcs at -20 C on the 50 us ramp); in the worst sample -3.1 mV on the rising side and 8.8 mV on the falling side. The three runs that release below 0.9 V are all at 125 C: at start-up the comparator and both flags read "release" for a moment while `x` is still charging. The runs that stop do so where the output switches or in the start-up of the 2 ms ramp, with the npn13G2 model of Q1 named by ngspice; steps of at most 1 us (the bench's setting) made them fewer in exploratory runs outside the repository, but not gone.
+At release the core carries 0.210 uA to 0.361 uA over all 282 runs, its full PTAT current at each temperature (0.215 uA at -20 C, 0.257 uA at 27 C and 0.348 uA at 125 C at tt). Q3's collector sits 0.010 V to 0.113 V below its base at the release point over the corners, and 0.016 V to 0.104 V in the samples. The largest forward bias is at 125 C, because the level shift grows with temperature.
 
-The supply current at 1.2 V (`bor_op`) is 3.34 uA to 6.15 uA over the corners and temperatures (4.10 uA at tt and 27 C); the stretch limit of 5 uA is missed at 4 of 21 points, and the goal of 3 uA everywhere. `bor_cmp` gives 19.3 dB from the tap to `y` and 832 uVrms of noise from 1 Hz to 10 MHz referred to the supply at tt; with `y` now clamped by MCL, the bench's small-signal gain is that of the clamp, not of the decision, and no unity-gain frequency is found.
+The supply current at 1.2 V (`bor_op`) is 3.37 uA to 6.67 uA over the corners and temperatures, and 4.23 uA at tt and 27 C. The stretch row of 5 uA is missed at 6 of 21 points, all at 125 C, and the goal of 3 uA is missed everywhere. The tap takes 0.33 uA, and most of the rest is the core (5 I_P, because Q1 carries 4 times Q2's current), MPA's 3 I_P, the other copies of the core current and the bias.
+
+The planted fault `hbt_ratio_one` (`tests/faults/hbt_ratio_one.patch`) gives Q2 the 8 units of Q1. delta VBE falls to VT ln 4, so the core carries about 40% of its current, the detector never lets `por_n` rise, and 40 of the 42 runs of `asserted_below` give no release figure. The row fails, so the sign-off catches the fault.
+
+### Hand check and predictions
+
+From the tables at tt and 27 C, delta VBE is 91.7 mV across R1 (356.9 kohm, 0.257 uA), and VBE3 is 0.6111 V at 0.1285 uA a unit (2 I_P over 4 units). The sum VBE3 + G delta VBE is 0.6111 + 4.667 x 0.0917 = 1.0391 V. With k = 85/94 this gives a rising trip of 1.1491 V, and with k = 85/92 a falling trip of 1.1247 V. The 2 ms run at tt and 27 C gives 1.1342 V and 1.1099 V, 14.9 mV and 14.8 mV below, which is the comparison's offset named in the engine's targets. The hysteresis is 24.4 mV in both. A swapped edge would put the falling trip 24 mV above the rising one, and a factor of 2 in the PTAT term would move the trip by 0.47 V. `make predict` prints the same comparison (1.3% on each edge) with the supply current at tt (within 14.7% at the three temperatures).
+
+`bor_cmp` holds the supply with a servo where `y` sits at 0.5 V, which is the rising trip at tt. There it gives 19.7 dB from the tap to `y` and 598 uVrms of noise from 1 Hz to 10 MHz referred to the supply. Because `y` is clamped by MCL, the small-signal gain is that of the clamp, not of the decision, and no unity-gain frequency is found. The engine's model leaves the clamp out (38.9 dB and 10.4 uV), so the prediction item stays open. At ss_wcs, ss_bcs and sf_wcs the servo does not reach its point (the clamp holds `y` away from 0.5 V), and the bench's figures there (down to -81.5 dB) are not figures of the trip.
+
+## Simulation
+
+The `ramp` bench raises the supply from 0 V to 1.3 V in `trise`, holds it for a fifth of `trise` and lowers it in `trise`, from all nodes at 0 V with no current. `benches/ramp_trips.py` judges every time point from 0.1 V up, and a run in which `por_n` never rises gives no release figure and fails the row. The bench runs Gear integration with a relative tolerance of 1e-4 and a step of at most 0.5 us (50 ns on the 50 us ramp). With the default tolerance, with KLU, or with longer steps, a Newton step at a trip returns NaN from the device models and some runs stop with a time step too small. On an earlier sizing, 4 of 282 runs of a sign-off stopped at 1 us, and 4 of 40 at 2 us. Logic gates of 0.13 um stopped 8 of 40 samples at 125 C where a gate switched, and the logic is therefore 0.5 um long. A 2 ms run takes about 18 s and a 50 us run about 6 s on one idle core.
+
+## Deviations
+
+The decision pair MCL and MND is a mirror of 1 um2 and 8 um2 of gate, below the plan's 40 um2. Its mismatch moves only the small residue of current left in MCL when `z` turns, but the rule is not met for it. The same holds for MND2, the level shift MG against MCG and the start-up pull MSU2. None of these has a row of its own in `signoff/pending`, whose rows come from the locked list. The other mirrors keep 40 um2 or more, which `tests/test_brownout.py` checks against the engine's list.
