@@ -111,7 +111,7 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - Runs of the 2 ms ramp stop with a time step too small, most at the trips, some in start-up, and which runs stop moves with any change of solver setting. The stops had hidden a start-up release.
      - Met on the schematic.
      - One solver setting for every run, and no loop of the decision that switches faster than the solver can follow.
-     - The ramp bench runs Gear with a relative tolerance of 1e-4 and a step of at most 0.5 us. The logic gates are 0.5 um long: with 0.13 um, 8 of 40 samples at 125 C stopped where a gate switched, and none with 0.5 um. At 1 us, 4 of the 282 runs of a sign-off still stopped, and at 2 us 4 of 40. The sign-off run of this sizing has no stopped run in 282 (``doc/brownout.md``).
+     - The ramp bench runs Gear with a relative tolerance of 1e-4 and a step of at most 0.5 us. The logic gates are 0.5 um long: with 0.13 um, 8 of 40 samples at 125 C stopped where a gate switched, and none with 0.5 um. At 1 us, 4 of the 282 runs of a sign-off of an earlier sizing still stopped, and at 2 us 4 of 40. On this sizing at 1 us, a spec run outside the repository stopped 3 of the first 166 runs (samples at -20 C on the 2 ms ramp, in Q1's model near the rising trip), so the bench keeps 0.5 us. The sign-off run of this sizing has no stopped run in 282 (``doc/brownout.md``).
    * - M5
      - Reset is released at start-up at 0.36 V to 0.62 V, because each flag that gates the release reads release while its reference is still dead or starting.
      - Met on the schematic.

@@ -91,7 +91,7 @@ From the tables at tt and 27 C, delta VBE is 91.7 mV across R1 (356.9 kohm, 0.25
 
 ## Simulation
 
-The `ramp` bench raises the supply from 0 V to 1.3 V in `trise`, holds it for a fifth of `trise` and lowers it in `trise`, from all nodes at 0 V with no current. `benches/ramp_trips.py` judges every time point from 0.1 V up, and a run in which `por_n` never rises gives no release figure and fails the row. The bench runs Gear integration with a relative tolerance of 1e-4 and a step of at most 0.5 us (50 ns on the 50 us ramp). With the default tolerance, with KLU, or with longer steps, a Newton step at a trip returns NaN from the device models and some runs stop with a time step too small. On an earlier sizing, 4 of 282 runs of a sign-off stopped at 1 us, and 4 of 40 at 2 us. Logic gates of 0.13 um stopped 8 of 40 samples at 125 C where a gate switched, and the logic is therefore 0.5 um long. A 2 ms run takes about 18 s and a 50 us run about 6 s on one idle core.
+The `ramp` bench raises the supply from 0 V to 1.3 V in `trise`, holds it for a fifth of `trise` and lowers it in `trise`, from all nodes at 0 V with no current. `benches/ramp_trips.py` judges every time point from 0.1 V up, and a run in which `por_n` never rises gives no release figure and fails the row. The bench runs Gear integration with a relative tolerance of 1e-4 and a step of at most 0.5 us (50 ns on the 50 us ramp). With the default tolerance, with KLU, or with longer steps, a Newton step at a trip returns NaN from the device models and some runs stop with a time step too small. On an earlier sizing, 4 of 282 runs of a sign-off stopped at 1 us, and 4 of 40 at 2 us. On this sizing at 1 us, 3 of the first 166 runs of a spec run stopped (samples at -20 C on the 2 ms ramp, in Q1's model near the rising trip). Logic gates of 0.13 um stopped 8 of 40 samples at 125 C where a gate switched, and the logic is therefore 0.5 um long. A 2 ms run takes about 18 s and a 50 us run about 6 s on one idle core.
 
 ## Deviations
 
