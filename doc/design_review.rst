@@ -76,7 +76,7 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - The monitor's PTAT core (Q1, Q2 and the PMOS mirror) has a stable zero-current state. On a very slow supply rise the comparator is already biased while the PTAT current is zero, so Q3 alone decides and ``por_n`` is released near 0.78 V at -20 C instead of above 1.067 V. Both locked ramps can start the core through capacitive coupling, so every row can pass with the fault present.
      - Met on the schematic.
      - The PTAT core gets a static start-up circuit of its own, and ``por_n`` is held low until the PTAT current flows. The monitor's benches must include a slow ramp that starts from the zero-current state, and the ``hbt_ratio_one`` fault is rechecked against the row it then fails.
-     - The core has a start-up of its own (MSU1 to MSU3) and release needs the detector's flag ``okc`` (``doc/brownout.md``). ``ramp`` starts every run from all nodes at 0 V. In the sign-off run of 2026-12-24 every window row is met on the schematic and the core carries its full current at each release. The ``hbt_ratio_one`` fault fails ``spec:asserted_below``: with Q2 of 8 units the core carries about 40% of its current, the detector never lets ``por_n`` rise, and 40 of 42 runs give no release figure. The rows stay open under the layout's name.
+     - The core has a start-up of its own (MSU1 to MSU3) and release needs the detector's flag ``okc`` (``doc/brownout.md``). ``ramp`` starts every run from all nodes at 0 V. In the sign-off run of 2026-12-24 every window row is met on the schematic and the core carries its full current at each release. The ``hbt_ratio_one`` fault fails ``spec:asserted_below``: with Q2 of 8 units the core carries about 40% of its current, the detector never lets ``por_n`` rise, and 40 of 42 runs give no release figure, while the other two release at 0.80 V. The rows stay open under the layout's name.
    * - S2
      - No block makes the CMFB's reference level. The switched capacitors settle the output common mode at ``vcm`` plus the difference between the top sources' gate voltage and the level Cs is charged to. The top sources' gate sits at VDD - VSG, which moves from 0.64 V to 1.02 V over supply and corners, so no fixed input level holds the outputs inside their 0.15 V of swing.
      - Built.

@@ -81,7 +81,7 @@ At release the core carries 0.210 uA to 0.361 uA over all 282 runs, its full PTA
 
 The supply current at 1.2 V (`bor_op`) is 3.37 uA to 6.67 uA over the corners and temperatures, and 4.23 uA at tt and 27 C. The stretch row of 5 uA is missed at 6 of 21 points, all at 125 C, and the goal of 3 uA is missed everywhere. The tap takes 0.33 uA, and most of the rest is the core (5 I_P, because Q1 carries 4 times Q2's current), MPA's 3 I_P, the other copies of the core current and the bias.
 
-The planted fault `hbt_ratio_one` (`tests/faults/hbt_ratio_one.patch`) gives Q2 the 8 units of Q1. delta VBE falls to VT ln 4, so the core carries about 40% of its current, the detector never lets `por_n` rise, and 40 of the 42 runs of `asserted_below` give no release figure. The row fails, so the sign-off catches the fault.
+The planted fault `hbt_ratio_one` (`tests/faults/hbt_ratio_one.patch`) gives Q2 the 8 units of Q1. delta VBE falls to VT ln 4, so the core carries about 40% of its current, the detector never lets `por_n` rise, and 40 of the 42 runs of `asserted_below` give no release figure. The other two (ss_bcs and ss_wcs at 125 C on the 50 us ramp) release at 0.80 V. The row fails, so the sign-off catches the fault.
 
 ### Hand check and predictions
 
