@@ -11,7 +11,7 @@ SHELL := bash
 # Print how long a step took
 clock = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup tables size area area-check rules pex netlists layouts test check signoff predict loop guide monitor-figures gain-check clean
+.PHONY: all setup tables size area area-check rules pex netlists layouts test check signoff predict loop guide monitor-figures margins gain-check clean
 
 # Sizing rewrites designs/integrator.json; the planted faults patch that file
 # and rebuild only the netlists and layouts, so they never resize.
@@ -67,7 +67,7 @@ rules: layouts
 test: setup
 	@$(call clock,$(PYTHON) -m pytest -q,test)
 
-check: all test rules area-check signoff predict loop
+check: all test rules area-check signoff predict loop margins
 
 # Both blocks are signed off at once, so that the monitor's ramps fill the
 # cores while the integrator's single chopped run holds one of them
@@ -102,6 +102,10 @@ guide: setup
 RUN ?= the last sign-off run
 monitor-figures: setup
 	@$(PYTHON) -m biaswright.monitor_guide --values build/signoff/brownout/spec/values.csv --run "$(RUN)"
+
+# The monitor's window margins at the worst corner and the worst sample
+margins: setup
+	@$(PYTHON) -m biaswright.monitor_guide --values build/signoff/brownout/spec/values.csv --margins
 
 # Transients of the whole integrator with its clocks running, against dda_ac
 # on the schematic; writes doc/gain_check.md. Takes about five minutes.

@@ -216,7 +216,20 @@ def main(argv=None) -> int:
     parser.add_argument("--values", help="a sign-off's spec/values.csv, for the figures")
     parser.add_argument("--run", default="the last sign-off run", help="the run that the values came from")
     parser.add_argument("--figures", default=str(ROOT / "doc" / "brownout_figures.md"))
+    parser.add_argument("--margins", action="store_true", help="only print the window margins of --values")
     args = parser.parse_args(argv)
+
+    # Print the margins of a run and write nothing
+    if args.margins:
+        if not args.values:
+            print("monitor_guide: --margins needs --values", file=sys.stderr)
+            return 1
+        try:
+            print("\n".join(window_table(read_values(args.values))))
+        except FiguresError as error:
+            print(f"monitor_guide: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     # Write the sizes, and the figures when a run is given
     try:

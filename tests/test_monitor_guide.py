@@ -81,3 +81,19 @@ def test_point_with_only_a_corner_reads():
     rows = monitor_guide.read_values(CASES / "values.csv")
     gain = [row for row in rows if row["row"] == "cmp_gain"]
     assert gain and gain[0]["corner"] == "tt" and gain[0]["temp"] is None and gain[0]["point"] is None
+
+
+def test_margins_print_each_row(capsys):
+    assert monitor_guide.main(["--values", str(CASES / "values.csv"), "--margins"]) == 0
+    printed = capsys.readouterr().out
+    assert all(f"`{name}`" in printed for name in monitor_guide.WINDOW_ROWS)
+
+
+def test_margins_without_values_fail(capsys):
+    assert monitor_guide.main(["--margins"]) == 1
+    assert "--values" in capsys.readouterr().err
+
+
+def test_margins_of_a_garbled_file_fail(capsys):
+    assert monitor_guide.main(["--values", str(CASES / "garbled.csv"), "--margins"]) == 1
+    assert "garbled.csv:2" in capsys.readouterr().err

@@ -49,9 +49,10 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 | Loop model | `designs/integrator.json`, `build/signoff/integrator/spec/values.csv` | `doc/loop.md`, `doc/loop_spectrum.png` | `make loop` |
 | Tables of sizes | `designs/integrator.json`, `designs/brownout.json` | `doc/integrator_sizes.md`, `doc/brownout_sizes.md` | `make guide` |
 | Monitor figures | `build/signoff/brownout/spec/values.csv` | `doc/brownout_figures.md` | `make monitor-figures RUN="..."` |
+| Monitor margins | `build/signoff/brownout/spec/values.csv` | | `make margins` |
 | Clocked gain check | the netlists, `dda_ac` on the schematic at tt | `doc/gain_check.md` | `make gain-check` |
 
-`make` runs every step up to the layouts, and `make check` adds the tests, the rule script, the area check, the own extraction, the sign-off, the predictions and the loop model. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
+`make` runs every step up to the layouts, and `make check` adds the tests, the rule script, the area check, the own extraction, the sign-off, the predictions, the loop model and the monitor's window margins at its worst corner and worst sample. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
 
 The specification tables in `signoff/*.limits.toml` are locked copies and are never edited. `signoff/integrator.toml` names the cells, benches and planted faults, and adds rows of its own without a limit (`loop_*`), so that the figures of the testbenches `integ_ac` and `integ_swing` reach `spec/values.csv` for the loop model. `signoff` prints them as measured and they gate nothing. `signoff/pending` lists every row and item that is not built or not met yet, with its reason, and CI prints it.
 
