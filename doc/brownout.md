@@ -23,7 +23,7 @@ The engine aims at 1.149 V rising and 1.124 V falling, which are the plan's trip
 
 ### Preamplifier and decision
 
-Q3's collector `x` is held about 0.2 V below the supply by the common-gate PMOS MCG, whose gate comes from the level shift MG (fed by MNG at half the PTAT current). MCG is the preamplifier and passes the difference of Q3's current and 3 I_P to `y`. With Q3's base about 0.1 V below the supply, its collector-base junction is forward-biased by at most 0.11 V. At the rising trip `x` sits 0.119 V (ff_wcs, -20 C) to 0.223 V (ss_bcs, 125 C) below the supply in the sign-off run below, worked from each run's trip, the tap ratio and Q3's collector-base voltage. The plan asks for 0.15 V to 0.25 V, which the cold corners miss. The level shift is the difference of two VSG in weak inversion and grows nearly in proportion to absolute temperature, by 1.57 times from -20 C to 125 C, so with the spread over the MOS corners no single ratio keeps both ends inside the plan's range. A deeper shift would forward-bias Q3's collector further at 125 C (M3). At 0.119 V MPA still has more than 4 VT across it. The plan's PMOS diode on `x` would leave no headroom for MPA at 1.067 V and -20 C, where VBE3, the PTAT drop and MPA's VSG and VDS must all fit under the supply, so the common-gate input replaces it.
+Q3's collector `x` is held about 0.2 V below the supply by the common-gate PMOS MCG, whose gate comes from the level shift MG (fed by MNG at half the PTAT current). MCG is the preamplifier and passes the difference of Q3's current and 3 I_P to `y`. With Q3's base about 0.1 V below the supply, its collector-base junction is forward-biased by at most 0.11 V. At the rising trip `x` sits 0.119 V (ff_wcs, -20 C) to 0.223 V (ss_bcs, 125 C) below the supply in the sign-off run below, worked from each run's trip, the tap ratio and Q3's collector-base voltage. The plan asks for 0.15 V to 0.25 V, which the cold corners miss. The level shift is the difference of two VSG in weak inversion and grows nearly in proportion to absolute temperature (1.62 times from -20 C to 125 C at tt, against 1.57 for the absolute temperature), so with the spread over the MOS corners no single ratio keeps both ends inside the plan's range. A deeper shift would forward-bias Q3's collector further at 125 C (M3). At 0.119 V MPA still has more than 4 VT across it. The plan's PMOS diode on `x` would leave no headroom for MPA at 1.067 V and -20 C, where VBE3, the PTAT drop and MPA's VSG and VDS must all fit under the supply, so the common-gate input replaces it.
 
 The decision stage keeps `y` from moving far. The excess current flows into the thick-oxide diode MCL, which the decision device MND mirrors 8 times into `z` against the small load MPL. When the excess turns into a deficit, `z` rises and the follower MFN feeds `y` from the supply. `y` therefore stays near the threshold in both states and only tens of millivolts of it are crossed while the supply ramps. This loop holds `z` near its own threshold once reset is released, so MND2 (a quarter of MND) against MPL2 (half of MPL's current) makes a second copy `w` that swings from rail to rail, and the inverters MZ1 to MZ4 give the decision `zc`. MCL and MND are thick oxide, because with thin oxide the decision device's leakage at the floor of `y` was more than its load at 125 C and `z` never rose. MNB and its diode MNB0 are thick oxide too, so that MNB's drain near the clamp's threshold and its diode sit at about the same voltage.
 
