@@ -48,9 +48,9 @@ The core has a zero-current state, so it has a start-up of its own. MSU3 (4 unit
 | `bok` | a copy of the bias current (MSB) beats a copy of the core current (MPB), so the bias runs |
 | `sun` | the start-up has let go (`su` low), a few microseconds late |
 
-The pull-down of `rst` is MR1, MR2, MR3 and MR7 in series with the thick-oxide lockout MLK, whose gate is the supply. MLK cannot conduct below about half a volt, where the weak pull-up MRW holds `rst` high. Each PMOS of MR4 to MR8 pulls `rst` high when its flag is low, and MO1 and MO2 invert `rst` to `por_n`. With no core current or no bias current `rst` stays high and `por_n` stays low.
+The pull-down of `rst` is MR1, MR2, MR3 and MR7 in series with the thick-oxide lockout MLK, whose gate is the supply. MLK cannot conduct below about half a volt, where the weak pull-up MRW holds `rst` high. Each of the PMOS MR4, MR5, MR6 and MR8 pulls `rst` high when its flag is low, and MO1 and MO2 invert `rst` to `por_n`. With no core current or no bias current `rst` stays high and `por_n` stays low.
 
-`sun` is the inverse of `su` through MSI1 against the weak pull-up MSI2, with CSU on `sun`, so that it rises microseconds after the core runs and `x` and `y` have settled before the decision can count. Without the delay, 4 of 240 samples on the 50 us ramp released `por_n` at 0.81 V to 0.85 V. Below about 0.6 V the flags are set by leakage and coupling, not by the circuit's currents, so three cap_cmim hold them towards reset while the supply rises faster than leakage can act: CR couples `rst` to the supply, CS couples the bias start-up's node `sb` to the supply, and CP holds `por_n` to vss.
+`sun` is the inverse of `su` through the inverter MSI1 and MSI2. Its PMOS MSI2 is weak and charges CSU on `sun`, so that `sun` rises microseconds after the core runs and `x` and `y` have settled before the decision can count. Without the delay, 4 of 240 samples on the 50 us ramp released `por_n` at 0.81 V to 0.85 V. Below about 0.6 V the flags are set by leakage and coupling, not by the circuit's currents, so three cap_cmim hold them towards reset while the supply rises faster than leakage can act: CR couples `rst` to the supply, CS couples the bias start-up's node `sb` to the supply, and CP holds `por_n` to vss.
 
 ## Window budget
 
