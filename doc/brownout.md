@@ -77,6 +77,16 @@ The sign-off run of 2026-12-24 (`signoff run signoff/brownout.toml`, 8 cores, 7 
 
 At the worst corner both sides keep the goal of 25 mV. In the worst sample neither does (20.3 mV and 23.8 mV). Over the 240 sample runs the trips spread from 1.1183 V to 1.1763 V rising and from 1.0873 V to 1.1447 V falling. `doc/brownout_figures.md` gives the trips at tt, with the hysteresis, the core current and Q3's collector-base voltage at the release point.
 
+The worst samples are both on the 50 us ramp, whose trips lie about 10 mV outside the 2 ms trips on each edge, because `y` and `z` are charged by currents of a few nanoamperes. Three attempts to bring the samples to 25 mV were run on 2026-12-24 outside the repository, and none is kept:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | decision loads MPL and MPL2 four times larger (3.2/12.8 and 3.2/25.6), targets 15 mV higher | the 50 us trips came within 4 mV of the 2 ms trips, and the worst sample kept 26.2 mV and 36.4 mV, but 4 runs at 125 C on the 2 ms ramp released `por_n` at 0.42 V to 0.44 V at start-up and one run stopped |
+| 2 | as 1, with MND2 of 4 units so that `w` turns with `z`, re-centred | in single runs the start-up release at ss_bcs and 125 C came back at 0.417 V once the tap had moved |
+| 3 | as 2, with the lockout MLK at 0.3/4 | 48 of 240 sample runs and 2 corner runs never released, and 3 runs stopped |
+
+The larger load lets `w` stay high at about 0.45 V and 125 C, where the thick-oxide MND2 barely conducts and every other flag reads release for a moment, and a weaker lockout no longer pulls the release node down in every sample.
+
 At release the core carries 0.210 uA to 0.361 uA over all 282 runs, its full PTAT current at each temperature (0.215 uA at -20 C, 0.257 uA at 27 C and 0.348 uA at 125 C at tt). Q3's collector sits 0.010 V to 0.113 V below its base at the release point over the corners, and 0.016 V to 0.104 V in the samples. The largest forward bias is at 125 C, because the level shift grows with temperature.
 
 The supply current at 1.2 V (`bor_op`) is 3.37 uA to 6.67 uA over the corners and temperatures, and 4.23 uA at tt and 27 C. The stretch row of 5 uA is missed at 6 of 21 points, all at 125 C, and the goal of 3 uA is missed everywhere. The tap takes 0.33 uA, and most of the rest is the core (5 I_P, because Q1 carries 4 times Q2's current), MPA's 3 I_P, the other copies of the core current and the bias.
