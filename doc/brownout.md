@@ -77,11 +77,11 @@ The sign-off run of 2026-12-24 (`signoff run signoff/brownout.toml`, 8 cores, 7 
 
 At the worst corner both sides keep the goal of 25 mV. In the worst sample neither does (20.3 mV and 23.8 mV). Over the 240 sample runs the trips spread from 1.1183 V to 1.1763 V rising and from 1.0873 V to 1.1447 V falling. `doc/brownout_figures.md` gives the trips at tt, with the hysteresis, the core current and Q3's collector-base voltage at the release point.
 
-The worst samples are both on the 50 us ramp, whose trips lie about 10 mV outside the 2 ms trips on each edge, because `y` and `z` are charged by currents of a few nanoamperes. Three attempts to bring the samples to 25 mV were run on 2026-12-24 outside the repository, and none is kept:
+The worst samples are both on the 50 us ramp, whose trips at tt lie 10 mV to 12 mV above the 2 ms trips on the rising edge and 6 mV to 8 mV below them on the falling edge, because `y` and `z` are charged by currents of a few nanoamperes. Three attempts to bring the samples to 25 mV were run on 2026-12-24 outside the repository, and none is kept:
 
 | Attempt | Change | Result |
 |---|---|---|
-| 1 | decision loads MPL and MPL2 four times larger (3.2/12.8 and 3.2/25.6), targets 15 mV higher | the 50 us trips came within 4 mV of the 2 ms trips, and the worst sample kept 26.2 mV and 36.4 mV, but 4 runs at 125 C on the 2 ms ramp released `por_n` at 0.42 V to 0.44 V at start-up and one run stopped |
+| 1 | decision loads MPL and MPL2 four times larger (3.2/12.8 and 3.2/25.6), targets 15 mV higher | the 50 us trips at tt came within 4 mV of the 2 ms trips, and the worst sample kept 26.2 mV and 36.4 mV, but 4 runs at 125 C on the 2 ms ramp released `por_n` at 0.416 V to 0.443 V at start-up and one run stopped |
 | 2 | as 1, with MND2 of 4 units so that `w` turns with `z`, re-centred | in single runs the start-up release at ss_bcs and 125 C came back at 0.417 V once the tap had moved |
 | 3 | as 2, with the lockout MLK at 0.3/4 | 48 of 240 sample runs and 2 corner runs never released, and 3 runs stopped |
 
