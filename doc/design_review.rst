@@ -116,7 +116,7 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - Reset is released at start-up at 0.36 V to 0.62 V, because each flag that gates the release reads release while its reference is still dead or starting.
      - Met on the schematic.
      - Every flag reads release only on a current from a running reference, and a thick-oxide lockout in the release pull-down blocks the release below about half a volt.
-     - The bias flag compares a copy of the bias current with a copy of the core's, the start-up's flag ``sun`` rises some microseconds after the core runs, and MLK holds the release pull-down open below its threshold. With the three flags of the first build, 9 of 42 corner runs released at 0.33 V to 0.58 V, and before ``sun`` was delayed, 4 of 240 samples released at 0.81 V to 0.85 V on the 50 us ramp. The lowest release in the sign-off run of 2026-12-24 is 1.0955 V over the corners and 1.0873 V over the samples (``doc/brownout_figures.md``).
+     - The bias flag compares a copy of the bias current with a copy of the core's, the start-up's flag ``sun`` rises some microseconds after the core runs, and MLK holds the release pull-down open below its threshold. With the three flags of the first build, 9 of 42 corner runs released at 0.33 V to 0.58 V, and before ``sun`` was delayed, 4 of 240 samples released at 0.81 V to 0.85 V on the 50 us ramp. The lowest release in the sign-off run of 2026-12-24 is 1.0956 V over the corners and 1.0873 V over the samples (``doc/brownout_figures.md``).
    * - M6
      - At 125 C the collector-substrate leakage of Q2's units and the leakage of a thin-oxide start-up device on ``pg`` lift the rising trip, by about 3.1 mV per nA.
      - Met on the schematic.

@@ -27,7 +27,7 @@ Q3's collector `x` is held about 0.2 V below the supply by the common-gate PMOS 
 
 The decision stage keeps `y` from moving far. The excess current flows into the thick-oxide diode MCL, which the decision device MND mirrors 8 times into `z` against the small load MPL. When the excess turns into a deficit, `z` rises and the follower MFN feeds `y` from the supply. `y` therefore stays near the threshold in both states and only tens of millivolts of it are crossed while the supply ramps. This loop holds `z` near its own threshold once reset is released, so MND2 (a quarter of MND) against MPL2 (half of MPL's current) makes a second copy `w` that swings from rail to rail, and the inverters MZ1 to MZ4 give the decision `zc`. MCL and MND are thick oxide, because with thin oxide the decision device's leakage at the floor of `y` was more than its load at 125 C and `z` never rose. MNB and its diode MNB0 are thick oxide too, so that MNB's drain near the clamp's threshold and its diode sit at about the same voltage.
 
-On the 50 us ramp the supply moves at 26 mV/us, and the collector capacitance of Q2's 64 units on `pg` adds to the mirror's current on the way up and takes it off on the way down. The cap_cmim CX (30 um square) on `x` draws about the same share back out of the comparison while the supply moves. At tt the 50 us trips lie within 12.2 mV of the 2 ms trips on the rising edge and 7.9 mV on the falling edge. CX of 36 um left the comparison with too much current at start-up, and 5 corner runs of the 50 us ramp released `por_n` at 0.64 V to 0.79 V.
+On the 50 us ramp the supply moves at 26 mV/us, and the collector capacitance of Q2's 64 units on `pg` adds to the mirror's current on the way up and takes it off on the way down. The cap_cmim CX (30 um square) on `x` draws about the same share back out of the comparison while the supply moves. At tt the 50 us trips lie within 12.2 mV of the 2 ms trips on the rising edge and 7.8 mV on the falling edge. CX of 36 um left the comparison with too much current at start-up, and 5 corner runs of the 50 us ramp released `por_n` at 0.64 V to 0.79 V.
 
 Every npn13G2 unit is a separate instance, because the kit draws the area mismatch of each instance on its own. Self-heating is off in each instance (`selft=0`), because at these currents it moves VBE by about 30 uV and it makes the transient stop with a time step too small.
 
@@ -68,11 +68,11 @@ The engine takes the plan's margin of 54 mV, less 9 mV of fixed terms (temperatu
 
 ## Measured figures
 
-The sign-off run of 2026-12-24 (`signoff run signoff/brownout.toml`, 8 cores, 7 minutes) ran the 42 corner points and the 40 samples at tt on the schematic, 282 ramp runs in all. No run stopped, every row is met, and the fault `hbt_ratio_one` is caught. Its worst points are:
+The sign-off run of 2026-12-24 at 02:21 UTC (`signoff run signoff/brownout.toml`, 6 cores, 8.5 minutes) ran the 42 corner points and the 40 samples at tt on the schematic, 282 ramp runs in all. No run stopped, every row is met, and the fault `hbt_ratio_one` is caught. Its worst points are:
 
 | Runs | Lowest release | Margin | Highest assert | Margin |
 |---|---|---|---|---|
-| 7 corners, 3 temperatures, 2 ramps (42) | 1.0955 V (fs_bcs, 27 C, 50 us) | 28.5 mV | 1.1706 V (sf_wcs, 125 C, 50 us) | 29.4 mV |
+| 7 corners, 3 temperatures, 2 ramps (42) | 1.0956 V (fs_bcs, 27 C, 50 us) | 28.6 mV | 1.1706 V (sf_wcs, 125 C, 50 us) | 29.4 mV |
 | 40 samples at tt (240) | 1.0873 V (27 C, 50 us, sample 21) | 20.3 mV | 1.1762 V (125 C, 50 us, sample 2) | 23.8 mV |
 
 At the worst corner both sides keep the goal of 25 mV. In the worst sample neither does (20.3 mV and 23.8 mV). Over the 240 sample runs the trips spread from 1.1183 V to 1.1763 V rising and from 1.0873 V to 1.1447 V falling. `doc/brownout_figures.md` gives the trips at tt, with the hysteresis, the core current and Q3's collector-base voltage at the release point.
@@ -101,7 +101,7 @@ From the tables at tt and 27 C, delta VBE is 91.7 mV across R1 (356.9 kohm, 0.25
 
 ## Simulation
 
-The `ramp` bench raises the supply from 0 V to 1.3 V in `trise`, holds it for a fifth of `trise` and lowers it in `trise`, from all nodes at 0 V with no current. `benches/ramp_trips.py` judges every time point from 0.1 V up, and a run in which `por_n` never rises gives no release figure and fails the row. The bench runs Gear integration with a relative tolerance of 1e-4 and a step of at most 0.5 us (50 ns on the 50 us ramp). With the default tolerance, with KLU, or with longer steps, a Newton step at a trip returns NaN from the device models and some runs stop with a time step too small. On an earlier sizing, 4 of 282 runs of a sign-off stopped at 1 us, and 4 of 40 at 2 us. On this sizing at 1 us, 3 of the first 166 runs of a spec run stopped (samples at -20 C on the 2 ms ramp, in Q1's model near the rising trip). Logic gates of 0.13 um stopped 8 of 40 samples at 125 C where a gate switched, and the logic is therefore 0.5 um long. A 2 ms run takes about 18 s and a 50 us run about 6 s on one idle core.
+The `ramp` bench raises the supply from 0 V to 1.3 V in `trise`, holds it for `trise`/20 and lowers it again over `trise`, from all nodes at 0 V with no current. The run ends with the supply at 0.065 V. `benches/ramp_trips.py` judges every time point from 0.1 V up, and a run in which `por_n` never rises gives no release figure and fails the row. The bench runs Gear integration with a relative tolerance of 1e-4 and a step of at most 0.5 us (50 ns on the 50 us ramp). With the default tolerance, with KLU, or with longer steps, a Newton step at a trip returns NaN from the device models and some runs stop with a time step too small. On an earlier sizing, 4 of 282 runs of a sign-off stopped at 1 us, and 4 of 40 at 2 us. On this sizing at 1 us, 3 of the first 166 runs of a spec run stopped (samples at -20 C on the 2 ms ramp, in Q1's model near the rising trip). Logic gates of 0.13 um stopped 8 of 40 samples at 125 C where a gate switched, and the logic is therefore 0.5 um long. A 2 ms run takes about 16 s and a 50 us run about 5 s on one idle core. A hold of `trise`/5 and a run to 0 V, as first built, took 9% longer and gave the same figures within 0.1 mV.
 
 ## Deviations
 
