@@ -1,9 +1,9 @@
-* bor_cmp: gain, unity-gain frequency and noise of the comparator's first stage at the rising trip
+* bor_cmp: gain, unity-gain frequency and noise of the comparator's first stage below the rising trip
 * Written by {{ generator }} from {{ source }} and benches/bor_cmp.spice.j2.
 
 * The bench servo holds the supply where the preamplifier's output sits at
-* mid level, which is the rising trip. The inductor passes only that DC level
-* and the capacitor only the AC test signal.
+* 0.5 V, which lies below the rising trip (y is near 0.3 V when z turns). The
+* inductor passes only that DC level and the capacitor only the AC test signal.
 Bservo servo 0 V = 1.13 + 0.3*tanh(20*(v(xdut.y) - 0.5))
 Lservo servo vdd 1e9
 Cac vdd ac 1

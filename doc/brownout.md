@@ -23,7 +23,7 @@ The engine aims at 1.149 V rising and 1.124 V falling, which are the plan's trip
 
 ### Preamplifier and decision
 
-Q3's collector `x` is held about 0.2 V below the supply by the common-gate PMOS MCG, whose gate comes from the level shift MG (fed by MNG at half the PTAT current). MCG is the preamplifier and passes the difference of Q3's current and 3 I_P to `y`. With Q3's base about 0.1 V below the supply, its collector-base junction is forward-biased by at most 0.11 V. At the rising trip `x` sits 0.119 V (ff_wcs, -20 C) to 0.223 V (ss_bcs, 125 C) below the supply in the sign-off run below, worked from each run's trip, the tap ratio and Q3's collector-base voltage. The plan asks for 0.15 V to 0.25 V, which the cold corners miss. The level shift is the difference of two VSG in weak inversion and grows nearly in proportion to absolute temperature (1.62 times from -20 C to 125 C at tt, against 1.57 for the absolute temperature), so with the spread over the MOS corners no single ratio keeps both ends inside the plan's range. A deeper shift would forward-bias Q3's collector further at 125 C (M3). At 0.119 V MPA still has more than 4 VT across it. The plan's PMOS diode on `x` would leave no headroom for MPA at 1.067 V and -20 C, where VBE3, the PTAT drop and MPA's VSG and VDS must all fit under the supply, so the common-gate input replaces it.
+Q3's collector `x` is held 0.12 V to 0.22 V below the supply by the common-gate PMOS MCG, whose gate comes from the level shift MG (fed by MNG at half the PTAT current). MCG is the preamplifier and passes the difference of Q3's current and 3 I_P to `y`. With Q3's base about 0.1 V below the supply, its collector-base junction is forward-biased by at most 0.11 V. At the rising trip `x` sits 0.119 V (ff_wcs, -20 C) to 0.223 V (ss_bcs, 125 C) below the supply in the sign-off run below, worked from each run's trip, the tap ratio and Q3's collector-base voltage. The plan asks for 0.15 V to 0.25 V, which the cold corners miss. The level shift is the difference of two VSG in weak inversion and grows nearly in proportion to absolute temperature (1.62 times from -20 C to 125 C at tt, against 1.57 for the absolute temperature), so with the spread over the MOS corners no single ratio keeps both ends inside the plan's range. A deeper shift would forward-bias Q3's collector further at 125 C (M3). At 0.119 V MPA still has more than 4 VT across it. The plan's PMOS diode on `x` would leave no headroom for MPA at 1.067 V and -20 C, where VBE3, the PTAT drop and MPA's VSG and VDS must all fit under the supply, so the common-gate input replaces it.
 
 The decision stage keeps `y` from moving far. The excess current flows into the thick-oxide diode MCL, which the decision device MND mirrors 8 times into `z` against the small load MPL. When the excess turns into a deficit, `z` rises and the follower MFN feeds `y` from the supply. `y` therefore stays near the threshold in both states and only tens of millivolts of it are crossed while the supply ramps. This loop holds `z` near its own threshold once reset is released, so MND2 (a quarter of MND) against MPL2 (half of MPL's current) makes a second copy `w` that swings from rail to rail, and the inverters MZ1 to MZ4 give the decision `zc`. MCL and MND are thick oxide, because with thin oxide the decision device's leakage at the floor of `y` was more than its load at 125 C and `z` never rose. MNB and its diode MNB0 are thick oxide too, so that MNB's drain near the clamp's threshold and its diode sit at about the same voltage.
 
@@ -44,7 +44,7 @@ The core has a zero-current state, so it has a start-up of its own. MSU3 (4 unit
 | Flag | High when |
 |---|---|
 | `zc` | the comparison reads release (Q3 carries more than 2 I_P) |
-| `okc` | the detector npn QK (1 unit on Q1's base, so half the PTAT current) carries more than the bias copy MNK, which in the engine's model needs the core above about 57% of its nominal current |
+| `okc` | the detector npn QK (1 unit on Q1's base, so half the PTAT current) carries more than the bias copy MNK (half a bias branch), which at the bias current of about 0.146 uA that the engine assumes at 27 C needs the core above about 57% of its nominal current |
 | `bok` | a copy of the bias current (MSB) beats a copy of the core current (MPB), so the bias runs |
 | `sun` | the start-up has let go (`su` low), a few microseconds late |
 
@@ -97,7 +97,7 @@ The planted fault `hbt_ratio_one` (`tests/faults/hbt_ratio_one.patch`) gives Q2 
 
 From the tables at tt and 27 C, delta VBE is 91.7 mV across R1 (356.9 kohm, 0.257 uA), and VBE3 is 0.6111 V at 0.1285 uA a unit (2 I_P over 4 units). The sum VBE3 + G delta VBE is 0.6111 + 4.667 x 0.0917 = 1.0391 V. With k = 85/94 this gives a rising trip of 1.1491 V, and with k = 85/92 a falling trip of 1.1247 V. The 2 ms run at tt and 27 C gives 1.1342 V and 1.1099 V, 14.9 mV and 14.8 mV below, which is the comparison's offset named in the engine's targets. The hysteresis is 24.4 mV in both. A swapped edge would put the falling trip 24 mV above the rising one, and a factor of 2 in the PTAT term would move the trip by 0.47 V. `make predict` prints the same comparison (1.3% on each edge) with the supply current at tt (within 14.7% at the three temperatures).
 
-`bor_cmp` holds the supply with a servo where `y` sits at 0.5 V, which is the rising trip at tt. There it gives 19.7 dB from the tap to `y` and 598 uVrms of noise from 1 Hz to 10 MHz referred to the supply. Because `y` is clamped by MCL, the small-signal gain is that of the clamp, not of the decision, and no unity-gain frequency is found. The engine's model leaves the clamp out (38.9 dB and 10.4 uV), so the prediction item stays open. At ss_wcs, ss_bcs and sf_wcs the servo does not reach its point (the clamp holds `y` away from 0.5 V), and the bench's figures there (down to -81.5 dB) are not figures of the trip.
+`bor_cmp` holds the supply with a servo where `y` sits at 0.5 V. At tt that is 1.1097 V, 24.5 mV below the rising trip, because `y` is near 0.3 V when `z` turns, so the bench does not sit at the rising trip that the rows `cmp_gain`, `cmp_ugf` and `cmp_noise` name. A servo on `z` would reach the trip only until the release switches the tap, and it is not built. There it gives 19.7 dB from the tap to `y` and 598 uVrms of noise from 1 Hz to 10 MHz referred to the supply. Because `y` is clamped by MCL, the small-signal gain is that of the clamp, not of the decision, and no unity-gain frequency is found. The engine's model leaves the clamp out (38.9 dB and 10.4 uV), so the prediction item stays open. At ss_wcs, ss_bcs and sf_wcs the servo does not reach its point (the clamp holds `y` away from 0.5 V), and the bench's figures there (down to -81.5 dB) are not figures of the trip.
 
 ## Simulation
 
