@@ -82,6 +82,25 @@ The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-or
 
 `make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. On its schematic the brown-out monitor keeps reset asserted below 1.067 V and releases it below 1.2 V at every corner, temperature and ramp and in all 40 samples, and its planted fault `hbt_ratio_one` is caught. In the sign-off run of 2026-12-24 the worst corner leaves 28.6 mV above 1.067 V and 29.4 mV below 1.2 V, and the worst sample 20.3 mV and 23.8 mV, short of the block's goal of 25 mV. The supply current at 1.2 V is 3.37 uA to 6.67 uA, above the stretch row of 5 uA at 6 of 21 points and above the goal of 3 uA everywhere (`doc/brownout.md`, with the figures of the run in `doc/brownout_figures.md`). The monitor is not signed off, because it has no layout yet. `signoff/pending` lists its open rows with every other open item.
 
+## CI time
+
+`.ci/run` prints the time of each step. These runs were made on clean clones with an empty HOME on 2026-12-24, the 2-core run at commit 953b260 and the 8-core run at 9359e11, which differs from it only in documents and a bench comment.
+
+| Step | 8 cores (s) | 2 cores, `taskset -c 0,1` (s) |
+|---|---|---|
+| install | 30 | 25 |
+| tables and HBT tables | 15 | 36 |
+| size and size brownout | 41 | 89 |
+| netlists and layouts | 31 | 24 |
+| test | 36 | 32 |
+| rules, area-check and pex | 30 | 26 |
+| sign-off of the integrator (at the same time as the monitor's) | 1,038 | 1,208 |
+| sign-off of the monitor | 524 | 2,180 |
+| predict and loop | 22 | 50 |
+| total | 1,243 | 2,463 |
+
+On 2 cores the monitor's sign-off is the longest step: its 282 ramp runs and the 42 of its fault take about 50 CPU-minutes, against about 23 for the whole integrator, whose chopped run holds one core for about 14 minutes. The ramp bench holds the supply for `trise`/20 and ends at `vdd`/20, which cut its runs by 9% against the first hold of `trise`/5 and a run to 0 V. The rise and fall times, the rows and the sample count are those of the specification. A step of 1 us instead of 0.5 us would have halved the 2 ms runs, but 3 of the first 166 runs stopped with a time step too small (`doc/brownout.md`). The 2-core run leaves about 19 minutes of the 60 for the monitor's layout, extraction and faults.
+
 ## Folders
 
 | Folder | Contents |
