@@ -175,8 +175,8 @@ BROWNOUT = {
 
     # decision: a diode clamp on y mirrored into z, and a follower that holds
     # y up while z is high. That loop holds z near its threshold once reset is
-    # released, so a second mirror against twice the load current gives w,
-    # which swings rail to rail, and two inverters give logic levels.
+    # released, so a quarter of the decision device against half its load
+    # gives w, which swings rail to rail, and two inverters give logic levels.
     "MCL": ("clamp", "y", "y", "vss"),
     "MND": ("decision", "z", "y", "vss"),
     "MPL": ("decision_load", "z", "pg", "vdd"),
@@ -197,9 +197,9 @@ BROWNOUT = {
     "MKD1": ("logic_n", "okc", "okb", "vss"),
     "MKD2": ("logic_p", "okc", "okb", "vdd"),
 
-    # start-up finished: the core's own copy has pulled su low. The weak
-    # pull-up and CSU make sun rise some microseconds late, so that x and y
-    # have settled before the comparator's decision can count.
+    # start-up finished: the core's own copy has pulled su low. The weak PMOS
+    # of this inverter and CSU make sun rise some microseconds late, so that
+    # x and y have settled before the comparator's decision can count.
     "MSI1": ("logic_n", "sun", "su", "vss"),
     "MSI2": ("delay_p", "sun", "su", "vdd"),
 

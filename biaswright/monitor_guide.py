@@ -4,6 +4,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from biaswright import ROOT, cells
@@ -12,13 +13,9 @@ from biaswright.guide import groups, quantity, source_name, span
 
 GENERATOR = "biaswright.monitor_guide"
 
-# Binding rows of the window, with the side of the limit each holds
-WINDOW_ROWS = {
-    "asserted_below": ("min", 1.067),
-    "released_above": ("max", 1.2),
-    "asserted_below_mc": ("min", 1.067),
-    "released_above_mc": ("max", 1.2),
-}
+# Binding rows of the window, whose limits come from the locked table
+WINDOW_ROWS = ("asserted_below", "released_above", "asserted_below_mc", "released_above_mc")
+LIMITS = ROOT / "signoff" / "brownout.limits.toml"
 TRIP_ROWS = ("rising_trip", "falling_trip", "hysteresis", "core_current_at_release", "q3_collector_base")
 # A point is a corner, then the temperature and the ramp or supply where the
 # row has them (bor_cmp runs at each corner's own conditions), then a sample
@@ -133,12 +130,30 @@ def margin(value: float, side: str, limit: float) -> float:
     return value - limit if side == "min" else limit - value
 
 
-def window_table(rows: list[dict]) -> list[str]:
+def window_limits(path=LIMITS) -> dict:
+    """Each window row's side (min or max) and limit, from a limits file."""
+    path = Path(path)
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+    except OSError as error:
+        raise FiguresError(f"{path}: cannot read ({error.strerror})") from error
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise FiguresError(f"{path}: not a limits file ({error})") from None
+    found = {}
+    for name in WINDOW_ROWS:
+        sides = [side for side in ("min", "max") if side in rows.get(name, {})]
+        if len(sides) != 1:
+            raise FiguresError(f"{path}: row {name} must have one limit, min or max")
+        found[name] = (sides[0], float(rows[name][sides[0]]))
+    return found
+
+
+def window_table(rows: list[dict], limits: dict) -> list[str]:
     lines = [
         "| Row | Limit | Worst | Where | Margin |",
         "|---|---|---|---|---|",
     ]
-    for name, (side, limit) in WINDOW_ROWS.items():
+    for name, (side, limit) in limits.items():
         chosen = worst(rows, name, side)
         sign = "at least" if side == "min" else "at most"
         lines.append(f"| `{name}` | {sign} {limit:g} V | {chosen['value']:.4f} V | {chosen['where']} "
@@ -181,7 +196,7 @@ def supply_line(rows: list[dict]) -> str:
     return text + "."
 
 
-def figures(values_path, run: str) -> str:
+def figures(values_path, run: str, limits: dict) -> str:
     """The window, the typical trips and the supply current of one sign-off run."""
     rows = read_values(values_path)
     lines = [
@@ -193,7 +208,7 @@ def figures(values_path, run: str) -> str:
         "Each binding row with its worst point over every corner, temperature and ramp (and, for the `_mc` rows, "
         "the 40 samples at tt). The margin is the distance inside the limit.",
         "",
-        *window_table(rows),
+        *window_table(rows, limits),
         "",
         "The trips at tt, from the same run:",
         "",
@@ -216,6 +231,7 @@ def main(argv=None) -> int:
     parser.add_argument("--values", help="a sign-off's spec/values.csv, for the figures")
     parser.add_argument("--run", default="the last sign-off run", help="the run that the values came from")
     parser.add_argument("--figures", default=str(ROOT / "doc" / "brownout_figures.md"))
+    parser.add_argument("--limits", default=str(LIMITS), help="the limits of the window rows")
     parser.add_argument("--margins", action="store_true", help="only print the window margins of --values")
     args = parser.parse_args(argv)
 
@@ -225,7 +241,7 @@ def main(argv=None) -> int:
             print("monitor_guide: --margins needs --values", file=sys.stderr)
             return 1
         try:
-            print("\n".join(window_table(read_values(args.values))))
+            print("\n".join(window_table(read_values(args.values), window_limits(args.limits))))
         except FiguresError as error:
             print(f"monitor_guide: {error}", file=sys.stderr)
             return 1
@@ -236,7 +252,7 @@ def main(argv=None) -> int:
         write(Path(args.out), sizes(args.design))
         print(f"monitor_guide: wrote {args.out}")
         if args.values:
-            write(Path(args.figures), figures(args.values, args.run))
+            write(Path(args.figures), figures(args.values, args.run, window_limits(args.limits)))
             print(f"monitor_guide: wrote {args.figures} from {args.values}")
     except (DesignError, FiguresError) as error:
         print(f"monitor_guide: {error}", file=sys.stderr)

@@ -48,7 +48,7 @@ def test_margin_just_inside_and_just_past_each_limit():
 
 
 def test_figures_name_the_worst_point_and_a_miss():
-    text = monitor_guide.figures(CASES / "values.csv", "the case run")
+    text = monitor_guide.figures(CASES / "values.csv", "the case run", monitor_guide.window_limits())
     assert "| `asserted_below` | at least 1.067 V | 1.0669 V | ff_wcs temp=125 trise=5e-05 | -0.1 mV |" in text
     assert "| `released_above` | at most 1.2 V | 1.2001 V | ff_wcs temp=125 trise=5e-05 | -0.1 mV |" in text
     assert "| `released_above_mc` | at most 1.2 V | 1.1700 V | tt temp=125 trise=5e-05 sample 2 | +30.0 mV |" in text
@@ -97,3 +97,23 @@ def test_margins_without_values_fail(capsys):
 def test_margins_of_a_garbled_file_fail(capsys):
     assert monitor_guide.main(["--values", str(CASES / "garbled.csv"), "--margins"]) == 1
     assert "garbled.csv:2" in capsys.readouterr().err
+
+
+def test_window_limits_come_from_the_locked_table():
+    assert monitor_guide.window_limits() == {"asserted_below": ("min", 1.067), "released_above": ("max", 1.2),
+                                             "asserted_below_mc": ("min", 1.067), "released_above_mc": ("max", 1.2)}
+
+
+def test_a_limits_file_without_a_window_row_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "asserted_below"\nmin = 1.067\n')
+    with pytest.raises(monitor_guide.FiguresError, match="row released_above must have one limit"):
+        monitor_guide.window_limits(limits)
+
+
+def test_a_garbled_limits_file_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[spec]\nname =")
+    with pytest.raises(monitor_guide.FiguresError, match="not a limits file"):
+        monitor_guide.window_limits(limits)
+    assert monitor_guide.main(["--values", str(CASES / "values.csv"), "--margins", "--limits", str(limits)]) == 1

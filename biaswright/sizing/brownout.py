@@ -443,11 +443,11 @@ def q3_collector_base(folder: Path, design: dict, trips: list) -> str:
         table = Table(Path(folder) / f"{name_of('pmos', corner, hot)}.npz")
         level = design["devices"]["level"]
         preamp = design["devices"]["preamp"]
-        current = CORE_CURRENT_A * (1 + 0.004 * (hot - 27)) / LEVEL_SHARE
+        core = CORE_CURRENT_A * (1 + 0.004 * (hot - 27))
         # The tables stop at L = 10 um, so the level shift is read at the same W/L
         scale = min(1.0, 10.0 / level["l_um"])
-        drop = (table.vgs_for(level["l_um"] * scale, level["w_um"] * scale, current, 0.5)
-                - table.vgs_for(preamp["l_um"], preamp["w_um"], SINK_B * LEVEL_SHARE * current, 0.3))
+        drop = (table.vgs_for(level["l_um"] * scale, level["w_um"] * scale, core / LEVEL_SHARE, 0.5)
+                - table.vgs_for(preamp["l_um"], preamp["w_um"], SINK_B * core, 0.3))
         switched, kept, bottom = (design["monitor"][key] for key in
                                   ("tap_switched_segments", "tap_kept_segments", "tap_bottom_segments"))
         tap = high.rising_v * bottom / (switched + kept + bottom)
