@@ -9,11 +9,12 @@ Vdd vdd 0 pwl(0 0 {trise} {vdd} {1.05*trise} {vdd} {2.05*trise} 0)
 Vss vss 0 0
 Xdut vdd vss por_n brownout
 
-* Gear integration, a relative tolerance of 1e-4 and a step of at most 0.5 us
-* (trise/1000 on the fast ramp). With the default tolerance, with KLU or with
-* longer steps, a Newton step at the trips returns NaN from the device models
-* and some runs stop with a time step too small.
-.options method=gear reltol=1e-4
+* Gear integration, a relative tolerance of 1e-4, a truncation error factor
+* of 1 and a step of at most 0.5 us (trise/1000 on the fast ramp). With the
+* default tolerances, with KLU or with longer steps, a Newton step at the
+* trips returns NaN from the device models and some runs stop with a time
+* step too small.
+.options method=gear reltol=1e-4 trtol=1
 
 * The run ends with the supply at vdd/20, below the 0.1 V from which the
 * output is judged

@@ -21,7 +21,7 @@ The plan of bias-wright was read against the specification tables before any des
      - The brown-out window fails in the 40-sample mismatch run. The kit draws every npn13G2's area with a sigma of 10%, so a 1:8 array puts a sigma of 21 to 29 mV on the trip against about 50 mV of margin.
      - Blocks ``asserted_below_mc`` and ``released_above_mc``.
      - An 8:64 array in common centroid, mirror gates of 40 um2 or more, a preamplifier for the fast ramp, and a window budget with a corner column and a mismatch column. The ratio fault becomes 8:8.
-     - The monitor has an 8:64 array under a core mirror of ratio 4 (``doc/brownout.md``). In the sign-off run of 2026-12-24 the 40-sample rows are met on the schematic, with 20.3 mV and 23.8 mV left in the worst sample, and the ``hbt_ratio_one`` fault (Q2 of 8 units) fails ``asserted_below``. Mirror gates are 40 um2 or more except the decision pair, MND2, the level shift and MSU2, which the guide lists. The common-centroid array comes with the layout, and the rows stay open under the layout's name.
+     - The monitor has an 8:64 array under a core mirror of ratio 4 (``doc/brownout.md``). In the sign-off run of 2026-12-24 at 05:34 UTC the 40-sample rows are met on the schematic, with 20.8 mV left on each side in the worst sample, and the ``hbt_ratio_one`` fault (Q2 of 8 units) fails ``asserted_below``. Every mirror gate is 40 um2 or more, the decision pair's ratio drawn in W/L (the guide gives the runs that chose it). The common-centroid array comes with the layout, and the rows stay open under the layout's name.
    * - R3
      - An area model free to choose fs would pick 2 or 4 MHz, and a DDA sized for a UGF of fs still passes the 1 MHz row with its feedback tail halved, so the planted fault is no longer caught.
      - Blocks the ``tail_mirror_halved`` fault.
@@ -51,7 +51,7 @@ The plan of bias-wright was read against the specification tables before any des
      - No monitor bench gave the gain, UGF or noise that the predictions must match within 25%.
      - Blocks the monitor's prediction item.
      - A bench ``bor_cmp`` of the comparator's first stage at the rising trip, with stretch rows for its gain, UGF and noise.
-     - ``bor_cmp`` is built, and ``make predict`` compares it at tt. In the sign-off run of 2026-12-24 it gives 19.7 dB and 598 uVrms, with the supply 24.5 mV below the rising trip at tt rather than at it, against the engine's 38.9 dB and 10.4 uVrms, because the bench's gain is that of the clamp on ``y``, which the engine does not model, and no unity-gain frequency is found. The supply current is held within 14.7%. The prediction item stays open in ``signoff/pending``.
+     - ``bor_cmp`` is built, and ``make predict`` compares it at tt. In the sign-off run of 2026-12-24 at 05:34 UTC it gives 15.1 dB and 477 uVrms, with the supply 5.5 mV below the rising trip at tt rather than at it, against the engine's 38.9 dB and 10.4 uVrms, because the bench's gain is that of the clamp on ``y``, which the engine does not model, and no unity-gain frequency is found. The supply current is held within 14.6%. The prediction item stays open in ``signoff/pending``.
    * - R9
      - CI time. On two cores the plan came to about two hours, and a chopped transient-noise run at a 10 ns step over 10 ms would take hours more.
      - Blocks CI within 60 minutes.
@@ -101,12 +101,12 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - The PTAT term's mismatch grows with absolute temperature, so a budget worked at 27 C underestimates the trip sigma at 125 C.
      - Met on the schematic.
      - 16:128 units unless the engine's budget at 125 C leaves 10 mV over with 8:64. Hysteresis from switching part of the supply tap. The budget's mismatch column is worked at 125 C.
-     - ``make size`` prints the budget at 125 C for both arrays: a sigma of 10.0 mV for 8:64 and 8.8 mV for 16:128, which leaves 15.0 mV and 18.6 mV over after three sigma, so 8:64 is chosen. Its PTAT gain is 4.67, because the core mirror's ratio of 4 adds to the units' ratio of 8. The 40-sample rows in ``signoff run signoff/brownout.toml``: in the sign-off run of 2026-12-24 both are met, and the 40 samples on the 2 ms ramp spread with a sigma of 9.3 mV on the rising trip at 125 C against 7.8 mV at 27 C and 7.2 mV at -20 C. The worst sample keeps 20.3 mV on the falling side and 23.8 mV on the rising side, short of the goal of 25 mV (``doc/brownout.md``).
+     - ``make size`` prints the budget at 125 C for both arrays: a sigma of 10.0 mV for 8:64 and 8.8 mV for 16:128, which leaves 15.1 mV and 18.7 mV over after three sigma, so 8:64 is chosen. Its PTAT gain is 4.67, because the core mirror's ratio of 4 adds to the units' ratio of 8. The 40-sample rows in ``signoff run signoff/brownout.toml``: in the sign-off run of 2026-12-24 at 05:34 UTC both are met, and the 40 samples on the 2 ms ramp spread with a sigma of 9.1 mV on the rising trip at 125 C against 7.6 mV at 27 C and 6.9 mV at -20 C. The worst sample keeps 20.8 mV on each side, short of the goal of 25 mV (``doc/brownout.md``).
    * - M3
      - With Q3's collector into a PMOS diode, the collector junction is forward-biased at ss_bcs and 125 C and moves the trip.
      - Met on the schematic.
      - Q3's collector is held below the supply by the common-gate PMOS input MCG of the comparator.
-     - ``make size`` prints Q3's collector-base voltage at the highest rising trip, and ``ramp`` prints it at the release point (row ``q3_collector_base``). ``make size`` gives -0.148 V at ss, and in the sign-off run of 2026-12-24 Q3's collector sits 0.111 V and 0.113 V below its base at ss_bcs and 125 C on the two ramps, at most 0.113 V over every corner (``doc/brownout.md``). The plan's PMOS diode is not used, because it leaves MPA no headroom at 1.067 V and -20 C. The collector sits 0.119 V to 0.223 V below the supply at the rising trip, so the plan's range of 0.15 V to 0.25 V is missed at the cold corners (``doc/brownout.md``).
+     - ``make size`` prints Q3's collector-base voltage at the highest rising trip, and ``ramp`` prints it at the release point (row ``q3_collector_base``). ``make size`` gives -0.157 V at ss, and in the sign-off run of 2026-12-24 at 05:34 UTC Q3's collector sits at most 0.119 V below its base over every corner (``doc/brownout.md``). The plan's PMOS diode is not used, because it leaves MPA no headroom at 1.067 V and -20 C. The collector sits 0.123 V to 0.226 V below the supply at the rising trip, so the plan's range of 0.15 V to 0.25 V is missed at the cold corners (``doc/brownout.md``).
    * - M4
      - Runs of the 2 ms ramp stop with a time step too small, most at the trips, some in start-up, and which runs stop moves with any change of solver setting. The stops had hidden a start-up release.
      - Met on the schematic.
@@ -131,4 +131,4 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - The supply current at 1.2 V passes the 5 uA stretch row, mostly through the 1.2 Mohm tap and the copies of the core current.
      - Open.
      - A tap of about three times the resistance, fewer copies of the core current, and the unit count of M6.
-     - The tap is 3.6 Mohm and the detector and level shift carry half the PTAT current each. In the sign-off run of 2026-12-24 the supply current at 1.2 V is 3.37 uA to 6.67 uA (4.23 uA at tt and 27 C), so the 5 uA stretch row is still missed at 6 of 21 points, all at 125 C, and the 3 uA goal everywhere.
+     - The tap is 3.6 Mohm and the detector and level shift carry half the PTAT current each. In the sign-off run of 2026-12-24 at 05:34 UTC the supply current at 1.2 V is 3.38 uA to 6.65 uA (4.23 uA at tt and 27 C), so the 5 uA stretch row is still missed at 6 of 21 points, all at 125 C, and the 3 uA goal everywhere.

@@ -91,6 +91,15 @@ def test_every_mirror_device_holds_40_um2_of_gate():
         kind, width, length, fingers, units = brownout.DEVICES[key]
         assert width * length >= brownout.MIRROR_AREA_UM2, key
 
+
+def test_decision_ratio_is_drawn_in_w_over_l():
+    def ratio(key):
+        kind, width, length, fingers, units = brownout.DEVICES[key]
+        return width / length * units
+
+    assert ratio("decision") == pytest.approx(brownout.DECISION_RATIO * ratio("clamp"))
+    assert ratio("decision_sense") == pytest.approx(ratio("decision") / 4)
+
 def test_committed_design_loads():
     design = load_brownout(ROOT / "designs" / "brownout.json")
     assert design["monitor"]["q2_units"] == 8 * design["monitor"]["q1_units"]

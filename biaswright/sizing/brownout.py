@@ -18,9 +18,10 @@ RELEASE_ABOVE_V = 1.2
 # The plan's trips, moved by what the corner runs of the schematic show and
 # the table model leaves out: the comparison's own offset puts the trips
 # about 15 mV below the model at -20 C and 27 C, and the collector-substrate
-# leakage of Q2's 64 units lifts them by about 12 mV at 125 C. The targets
-# centre the corner runs in the window (doc/brownout.md).
-CENTRE_SHIFT_V = -0.003
+# leakage of Q2's 64 units lifts them by about 12 mV at 125 C. The 50 us
+# ramp lifts the rising trip by more than it lowers the falling trip, and the
+# targets give the worst samples the same margin on both sides.
+CENTRE_SHIFT_V = 0.001
 RISING_TARGET_V = 1.146 - CENTRE_SHIFT_V
 FALLING_TARGET_V = 1.121 - CENTRE_SHIFT_V
 MARGIN_GOAL_V = 0.025
@@ -52,8 +53,11 @@ DETECT_SHARE = 8
 # The level shift runs at half the PTAT current. At an eighth, the level
 # shift left MPA 0.05 V at 1.04 V and -20 C and the comparison failed.
 LEVEL_SHARE = 2
-# The decision device is this many clamp units, so that the current left in
-# the clamp when z turns is the decision load's over this ratio
+# The decision device has this many times the clamp's W/L, so that the
+# current left in the clamp when z turns is the decision load's over this
+# ratio. The ratio is drawn in W/L and not in units: with 40 um2 in every
+# mirror device, 8 clamp units on y delayed the 50 us trips by 60 mV to
+# 70 mV (doc/brownout.md)
 DECISION_RATIO = 8
 TAP_OHM = 3.6e6
 BETA_RATIO = 4
@@ -85,16 +89,16 @@ DEVICES = {
     "bias_pc": ("pmos", 1.0, 51.2, 1, 1),
     "detect_n": ("nmos", 1.6, 25.6, 1, CORE_RATIO // 2),
     "mirror_a": ("pmos", 9.6, 9.6, 1, MIRROR_M),
-    "preamp": ("pmos", 10.0, 1.0, 1, 1),
-    "level": ("pmos", 1.0, 8.0, 1, 1),
+    "preamp": ("pmos", 20.0, 2.0, 1, 1),
+    "level": ("pmos", 2.4, 19.2, 1, 1),
     "level_n": ("nmos_hv", 3.2, 12.8, 1, 1),
     # The clamp and the decision device are thick-oxide, so that their
     # threshold stays well above the floor of y at 125 C
-    "clamp": ("nmos_hv", 0.5, 2.0, 1, 1),
-    "decision": ("nmos_hv", 0.5, 2.0, 1, DECISION_RATIO),
+    "clamp": ("nmos_hv", 3.2, 12.8, 1, 1),
+    "decision": ("nmos_hv", 9.0, 4.5, 1, 1),
     "decision_load": ("pmos", 1.6, 25.6, 1, 1),
     # A quarter of the decision device against half its load current
-    "decision_sense": ("nmos_hv", 0.5, 2.0, 1, DECISION_RATIO // 4),
+    "decision_sense": ("nmos_hv", 4.5, 9.0, 1, 1),
     "decision_sense_load": ("pmos", 1.6, 51.2, 1, 1),
     "follower": ("nmos", 0.3, 0.3, 1, 1),
     "logic_n": ("nmos", 1.0, 0.5, 1, 1),
@@ -104,26 +108,26 @@ DEVICES = {
     "switch": ("pmos", 4.0, 0.5, 1, 1),
     # Thick oxide, so that its leakage at 125 C does not feed the core's mirror
     "start_core": ("nmos_hv", 0.3, 2.0, 1, 1),
-    "start_pull": ("pmos", 0.3, 4.0, 1, 1),
+    "start_pull": ("pmos", 1.8, 24.0, 1, 1),
     "start_bias": ("nmos", 0.15, 4.0, 1, 1),
     "start_bias_pull": ("pmos", 0.15, 24.0, 1, 1),
     "bias_flag": ("nmos", 3.2, 12.8, 1, 2),
     "lockout": ("nmos_hv", 1.0, 0.5, 1, 1),
     "hold_p": ("pmos", 0.15, 40.0, 1, 1),
-    "delay_p": ("pmos", 0.15, 10.0, 1, 1),
+    "delay_p": ("pmos", 0.15, 20.0, 1, 1),
 }
 
 # cap_cmim sides in um: the ramp-rate compensation at x (a gate capacitor
 # there leaks enough at 1 V to move the trip), coupling that holds rst and the
 # bias flag towards reset on a fast ramp, por_n towards vss, the steadying of
 # vb1 and z, and the delay of the start-up flag sun
-CAPACITORS = {"ramp_comp": 30.0, "hold_rst": 10.0, "hold_flag": 8.0, "hold_out": 12.0, "core_node": 10.0, "decision_node": 3.0,
-              "hold_start": 14.0}
+CAPACITORS = {"ramp_comp": 38.0, "hold_rst": 10.0, "hold_flag": 8.0, "hold_out": 12.0, "core_node": 10.0, "decision_node": 3.0,
+              "hold_start": 20.0}
 
 # Mirror devices, which must hold 40 um2 of gate area or more
-MIRRORS = ("core_p", "core_ratio", "core_n", "start_sense", "bias_p", "bias_n", "bias_k", "bias_sense", "bias_flag",
-           "bias_nc", "bias_pc", "detect_n", "level_n", "mirror_a", "decision_load",
-           "decision_sense_load")
+MIRRORS = ("core_p", "core_ratio", "core_n", "start_sense", "start_pull", "bias_p", "bias_n", "bias_k", "bias_sense",
+           "bias_flag", "bias_nc", "bias_pc", "detect_n", "level", "level_n", "preamp", "mirror_a", "clamp", "decision",
+           "decision_load", "decision_sense", "decision_sense_load")
 MIRROR_AREA_UM2 = 40.0
 
 

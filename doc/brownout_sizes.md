@@ -11,21 +11,21 @@ Each MOS instance is one kit device with `units` in parallel (`m=` on the kit de
 | `mirror_a` | MPA | pmos | 9.6 | 9.6 | 3 | 276.5 |
 | `core_n` | MNB0, MNB | nmos_hv | 3.2 | 12.8 | 2 | 81.9 |
 | `start_core` | MSU1 | nmos_hv | 0.3 | 2 | 1 | 0.6 |
-| `start_pull` | MSU2 | pmos | 0.3 | 4 | 1 | 1.2 |
+| `start_pull` | MSU2 | pmos | 1.8 | 24 | 1 | 43.2 |
 | `start_sense` | MSU3 | nmos_hv | 3.2 | 12.8 | 4 | 163.8 |
-| `preamp` | MCG | pmos | 10 | 1 | 1 | 10.0 |
-| `level` | MG | pmos | 1 | 8 | 1 | 8.0 |
+| `preamp` | MCG | pmos | 20 | 2 | 1 | 40.0 |
+| `level` | MG | pmos | 2.4 | 19.2 | 1 | 46.1 |
 | `level_n` | MNG | nmos_hv | 3.2 | 12.8 | 1 | 41.0 |
-| `clamp` | MCL | nmos_hv | 0.5 | 2 | 1 | 1.0 |
-| `decision` | MND | nmos_hv | 0.5 | 2 | 8 | 8.0 |
+| `clamp` | MCL | nmos_hv | 3.2 | 12.8 | 1 | 41.0 |
+| `decision` | MND | nmos_hv | 9 | 4.5 | 1 | 40.5 |
 | `decision_load` | MPL | pmos | 1.6 | 25.6 | 1 | 41.0 |
 | `follower` | MFN | nmos | 0.3 | 0.3 | 1 | 0.1 |
-| `decision_sense` | MND2 | nmos_hv | 0.5 | 2 | 2 | 2.0 |
+| `decision_sense` | MND2 | nmos_hv | 4.5 | 9 | 1 | 40.5 |
 | `decision_sense_load` | MPL2 | pmos | 1.6 | 51.2 | 1 | 81.9 |
 | `logic_n` | MZ1, MZ3, MKC1, MKD1, MSI1, MR1 to MR3, MR7, MK1 | nmos | 1 | 0.5 | 1 | 0.5 |
 | `logic_p` | MZ2, MZ4, MKC2, MKD2, MR4 to MR6, MR8, MK2 | pmos | 1 | 0.5 | 1 | 0.5 |
 | `detect_n` | MNK | nmos | 1.6 | 25.6 | 2 | 81.9 |
-| `delay_p` | MSI2 | pmos | 0.15 | 10 | 1 | 1.5 |
+| `delay_p` | MSI2 | pmos | 0.15 | 20 | 1 | 3.0 |
 | `lockout` | MLK | nmos_hv | 1 | 0.5 | 1 | 0.5 |
 | `hold_p` | MRW | pmos | 0.15 | 40 | 1 | 6.0 |
 | `out_n` | MO1 | nmos | 4 | 0.5 | 1 | 2.0 |
@@ -49,14 +49,14 @@ Each MOS instance is one kit device with `units` in parallel (`m=` on the kit de
 | QK | `qk`, `vb1`, `vss` | 1 npn13G2 units, one instance each |
 | R1 | `e2` to `vss` | 12 rppd segments of 29.74 kohm, 356.9 kohm in all |
 | RS | `e3` to `vss` | 28 rppd segments of 29.74 kohm, 832.7 kohm in all |
-| RTA | `vdd` to `t1` | 2 rppd segments of 38.3 kohm, 76.6 kohm in all |
-| RTB | `t1` to `tap` | 7 rppd segments of 38.3 kohm, 268.1 kohm in all |
-| RTC | `tap` to `vss` | 85 rppd segments of 38.3 kohm, 3.255 Mohm in all |
+| RTA | `vdd` to `t1` | 2 rppd segments of 37.11 kohm, 74.23 kohm in all |
+| RTB | `t1` to `tap` | 7 rppd segments of 37.11 kohm, 259.8 kohm in all |
+| RTC | `tap` to `vss` | 88 rppd segments of 37.11 kohm, 3.266 Mohm in all |
 | RB | `rb` to `vss` | 8 rppd segments of 41.88 kohm, 335 kohm in all |
-| CX | `x` over `vss` | cap_cmim 30 um square |
+| CX | `x` over `vss` | cap_cmim 38 um square |
 | CR | `rst` over `vdd` | cap_cmim 10 um square |
 | CS | `sb` over `vdd` | cap_cmim 8 um square |
 | CP | `por_n` over `vss` | cap_cmim 12 um square |
 | CV | `vb1` over `vss` | cap_cmim 10 um square |
 | CZ | `z` over `vss` | cap_cmim 3 um square |
-| CSU | `sun` over `vss` | cap_cmim 14 um square |
+| CSU | `sun` over `vss` | cap_cmim 20 um square |
