@@ -14,13 +14,15 @@ from biaswright import ROOT, cells, spice
 
 GENERATOR = "biaswright.tables"
 
-# The thin-oxide devices that the tables cover, with the kit model of each
-DEVICES = {kind: cells.MODELS[kind] for kind in ("nmos", "pmos")}
+# The devices that the tables cover, with the kit model of each
+DEVICES = {kind: cells.MODELS[kind] for kind in ("nmos", "pmos", "nmos_hv")}
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-20, 27, 125)
 
 # Sweep grid; every voltage is a magnitude, so PMOS tables read like NMOS ones
 LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0, 10.0)
+# The thick-oxide NMOS starts at its least length of 0.45 um
+HV_LENGTHS_UM = (0.45, 0.5, 1.0, 2.0, 4.0, 8.0, 10.0)
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 VGS_SWEEP = (0.0, 1.3, 0.01)
 VDS_SWEEP = (0.05, 1.3, 0.05)
@@ -52,6 +54,10 @@ def name_of(kind: str, corner: str, temp: int) -> str:
     return f"{kind}_{corner}_{temp}C"
 
 
+def lengths_of(kind: str) -> tuple:
+    return HV_LENGTHS_UM if kind.endswith("_hv") else LENGTHS_UM
+
+
 def jobs() -> list[tuple[str, str, int]]:
     return [(kind, corner, temp) for kind in DEVICES for corner in CORNERS for temp in TEMPS]
 
@@ -67,7 +73,9 @@ def deck(kind: str, corner: str, temp: int) -> str:
         corner=corner,
         temp=temp,
         width=WIDTH_UM,
-        lengths=LENGTHS_UM,
+        lengths=lengths_of(kind),
+        polarity="p" if kind.startswith("pmos") else "n",
+        models="cornerMOShv.lib" if kind.endswith("_hv") else "cornerMOSlv.lib",
         vsbs=VSB,
         vgs=VGS_SWEEP,
         vds=VDS_SWEEP,
@@ -88,12 +96,13 @@ def sweep(job: tuple[str, str, int], out_dir: Path = DEFAULT_DIR) -> Path:
 
     # Read every vector into the grid
     vgs, vds = grid(VGS_SWEEP), grid(VDS_SWEEP)
-    shape = (len(LENGTHS_UM), len(VSB), len(vds), len(vgs))
+    lengths = lengths_of(kind)
+    shape = (len(lengths), len(VSB), len(vds), len(vgs))
     values = {output: np.empty(shape) for output in OUTPUTS}
     # ngspice wraps some names in i() or v() by their unit
     traces = {TRACE.sub(r"\1", name): name for name in raw.get_trace_names()}
     for bulk in range(len(VSB)):
-        for index in range(len(LENGTHS_UM)):
+        for index in range(len(lengths)):
             for output in OUTPUTS:
                 trace = f"@n.xm{bulk}_{index}.n{DEVICES[kind]}[{output}]"
                 if trace not in traces:
@@ -128,7 +137,7 @@ def sweep(job: tuple[str, str, int], out_dir: Path = DEFAULT_DIR) -> Path:
         corner=corner,
         temp=temp,
         width_um=WIDTH_UM,
-        lengths_um=np.array(LENGTHS_UM),
+        lengths_um=np.array(lengths),
         vsb=np.array(VSB),
         vds=vds,
         vgs=vgs,
@@ -142,7 +151,7 @@ def build(out_dir: Path = DEFAULT_DIR, workers: int | None = None) -> list[Path]
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     work = jobs()
-    print(f"tables: {len(work)} sweeps of {len(LENGTHS_UM)} lengths, {len(VSB)} VSB, "
+    print(f"tables: {len(work)} sweeps of up to {len(LENGTHS_UM)} lengths, {len(VSB)} VSB, "
           f"{len(grid(VDS_SWEEP))} VDS and {len(grid(VGS_SWEEP))} VGS points", flush=True)
     with spice.executor(workers) as pool:
         return spice.run_all(_sweep_into(out_dir), work, pool, label="tables")

@@ -101,7 +101,7 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - The PTAT term's mismatch grows with absolute temperature, so a budget worked at 27 C underestimates the trip sigma at 125 C.
      - Met on the schematic.
      - 16:128 units unless the engine's budget at 125 C leaves 10 mV over with 8:64. Hysteresis from switching part of the supply tap. The budget's mismatch column is worked at 125 C.
-     - ``make size`` prints the budget at 125 C for both arrays: a sigma of 10.0 mV for 8:64 and 8.8 mV for 16:128, which leaves 15.1 mV and 18.7 mV over after three sigma, so 8:64 is chosen. Its PTAT gain is 4.67, because the core mirror's ratio of 4 adds to the units' ratio of 8. The 40-sample rows in ``signoff run signoff/brownout.toml``: in the sign-off run of 2026-12-24 at 05:34 UTC both are met, and the 40 samples on the 2 ms ramp spread with a sigma of 9.1 mV on the rising trip at 125 C against 7.6 mV at 27 C and 6.9 mV at -20 C. The worst sample keeps 20.8 mV on each side, short of the goal of 25 mV (``doc/brownout.md``).
+     - ``make size`` prints the budget at 125 C for both arrays: a sigma of 8.3 mV for 8:64 and 6.8 mV for 16:128, which leaves 20.1 mV and 24.6 mV over after three sigma, so 8:64 is chosen. Its PTAT gain is 4.67, because the core mirror's ratio of 4 adds to the units' ratio of 8. The 40-sample rows in ``signoff run signoff/brownout.toml``: in the sign-off run of 2026-12-24 at 05:34 UTC both are met, and the 40 samples on the 2 ms ramp spread with a sigma of 9.1 mV on the rising trip at 125 C against 7.6 mV at 27 C and 6.9 mV at -20 C. The worst sample keeps 20.8 mV on each side, short of the goal of 25 mV (``doc/brownout.md``).
    * - M3
      - With Q3's collector into a PMOS diode, the collector junction is forward-biased at ss_bcs and 125 C and moves the trip.
      - Met on the schematic.
@@ -124,9 +124,9 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - MSU1 is thick oxide, and Q2 has 64 units, half the first build's 128. At ff_wcs and 125 C the 2 ms rising trip fell from 1.2062 V (first build) to 1.1777 V with 64 units and a thin MSU1. A later sizing made MSU1 thick together with other changes, so the share of the thick MSU1 alone was not measured. In the sign-off run of 2026-12-24 that trip is 1.1548 V, 8.2 mV above tt at 125 C. The engine's table model still leaves the leakage out, and its targets are moved by the corner runs (``doc/brownout.md``).
    * - M7
      - The comparison mirrors dominate the mismatch budget, and their terms are estimates at an assumed gm/ID.
-     - Open in part.
+     - Met on the schematic.
      - The comparison mirrors get the area that the budget needs, and their terms are worked from the tables.
-     - MPA and the core mirror are 9.6 um by 9.6 um units (92 um2, from 41 um2) and MNB0 and MNB two units each, which brought the sigma of the 40 samples at 125 C from 11 mV to 9.3 mV (the sign-off run of 2026-12-24), against 10.0 mV in the engine's column. The engine's terms are still estimates at gm/ID = 20 /V and not read from the tables.
+     - MPA and the core mirror are 9.6 um by 9.6 um units (92 um2, from 41 um2) and MNB0 and MNB two units each, which brought the sigma of the 40 samples at 125 C from 11 mV to 9.1 mV (the sign-off run of 2026-12-24 at 05:34 UTC). The engine now reads gm/ID from the MOS tables at each mirror's current (thick-oxide NMOS tables added for MNB) and the threshold mismatch from the kit's mismatch libraries, and its column gives 8.3 mV (``doc/brownout.md``).
    * - M8
      - The supply current at 1.2 V passes the 5 uA stretch row, mostly through the 1.2 Mohm tap and the copies of the core current.
      - Open.

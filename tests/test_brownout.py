@@ -11,6 +11,7 @@ import pytest
 from biaswright import ROOT, cells, netlist
 from biaswright.design import DesignError, load_brownout
 from biaswright.sizing import brownout
+from biaswright.tables import DEFAULT_DIR
 
 sys.path.insert(0, str(ROOT / "benches"))
 import ramp_trips  # noqa: E402
@@ -49,9 +50,12 @@ def test_margins_take_each_side_of_the_window():
 
 
 def test_mismatch_grows_with_temperature_and_falls_with_units():
-    cold = brownout.root_sum(brownout.mismatch_terms((8, 64), 7.6, -20, 0.9))
-    hot = brownout.root_sum(brownout.mismatch_terms((8, 64), 7.6, 125, 0.9))
-    larger = brownout.root_sum(brownout.mismatch_terms((16, 128), 7.6, 125, 0.9))
+    def sigma(units, temp, current):
+        return brownout.root_sum(brownout.mismatch_terms(units, 7.6, temp, 0.9, current, DEFAULT_DIR))
+
+    cold = sigma((8, 64), -20, 0.215e-6)
+    hot = sigma((8, 64), 125, 0.348e-6)
+    larger = sigma((16, 128), 125, 0.348e-6)
     assert hot > cold
     assert larger < hot
 
@@ -211,3 +215,23 @@ def test_ramp_ignores_the_output_below_a_tenth_of_a_volt():
 def test_garbled_ramp_record_fails(tmp_path):
     (tmp_path / "ramp_wave.txt").write_text("time v(vdd)\n0 0\n")
     assert ramp_trips.main(["--dir", str(tmp_path), "--design", str(ROOT / "designs" / "brownout.json")]) == 1
+
+
+# Kit mismatch parameters
+
+def test_threshold_mismatch_is_read_from_the_kit():
+    assert brownout.vth_mismatch("nmos_hv") == pytest.approx(0.007)
+    assert brownout.vth_mismatch("pmos") == pytest.approx(0.0022)
+
+
+def test_missing_mismatch_parameter_fails(tmp_path, monkeypatch):
+    (tmp_path / "sg13g2_moshv_mismatch.lib").write_text(".param sg13g2_hv_pmos_delvto_mm = 0.0045\n")
+    monkeypatch.setattr(brownout.kit, "models_dir", lambda: tmp_path)
+    with pytest.raises(brownout.SizingError, match="no .param sg13g2_hv_nmos_delvto_mm"):
+        brownout.vth_mismatch("nmos_hv")
+
+
+def test_missing_mismatch_library_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(brownout.kit, "models_dir", lambda: tmp_path)
+    with pytest.raises(brownout.SizingError, match="cannot read"):
+        brownout.vth_mismatch("pmos")

@@ -1,10 +1,10 @@
 * {{ device }} table at {{ corner }} and {{ temp }} C
 * Written by {{ generator }} from benches/tables/sweep.spice.j2.
 
-.lib cornerMOSlv.lib mos_{{ corner }}
+.lib {{ models }} mos_{{ corner }}
 .temp {{ temp }}
 
-{% if kind == "pmos" %}
+{% if polarity == "p" %}
 * The sources are turned round, so that every sweep runs over magnitudes.
 Vg 0 g 0
 Vd 0 d 0
@@ -13,7 +13,7 @@ Vg g 0 0
 Vd d 0 0
 {% endif %}
 {% for vsb in vsbs %}
-Vb{{ loop.index0 }} b{{ loop.index0 }} 0 {{ "-" if kind == "nmos" else "" }}{{ vsb }}
+Vb{{ loop.index0 }} b{{ loop.index0 }} 0 {{ "-" if polarity == "n" else "" }}{{ vsb }}
 {% endfor %}
 
 * one reference device for each length and source-bulk voltage

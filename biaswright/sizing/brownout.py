@@ -3,11 +3,12 @@
 import argparse
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from biaswright import ROOT, hbt
+from biaswright import ROOT, hbt, kit
 from biaswright.tables import DEFAULT_DIR, TableError, Table, name_of
 
 GENERATOR = "biaswright.sizing.brownout"
@@ -68,9 +69,16 @@ RPPD_WIDTH_UM = 0.5
 HBT_UNIT_UM2 = 6.7 * 7.1
 HBT_AREA_SIGMA = 0.10
 
-# Kit mismatch of the lv devices, per square root of gate area (V um, um)
-PMOS_VTH_SIGMA_VUM = 0.0022
-NMOS_VTH_SIGMA_VUM = 0.0039
+# Threshold mismatch parameter of each device kind in the kit's mismatch
+# libraries, in V um: the kit draws delvto with this over the square root of
+# the whole gate area (units included)
+VTH_MISMATCH = {
+    "pmos": ("sg13g2_moslv_mismatch.lib", "sg13g2_lv_pmos_delvto_mm"),
+    "nmos": ("sg13g2_moslv_mismatch.lib", "sg13g2_lv_nmos_delvto_mm"),
+    "nmos_hv": ("sg13g2_moshv_mismatch.lib", "sg13g2_hv_nmos_delvto_mm"),
+}
+# The tables stop at L = 10 um, so longer devices are read at the same W/L
+TABLE_LENGTH_UM = 10.0
 
 # Sizing keys: device type, W, L, fingers and units of each
 DEVICES = {
@@ -278,7 +286,30 @@ def window_met(rising_v: float, falling_v: float) -> bool:
     return falling_v >= ASSERT_BELOW_V and rising_v <= RELEASE_ABOVE_V
 
 
-def mismatch_terms(units: tuple, gain: float, temp: float, rising_k: float) -> dict:
+def vth_mismatch(kind: str) -> float:
+    """The kit's threshold mismatch parameter of a device kind, in V um."""
+    name, parameter = VTH_MISMATCH[kind]
+    path = kit.models_dir() / name
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror})") from None
+    match = re.search(rf"^\.param\s+{parameter}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise SizingError(f"{path}: no .param {parameter}")
+    return float(match.group(1))
+
+
+def current_error(key: str, unit_current: float, temp: float, folder: Path) -> float:
+    """One-sigma relative current error of a sizing key's device, from its threshold mismatch."""
+    kind, width, length, fingers, units = DEVICES[key]
+    scale = min(1.0, TABLE_LENGTH_UM / length)
+    table = Table(Path(folder) / f"{name_of(kind, 'tt', round(temp))}.npz")
+    gm_id = table.bias(length * scale, width * scale, unit_current, 0.3).gm_id
+    return gm_id * vth_mismatch(kind) / math.sqrt(width * length * units)
+
+
+def mismatch_terms(units: tuple, gain: float, temp: float, rising_k: float, current: float, folder: Path) -> dict:
     """One-sigma trip terms in volts at a temperature, each referred to the supply."""
     n1, n2 = units
     thermal = thermal_voltage(temp)
@@ -286,16 +317,21 @@ def mismatch_terms(units: tuple, gain: float, temp: float, rising_k: float) -> d
         "HBT area, Q1 against Q2": gain * thermal * HBT_AREA_SIGMA * math.sqrt(1 / n1 + 1 / n2),
         "HBT area, Q3": thermal * HBT_AREA_SIGMA / math.sqrt(Q3_UNITS),
     }
-    # Mirror offsets from the kit's threshold mismatch, with gm/ID of weak to
-    # moderate inversion at these currents
-    gm_id = 20.0
-    pmos = gm_id * PMOS_VTH_SIGMA_VUM / math.sqrt(DEVICES["core_p"][1] * DEVICES["core_p"][2])
-    nmos = gm_id * NMOS_VTH_SIGMA_VUM / math.sqrt(DEVICES["core_n"][1] * DEVICES["core_n"][2])
-    terms["core mirror MP1 against MP2"] = gain * thermal * pmos * math.sqrt(1 + 1 / CORE_RATIO)
-    comparison = gain * thermal * math.log(CORE_RATIO * n2 / n1)
-    share = MIRROR_M / (MIRROR_M - SINK_B)
-    terms["comparison mirrors MPA and MNB"] = comparison * math.sqrt(
-        (pmos * share) ** 2 * (1 + 1 / MIRROR_M) + 2 * (nmos * SINK_B / (MIRROR_M - SINK_B)) ** 2)
+
+    # Mirror errors at their operating points: every PMOS unit on pg carries
+    # the PTAT current, and each unit of the sink pair half of it
+    reference = current_error("core_p", current, temp, folder)
+    ratio = current_error("core_ratio", current, temp, folder)
+    copy = current_error("mirror_a", current, temp, folder)
+    sink = current_error("core_n", current / 2, temp, folder)
+    terms["core mirror MP1 against MP2"] = gain * thermal * math.hypot(ratio, reference)
+
+    # Q3 carries (m - b) I_P at the trip, the difference of MPA's m I_P and
+    # MNB's b I_P, whose diode MNB0 is fed by MPN (one core_p unit)
+    spread = math.sqrt((MIRROR_M * copy) ** 2 + ((MIRROR_M - SINK_B) * reference) ** 2
+                       + SINK_B ** 2 * (reference ** 2 + 2 * sink ** 2)) / (MIRROR_M - SINK_B)
+    comparison = gain * thermal * math.log(CORE_RATIO * n2 / n1) + thermal
+    terms["comparison mirrors MPA and MNB"] = comparison * spread
     return {name: value / rising_k for name, value in terms.items()}
 
 
@@ -323,7 +359,8 @@ def candidate(units: tuple, folder: Path) -> Sizing:
 
     # Budget: corner column from the tables, mismatch column at 125 C
     rising_k = taps[2] / sum(taps)
-    sizing.budget = mismatch_terms(units, gain, 125, rising_k)
+    hot = core_current(r1_target, units, "typ", "typ", 125, folder)
+    sizing.budget = mismatch_terms(units, gain, 125, rising_k, hot, folder)
     return sizing
 
 

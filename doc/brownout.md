@@ -71,11 +71,13 @@ The pull-down of `rst` is MR1, MR2, MR3 and MR7 in series with the thick-oxide l
 |---|---|
 | HBT area, Q1 against Q2 | 6.62 mV |
 | HBT area, Q3 | 1.89 mV |
-| core mirror MP1 against MP2 | 0.90 mV |
-| comparison mirrors MPA and MNB | 7.17 mV |
-| root sum | 9.98 mV |
+| core mirror MP1 against MP2 | 0.61 mV |
+| comparison mirrors MPA and MNB | 4.59 mV |
+| root sum | 8.29 mV |
 
-The engine takes the plan's margin of 54 mV, less 9 mV of fixed terms (temperature residue, Q3's collector, fast ramp) and three sigma, and keeps the 8:64 array when 10 mV or more is left. 8:64 leaves 15.1 mV (5,756 um2 of array with a dummy ring) and 16:128 would leave 18.7 mV (10,703 um2), so 8:64 is used. The core mirror's ratio of 4 lowers the PTAT gain from 7.6 (for delta VBE = VT ln 8) to 4.667 (VT ln 32), which cuts the HBT term by the same factor. A 32:32 array with a mirror ratio of 8 would give 4.4 mV from the HBTs on the same area, but it leaves the fault `hbt_ratio_one` no unit ratio to break and adds the mirror's own offset, so it is printed and not used. After three sigma the engine's budget leaves 9.4 mV on the rising side and 12.1 mV on the falling side, below the goal of 25 mV. The mirror terms assume gm/ID = 20 /V and the kit's threshold mismatch, and are estimates, not read from the tables.
+The engine takes the plan's margin of 54 mV, less 9 mV of fixed terms (temperature residue, Q3's collector, fast ramp) and three sigma, and keeps the 8:64 array when 10 mV or more is left. 8:64 leaves 20.1 mV (5,756 um2 of array with a dummy ring) and 16:128 would leave 24.6 mV (10,703 um2), so 8:64 is used. The core mirror's ratio of 4 lowers the PTAT gain from 7.6 (for delta VBE = VT ln 8) to 4.667 (VT ln 32), which cuts the HBT term by the same factor. A 32:32 array with a mirror ratio of 8 would give 4.4 mV from the HBTs on the same area, but it leaves the fault `hbt_ratio_one` no unit ratio to break and adds the mirror's own offset, so it is printed and not used. After three sigma the engine's budget leaves 14.5 mV on the rising side and 17.2 mV on the falling side, below the goal of 25 mV.
+
+The mirror terms take gm/ID from the MOS tables at each device's current at 125 C (13.5 /V for a PMOS unit of the core mirror, 10.1 /V for a unit of the thick-oxide sink MNB), and the threshold mismatch from the kit's mismatch libraries (2.2 mV um for the thin-oxide PMOS and 7.0 mV um for the thick-oxide NMOS) over each device's whole gate area. The comparison term counts MPA against MP2, and MNB against MNB0 with MPN, which feeds MNB0. The root sum of 8.3 mV compares with a sample sigma of 9.1 mV at 125 C in the sign-off run below, which also holds what the budget leaves out (the rppd strings and the decision stage).
 
 ## Measured figures
 
@@ -86,7 +88,7 @@ The sign-off run of 2026-12-24 at 05:34 UTC (`signoff run signoff/brownout.toml`
 | 7 corners, 3 temperatures, 2 ramps (42) | 1.0956 V (fs_bcs, 27 C, 50 us) | 28.6 mV | 1.1741 V (sf_wcs, 125 C, 50 us) | 25.9 mV |
 | 40 samples at tt (240) | 1.0878 V (27 C, 50 us, sample 21) | 20.8 mV | 1.1792 V (125 C, 50 us, sample 2) | 20.8 mV |
 
-At the worst corner both sides keep the goal of 25 mV. In the worst sample neither does (20.8 mV on each side). Over the 240 sample runs the trips spread from 1.1164 V to 1.1793 V rising and from 1.0878 V to 1.1414 V falling. The sample sigma of the 2 ms rising trip is 6.9 mV at -20 C, 7.6 mV at 27 C and 9.1 mV at 125 C, against the engine's 10.0 mV at 125 C. `doc/brownout_figures.md` gives the trips at tt, with the hysteresis, the core current and Q3's collector-base voltage at the release point.
+At the worst corner both sides keep the goal of 25 mV. In the worst sample neither does (20.8 mV on each side). Over the 240 sample runs the trips spread from 1.1164 V to 1.1793 V rising and from 1.0878 V to 1.1414 V falling. The sample sigma of the 2 ms rising trip is 6.9 mV at -20 C, 7.6 mV at 27 C and 9.1 mV at 125 C, against the engine's 8.3 mV at 125 C. `doc/brownout_figures.md` gives the trips at tt, with the hysteresis, the core current and Q3's collector-base voltage at the release point.
 
 The worst samples are both on the 50 us ramp, whose trips at tt lie 12 mV to 17 mV above the 2 ms trips on the rising edge and 2 mV to 5 mV below them on the falling edge, because `y` and `z` are charged by currents of a few nanoamperes. Three attempts to bring the samples to 25 mV were run on 2026-12-24 outside the repository, on the earlier sizing with the small decision stage (20.3 mV and 23.8 mV in the worst sample), and none is kept:
 

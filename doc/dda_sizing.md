@@ -10,7 +10,7 @@ which first builds the device tables (`make tables`) if they are missing or olde
 
 ## Device tables
 
-`biaswright/tables.py` runs one ngspice deck (`benches/tables/sweep.spice.j2`) for each of `sg13_lv_nmos` and `sg13_lv_pmos` at the corners mos_tt, mos_ss and mos_ff of `cornerMOSlv.lib` and at -20 C, 27 C and 125 C. Each deck holds a 10 um wide reference device for every length and source-bulk voltage and sweeps VGS and VDS in one nested DC analysis. The 18 decks run in parallel, one ngspice thread each, and take about 12 s on 8 cores. Tables go to `build/tables/*.npz`.
+`biaswright/tables.py` runs one ngspice deck (`benches/tables/sweep.spice.j2`) for each of `sg13_lv_nmos` and `sg13_lv_pmos` at the corners mos_tt, mos_ss and mos_ff of `cornerMOSlv.lib` and at -20 C, 27 C and 125 C, and for the thick-oxide `sg13_hv_nmos` of the brown-out monitor at the same corners of `cornerMOShv.lib`, from its least length of 0.45 um. Each deck holds a 10 um wide reference device for every length and source-bulk voltage and sweeps VGS and VDS in one nested DC analysis. The 27 decks run in parallel, one ngspice thread each, and take about 20 s on 8 cores. Tables go to `build/tables/*.npz`.
 
 | Axis | Values |
 |---|---|
