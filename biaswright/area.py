@@ -6,13 +6,14 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from biaswright import ROOT, cells, read_json, spice
+from biaswright import ROOT, cells, pending, read_json, spice
 
 # Sweep of the front; the design point keeps fs = 1 MHz
 FS_HZ = (0.5e6, 1e6, 2e6, 4e6)
 R_OHM = (50e3, 100e3, 150e3, 200e3, 300e3, 400e3, 500e3, 700e3, 1e6, 1.5e6, 2e6)
 CHOSEN_FS_HZ = 1e6
 MISS = 0.25
+PENDING_ITEM = "bias-wright:engine:area_integrator"
 
 # Kit values at typical
 CMIM_F_UM2 = 1.5e-15
@@ -349,16 +350,17 @@ def _compare_main(argv) -> int:
                                      description="Compare the model's area with the drawn outline.")
     parser.add_argument("--design", default=str(ROOT / "designs" / "integrator.json"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "integrator.gds"))
+    parser.add_argument("--pending", default=str(pending.DEFAULT))
     args = parser.parse_args(argv)
     try:
         model, drawn, miss = compare(Path(args.design), Path(args.gds))
-    except AreaError as error:
+        rows = pending.read(Path(args.pending))
+    except (AreaError, pending.PendingError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
     print(f"area: model {model:,.0f} um2, drawn {drawn:,.0f} um2, {100 * (model / drawn - 1):+.1f}%")
-    if miss:
-        print(f"area: miss: the model is more than {100 * MISS:.0f}% from the drawn outline")
-    return 0
+    failure = f"miss: the model is more than {100 * MISS:.0f}% from the drawn outline" if miss else None
+    return pending.verdict("area", failure, PENDING_ITEM, rows, Path(args.pending))
 
 
 def main(argv=None) -> int:

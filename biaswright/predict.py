@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from biaswright import ROOT, read_json
+from biaswright import ROOT, pending, read_json
 
 MISS = 0.25
 TEXT_KEYS = ("row", "figure", "unit", "where")
@@ -70,6 +70,8 @@ def read_values(path: Path) -> dict:
     records = [(fields, line) for fields, line in records if fields]
     if not records:
         raise PredictError(f"{path}: empty, no header line")
+    if len(records) == 1:
+        raise PredictError(f"{path}: no measured line under the header")
 
     # Find the columns
     header, _ = records[0]
@@ -137,10 +139,13 @@ def compare(predictions: list, measured: dict, predict_path: Path, values_path: 
             point["error"] = relative_error(entry["value"], line["value"], unit)
         group = rows.setdefault(row, {"figure": entry["figure"], "unit": unit, "points": []})
         group["points"].append(point)
+    if not any(row in measured_rows for row in rows):
+        raise PredictError(f"{values_path}: measures none of the {len(rows)} rows in {predict_path}")
     return rows
 
 
-def report(rows: dict):
+def report(rows: dict) -> tuple[int, int]:
+    """Print every point and row, and return the misses and the points not measured."""
     # Print every point
     for row, group in rows.items():
         print(f"{row} ({group['figure']}, {group['unit']})")
@@ -155,9 +160,10 @@ def report(rows: dict):
 
     # Summarize each row
     print()
-    total = 0
+    total, unmeasured = 0, 0
     for row, group in rows.items():
         compared = [point for point in group["points"] if point["error"] is not None]
+        unmeasured += len(group["points"]) - len(compared)
         if not compared:
             print(f"{row}: not measured yet, {len(group['points'])} points predicted")
             continue
@@ -168,7 +174,13 @@ def report(rows: dict):
             f"{row}: {len(compared)} points compared, worst error {100 * worst['error']:.1f} % "
             f"at {worst['where']}, {misses} misses"
         )
-    print(f"predict: {total} misses over {len(rows)} rows")
+    print(f"predict: {total} misses and {unmeasured} points not measured over {len(rows)} rows")
+    return total, unmeasured
+
+
+def item(block: str) -> str:
+    """The key that stands for a block's predictions in signoff/pending."""
+    return f"bias-wright:engine:predict_{block}"
 
 
 def main(argv=None) -> int:
@@ -179,6 +191,7 @@ def main(argv=None) -> int:
     parser.add_argument("--block", default="integrator")
     parser.add_argument("--predict", help="default build/predict/BLOCK.json")
     parser.add_argument("--values", help="default build/signoff/BLOCK/spec/values.csv")
+    parser.add_argument("--pending", default=str(pending.DEFAULT))
     args = parser.parse_args(argv)
     predict_path = Path(args.predict or ROOT / "build" / "predict" / f"{args.block}.json")
     values_path = Path(args.values or ROOT / "build" / "signoff" / args.block / "spec" / "values.csv")
@@ -187,13 +200,15 @@ def main(argv=None) -> int:
         predictions = read_predictions(predict_path, args.block)
         measured = read_values(values_path)
         rows = compare(predictions, measured, predict_path, values_path)
-    except PredictError as error:
+        open_rows = pending.read(Path(args.pending))
+    except (PredictError, pending.PendingError) as error:
         print(f"predict: {error}", file=sys.stderr)
         return 1
 
     print(f"predict: {predict_path} against {values_path}")
-    report(rows)
-    return 0
+    misses, unmeasured = report(rows)
+    failure = f"{misses} misses and {unmeasured} points not measured" if misses or unmeasured else None
+    return pending.verdict("predict", failure, item(args.block), open_rows, Path(args.pending))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@
 import copy
 import json
 import math
+import subprocess
+import sys
 from types import SimpleNamespace
 
 import klayout.db as db
@@ -188,3 +190,75 @@ def test_a_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(area.AreaError):
         area.compare(broken, outline(tmp_path / "ok.gds", 10, 10))
     assert area.main(["compare", "--design", str(DESIGN), "--gds", str(tmp_path / "none.gds")]) == 1
+
+
+def compare_main(capsys, gds, *options):
+    status = area.main(["compare", "--design", str(DESIGN), "--gds", str(gds), *options])
+    out, err = capsys.readouterr()
+    print(out + err)
+    return status, out, err
+
+
+def drawn_for(tmp_path, error: float):
+    # A square outline that puts the model this far from the drawing
+    side = math.sqrt(area.price(committed()).total / (1 + error))
+    return outline(tmp_path / f"drawn_{error:+.3f}.gds", side, side)
+
+
+@pytest.mark.parametrize("error, status", [(0.249, 0), (0.251, 1), (-0.249, 0), (-0.251, 1)])
+def test_a_miss_just_past_the_limit_fails(tmp_path, capsys, error, status):
+    result, out, err = compare_main(capsys, drawn_for(tmp_path, error))
+    assert result == status
+    assert f"{100 * error:+.1f}%" in out
+    if status:
+        assert err == (f"area: miss: the model is more than 25% from the drawn outline, and "
+                       f"{ROOT / 'signoff' / 'pending'} has no row for bias-wright:engine:area_integrator\n")
+    else:
+        assert err == ""
+
+
+def test_a_drawing_of_9600_um2_fails(tmp_path):
+    # The probe of an integrator drawn at 9,600 um2, through the module as make area-check runs it
+    gds = outline(tmp_path / "integrator.gds", 120.0, 80.0)
+    command = [sys.executable, "-m", "biaswright.area", "compare", "--design", str(DESIGN), "--gds", str(gds)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.returncode, result.stdout + result.stderr)
+    assert result.returncode == 1
+    assert "drawn 9,600 um2" in result.stdout
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith("area: miss: the model is more than 25% from the drawn outline")
+
+
+@pytest.mark.parametrize("key", ["bias-wright:engine:area_integrator", "bias-wright:engine:area_*"])
+def test_a_listed_miss_is_printed_with_its_reason(tmp_path, capsys, key):
+    pending = tmp_path / "pending"
+    pending.write_text(f"# Open items\n{key}  the drawn outline is folded tighter than the model\n")
+    status, out, err = compare_main(capsys, drawn_for(tmp_path, 0.4), "--pending", str(pending))
+    assert status == 0
+    assert err == ""
+    assert out.splitlines()[-1] == (f"area: miss: the model is more than 25% from the drawn outline, listed in "
+                                    f"{pending} line 2 as {key}: the drawn outline is folded tighter than the model")
+
+
+def test_a_listed_area_that_lands_fails(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("bias-wright:engine:area_integrator  the model misses\n")
+    status, _, err = compare_main(capsys, drawn_for(tmp_path, 0.1), "--pending", str(pending))
+    assert status == 1
+    assert "is listed, but it is met, so the row must be removed" in err
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such pending file"),
+    ("bias-wright:engine:area_integrator\n", "line 1: bias-wright:engine:area_integrator has no reason"),
+    ("area_integrator  the model misses\n", "line 1: key 'area_integrator' is not NAME:CHECK"),
+], ids=["missing", "no reason", "one part"])
+def test_a_missing_or_garbled_pending_file_fails(tmp_path, capsys, text, message):
+    pending = tmp_path / "pending"
+    if text is not None:
+        pending.write_text(text)
+    status, out, err = compare_main(capsys, drawn_for(tmp_path, 0.1), "--pending", str(pending))
+    assert status == 1
+    assert out == ""
+    assert len(err.splitlines()) == 1
+    assert err.startswith(f"area: {pending}: {message}")

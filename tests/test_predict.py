@@ -44,8 +44,14 @@ def write_values(tmp_path, lines) -> str:
     return str(path)
 
 
-def run(capsys, predict, values):
-    status = main(["--predict", predict, "--values", values])
+def write_pending(tmp_path, rows) -> str:
+    path = tmp_path / "pending"
+    path.write_text("# Open items\n" + "".join(f"{key}  {reason}\n" for key, reason in rows))
+    return str(path)
+
+
+def run(capsys, predict, values, *options):
+    status = main(["--predict", predict, "--values", values, *options])
     out, err = capsys.readouterr()
     print(out + err)
     return status, out, err
@@ -66,10 +72,13 @@ def point_line(out, where) -> str:
 def test_miss_threshold(tmp_path, capsys, row, predicted, measured, miss):
     predict = write_predictions(tmp_path, [prediction(row, TYPICAL, predicted)])
     values = write_values(tmp_path, [(row, TYPICAL, measured)])
-    status, out, _ = run(capsys, predict, values)
-    assert status == 0
+    status, out, err = run(capsys, predict, values)
+    assert status == int(miss)
     assert point_line(out, TYPICAL).endswith("miss") == miss
-    assert out.splitlines()[-1] == f"predict: {int(miss)} misses over 1 rows"
+    assert out.splitlines()[-1] == f"predict: {int(miss)} misses and 0 points not measured over 1 rows"
+    if miss:
+        assert err == f"predict: 1 misses and 0 points not measured, and {ROOT / 'signoff' / 'pending'} " \
+                      f"has no row for bias-wright:engine:predict_integrator\n"
 
 
 @pytest.mark.parametrize("order", [(SLOW, FAST), (FAST, SLOW)])
@@ -78,24 +87,85 @@ def test_worst_point(tmp_path, capsys, order):
     predict = write_predictions(tmp_path, [prediction("dda_ugf", where, predicted[where]) for where in order])
     values = write_values(tmp_path, [("dda_ugf", where, 1.0e6) for where in order])
     status, out, _ = run(capsys, predict, values)
-    assert status == 0
+    assert status == 1
     assert f"dda_ugf: 2 points compared, worst error 30.0 % at {SLOW}, 1 misses" in out
 
 
-def test_not_measured_yet(tmp_path, capsys):
+def not_measured_files(tmp_path):
     predict = write_predictions(tmp_path, [
         prediction("dda_gain", TYPICAL, 66.1),
         prediction("white_noise", TYPICAL, 41.0),
         prediction("white_noise", SLOW, 55.0),
     ])
     values = write_values(tmp_path, [("dda_gain", TYPICAL, 66.0), ("dda_gain", SLOW, 64.0)])
-    status, out, _ = run(capsys, predict, values)
-    assert status == 0
+    return predict, values
+
+
+def test_not_measured_yet_fails(tmp_path, capsys):
+    status, out, err = run(capsys, *not_measured_files(tmp_path))
+    assert status == 1
     noise = out[out.index("white_noise"):out.index("\n\n")]
     for where in (TYPICAL, SLOW):
         assert point_line(noise, where).endswith("not measured yet")
     assert "white_noise: not measured yet, 2 points predicted" in out
-    assert out.splitlines()[-1] == "predict: 0 misses over 2 rows"
+    assert out.splitlines()[-1] == "predict: 0 misses and 2 points not measured over 2 rows"
+    assert len(err.splitlines()) == 1
+    assert err.startswith("predict: 0 misses and 2 points not measured, and ")
+    assert err.rstrip().endswith("has no row for bias-wright:engine:predict_integrator")
+
+
+@pytest.mark.parametrize("key", ["bias-wright:engine:predict_integrator", "bias-wright:engine:predict_*",
+                                 "bias-wright:engine"])
+def test_not_measured_yet_is_printed_as_listed(tmp_path, capsys, key):
+    pending = write_pending(tmp_path, [("bias-wright:engine:size_integrator", "another item"),
+                                       (key, "the noise bench is not run yet")])
+    status, out, err = run(capsys, *not_measured_files(tmp_path), "--pending", pending)
+    assert status == 0
+    assert err == ""
+    assert out.splitlines()[-1] == (f"predict: 0 misses and 2 points not measured, listed in {pending} line 3 "
+                                    f"as {key}: the noise bench is not run yet")
+
+
+def test_a_row_of_another_block_does_not_stand_for_this_one(tmp_path, capsys):
+    pending = write_pending(tmp_path, [("bias-wright:engine:predict_brownout", "the monitor's comparator")])
+    status, _, err = run(capsys, *not_measured_files(tmp_path), "--pending", pending)
+    assert status == 1
+    assert err.rstrip().endswith(f"{pending} has no row for bias-wright:engine:predict_integrator")
+
+
+def test_a_listed_block_whose_figures_land_fails(tmp_path, capsys):
+    predict = write_predictions(tmp_path, [prediction("dda_gain", TYPICAL, 66.1)])
+    values = write_values(tmp_path, [("dda_gain", TYPICAL, 66.0)])
+    pending = write_pending(tmp_path, [("bias-wright:engine:predict_integrator", "the gain misses")])
+    status, out, err = run(capsys, predict, values, "--pending", pending)
+    assert status == 1
+    assert out.splitlines()[-1] == "predict: 0 misses and 0 points not measured over 1 rows"
+    assert err == (f"predict: {pending}: line 2: bias-wright:engine:predict_integrator is listed, "
+                   "but it is met, so the row must be removed\n")
+
+
+def test_the_items_of_both_blocks():
+    from biaswright.predict import item
+
+    assert item("integrator") == "bias-wright:engine:predict_integrator"
+    assert item("brownout") == "bias-wright:engine:predict_brownout"
+
+
+def test_header_only_values_fail_for_both_blocks(tmp_path):
+    # The probe of a values.csv with only its header, through the module as make predict runs it
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\r\n")
+    for block, row in (("integrator", "dda_gain"), ("brownout", "cmp_gain")):
+        predict = tmp_path / f"{block}.json"
+        entry = {"row": row, "figure": "bench.figure", "unit": "dB", "where": "tt", "value": 40.0}
+        predict.write_text(json.dumps({"generator": "biaswright.sizing", "block": block, "predictions": [entry]}))
+        command = [sys.executable, "-m", "biaswright.predict", "--block", block,
+                   "--predict", str(predict), "--values", str(values)]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        print(block, result.returncode, result.stdout + result.stderr)
+        assert result.returncode == 1
+        assert result.stdout == ""
+        assert result.stderr == f"predict: {values}: no measured line under the header\n"
 
 
 def test_module_runs(tmp_path):
@@ -105,7 +175,7 @@ def test_module_runs(tmp_path):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout + result.stderr)
     assert result.returncode == 0
-    assert result.stdout.splitlines()[-1] == "predict: 0 misses over 1 rows"
+    assert result.stdout.splitlines()[-1] == "predict: 0 misses and 0 points not measured over 1 rows"
 
 
 def good_files(tmp_path):
@@ -181,6 +251,18 @@ def unit_mismatch(predict, values):
     return predict, values, "is predicted in V/V, but .* measures it in dB"
 
 
+def header_only(predict, values):
+    with open(values, "w", newline="") as handle:
+        handle.write("row,where,value,unit,netlist\r\n")
+    return predict, values, "no measured line under the header"
+
+
+def other_rows(predict, values):
+    replace_in(values, "dda_gain,", "dda_ugf,")
+    replace_in(values, "dda_gain,", "dda_ugf,")
+    return predict, values, "measures none of the 1 rows in"
+
+
 def missing_point(predict, values):
     replace_in(values, f"dda_gain,{SLOW},64.5,dB,layout\r\n", "")
     return predict, values, "has no line in .* which measures dda_gain at 1 other points"
@@ -188,7 +270,8 @@ def missing_point(predict, values):
 
 @pytest.mark.parametrize("spoil", [
     missing_predictions, missing_values, garbled_json, garbled_csv, short_csv_line, missing_column,
-    missing_key, text_prediction, text_measured, nan_measured, unit_mismatch, missing_point,
+    missing_key, text_prediction, text_measured, nan_measured, unit_mismatch, missing_point, header_only,
+    other_rows,
 ], ids=lambda spoil: spoil.__name__)
 def test_input_error(tmp_path, capsys, spoil):
     predict, values, message = spoil(*good_files(tmp_path))
@@ -198,3 +281,24 @@ def test_input_error(tmp_path, capsys, spoil):
     assert len(err.splitlines()) == 1
     assert err.startswith("predict: ")
     assert re.search(message, err)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such pending file"),
+    ("bias-wright:engine:predict_integrator\n", "line 1: bias-wright:engine:predict_integrator has no reason"),
+    ("# Open items\npredict_integrator  the gain misses\n", "line 2: key 'predict_integrator' is not NAME:CHECK"),
+    (b"bias-wright:engine:predict_integrator  \xff\n", "not UTF-8 text"),
+], ids=["missing", "no reason", "one part", "not text"])
+def test_a_missing_or_garbled_pending_file_fails(tmp_path, capsys, text, message):
+    pending = tmp_path / "pending"
+    if isinstance(text, bytes):
+        pending.write_bytes(text)
+    elif text is not None:
+        pending.write_text(text)
+    predict, values = good_files(tmp_path)
+    status, out, err = run(capsys, predict, values, "--pending", str(pending))
+    assert status == 1
+    assert out == ""
+    assert len(err.splitlines()) == 1
+    assert err.startswith(f"predict: {pending}: ")
+    assert message in err

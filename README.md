@@ -42,10 +42,10 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 | Layouts | `designs/integrator.json`, the kit's PCells | `build/gds/` | `make layouts` |
 | Own extraction | `build/gds/`, `build/netlist/`, the kit's LVS deck and layer stack | `build/pex/CELL.spice` | `make pex` |
 | Rule script | `build/gds/CELL.gds`, `build/gds/CELL.nets.json` | `build/reports/rules_CELL.txt` | `make rules` |
-| Area check | `designs/integrator.json`, `build/gds/integrator.gds` | | `make area-check` |
+| Area check | `designs/integrator.json`, `build/gds/integrator.gds`, `signoff/pending` | | `make area-check` |
 | Tests | the package | | `make test` |
 | Sign-off | all of the above | `build/signoff/NAME/` | `make signoff` |
-| Predictions | `build/predict/NAME.json`, `build/signoff/NAME/spec/values.csv` | | `make predict` |
+| Predictions | `build/predict/NAME.json`, `build/signoff/NAME/spec/values.csv`, `signoff/pending` | | `make predict` |
 | Loop model | `designs/integrator.json`, `build/signoff/integrator/spec/values.csv` | `doc/loop.md`, `doc/loop_spectrum.png` | `make loop` |
 | Tables of sizes | `designs/integrator.json`, `designs/brownout.json` | `doc/integrator_sizes.md`, `doc/brownout_sizes.md` | `make guide` |
 | Monitor figures | `build/signoff/brownout/spec/values.csv` | `doc/brownout_figures.md` | `make monitor-figures RUN="..."` |
@@ -55,6 +55,8 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 `make` runs every step up to the layouts, and `make check` adds the tests, the rule script, the area check, the own extraction, the sign-off, the predictions, the loop model and the monitor's window margins at its worst corner and worst sample. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
 
 The specification tables in `signoff/*.limits.toml` are locked copies and are never edited. `signoff/integrator.toml` names the cells, benches and planted faults, and adds rows of its own without a limit (`loop_*`), so that the figures of the testbenches `integ_ac` and `integ_swing` reach `spec/values.csv` for the loop model. `signoff` prints them as measured and they gate nothing. `signoff/pending` lists every row and item that is not built or not met yet, with its reason, and CI prints it.
+
+`make area-check` and `make predict` fail when the model or a prediction is more than 25% from the drawing or the sign-off run, and when a predicted figure is not measured. A `values.csv` without a measured line, or one that measures none of the predicted rows, is refused. Each check reads `signoff/pending` for its item, `bias-wright:engine:area_integrator` for the area check and `bias-wright:engine:predict_BLOCK` for the predictions of a block. The key may name the check alone (`bias-wright:engine`) or hold `*` in its parts. If a row stands for the item, the failure is printed with the row's line and reason and the check passes. The row stands for every figure of the block, so the printed figures show which of them are open. An item that is met while a row names it exactly fails as well, because the row must then be removed. A missing or garbled pending file fails the check.
 
 ## Layouts
 

@@ -55,7 +55,7 @@ The area model (`biaswright/area.py`) chooses R and C. At each clock it sizes th
 
 The block factors and the routing factor are the ratios of the drawn outlines to the priced parts at the paper's point (R = 100 kohm, C = 20 pF: DDA 7,125 um2, chopper 138 um2, CMFB 764 um2, integrator 46,569 um2). At fs = 1 MHz the least area lies at R = 500 kohm and C = 4 pF, priced at 24,555 um2, against 46,448 um2 at the paper's point. Below about 400 kohm the capacitors dominate, and above 700 kohm the resistors, which cost 2 um of pitch for every 0.5 um of body. A faster clock would shrink C further, but at fs = 2 MHz every point from 100 kohm up keeps a halved-tail UGF of 1.35 MHz or more, so the planted fault would pass, and at 4 MHz no feedback pair reaches a UGF of 5.2 MHz within the Cgg,f bound.
 
-`make area-check` compares the model with the drawn outline and prints a miss over 25%. The integrator drawn at the chosen point measures 20,162 um2, so the model is 21.8% high. The drawn DDA (7,832 um2 against 9,533 um2 priced) folds its rows more tightly than the one that the factors came from, and the new floorplan packs the blocks more closely than the old one.
+`make area-check` compares the model with the drawn outline and fails on a miss over 25%. The integrator drawn at the chosen point measures 20,162 um2, so the model is 21.8% high. The drawn DDA (7,832 um2 against 9,533 um2 priced) folds its rows more tightly than the one that the factors came from, and the new floorplan packs the blocks more closely than the old one.
 
 ## Sizing file
 
