@@ -235,3 +235,16 @@ def test_missing_mismatch_library_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(brownout.kit, "models_dir", lambda: tmp_path)
     with pytest.raises(brownout.SizingError, match="cannot read"):
         brownout.vth_mismatch("pmos")
+
+
+# Comparator predictions
+
+def test_long_device_is_read_at_its_w_over_l_with_its_own_gate_area():
+    def design(width, length):
+        return {"devices": {"clamp": {"type": "nmos_hv", "w_um": width, "l_um": length, "ng": 1, "units": 1}}}
+
+    long = brownout.device_point(design(3.2, 12.8), "clamp", DEFAULT_DIR, 0.5, 0.5)
+    short = brownout.device_point(design(2.5, 10.0), "clamp", DEFAULT_DIR, 0.5, 0.5)
+    assert long.id == pytest.approx(short.id)
+    assert long.gm == pytest.approx(short.gm)
+    assert long.cgg / short.cgg == pytest.approx(3.2 * 12.8 / (2.5 * 10.0))
