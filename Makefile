@@ -6,12 +6,13 @@ PYTHON := $(VENV)/bin/python
 DESIGN := designs/integrator.json
 CONFIGS := signoff/integrator.toml signoff/brownout.toml
 export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
 SHELL := bash
 
 # Print how long a step took
 clock = start=$$(date +%s); $(1); status=$$?; echo "step $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup tables size area area-check rules pex netlists layouts test check signoff predict loop guide monitor-figures margins gain-check clean
+.PHONY: all setup tables tables-stale size area area-check rules pex netlists layouts test check signoff predict loop guide monitor-figures margins gain-check clean
 
 # Sizing rewrites designs/integrator.json; the planted faults patch that file
 # and rebuild only the netlists and layouts, so they never resize.
@@ -27,12 +28,21 @@ $(VENV)/installed: requirements.txt
 
 setup: $(VENV)/installed
 
-TABLES := build/tables/.built
+TABLE_DIR := build/tables
+TABLES := $(TABLE_DIR)/.built
 
-$(TABLES): $(VENV)/installed biaswright/tables.py biaswright/hbt.py biaswright/spice.py benches/tables/sweep.spice.j2 benches/tables/hbt_sweep.spice.j2 benches/tables/rppd_sweep.spice.j2
-	@$(call clock,$(PYTHON) -m biaswright.tables,tables)
-	@$(call clock,$(PYTHON) -m biaswright.hbt --out build/tables,hbt tables)
+# Every table is read again when the marker is there, so that a table that
+# is missing, cut short or of another corner builds them all again. The
+# check prints what it found and costs about 3 s.
+.SECONDEXPANSION:
+$(TABLES): $(VENV)/installed biaswright/tables.py biaswright/hbt.py biaswright/spice.py benches/tables/sweep.spice.j2 benches/tables/hbt_sweep.spice.j2 benches/tables/rppd_sweep.spice.j2 \
+		$$(if $$(wildcard $(TABLES)),$$(shell $(PYTHON) -m biaswright.tables --check --out $(TABLE_DIR) || echo tables-stale))
+	@$(call clock,$(PYTHON) -m biaswright.tables --out $(TABLE_DIR),tables)
+	@$(call clock,$(PYTHON) -m biaswright.hbt --out $(TABLE_DIR),hbt tables)
 	@touch $@
+
+tables-stale:
+	@echo "tables: a table is missing or unusable, so every table is built again"
 
 tables: $(TABLES)
 

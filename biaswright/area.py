@@ -6,7 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from biaswright import ROOT, cells, read_json, spice
+from biaswright import ROOT, cells, kit, spice
+from biaswright.design import DesignError, load
 
 # Sweep of the front; the design point keeps fs = 1 MHz
 FS_HZ = (0.5e6, 1e6, 2e6, 4e6)
@@ -339,7 +340,11 @@ def drawn_area(gds: Path, cell: str = "integrator") -> float:
 
 def compare(design_path: Path, gds: Path) -> tuple[float, float, bool]:
     """Model and drawn area, and whether they differ by more than MISS."""
-    model = price(read_json(design_path, AreaError, "sizing")).total
+    try:
+        sizing = load(design_path)
+    except DesignError as error:
+        raise AreaError(str(error)) from None
+    model = price(sizing).total
     drawn = drawn_area(gds)
     return model, drawn, abs(model / drawn - 1) > MISS
 
@@ -384,11 +389,12 @@ def main(argv=None) -> int:
         print(f"area: the sweep must hold fs = {CHOSEN_FS_HZ / 1e6:g} MHz, where the design point lies", file=sys.stderr)
         return 1
 
-    # Read the tables and the limits
+    # Read the kit's least sizes, the tables and the limits
     try:
+        kit.device_limits()
         limits = model.read_limits(Path(args.limits))
         tables = load_all(Path(args.tables))
-    except (model.ModelError, TableError) as error:
+    except (kit.KitError, model.ModelError, TableError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
     print(f"area: {len(args.fs)} clocks and {len(R_OHM)} resistances")

@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from biaswright import read_json
+from biaswright import cells, kit, read_json
 
 # sizing key: device type, for each cell
 DEVICES = {
@@ -67,6 +67,28 @@ def _on_grid(value: float) -> bool:
 class _Checker:
     def __init__(self, path: Path):
         self.path = path
+        self._limits = None
+
+    def limits(self) -> dict:
+        """The kit's least sizes, read once; a kit that cannot be read fails the design."""
+        if self._limits is None:
+            try:
+                self._limits = kit.device_limits()
+            except kit.KitError as error:
+                self.fail("kit", str(error))
+        return self._limits
+
+    def least(self, name: str, value: float, device: str, rule: str, what: str = ""):
+        """Refuse a size below the kit's least width or length of a device."""
+        bound = self.limits()[device][("width", "length").index(rule)]
+        if value < bound - 1e-9:
+            self.fail(name, f"{what}{value:g} um is below the kit's least {rule} of {device}, {bound:g} um")
+
+    def mos(self, prefix: str, kind: str, width: float, length: float, fingers: int):
+        """Refuse a finger or a gate below the kit's least sizes of this transistor."""
+        device = cells.MODELS[kind]
+        self.least(f"{prefix}.w_um", width / fingers, device, "width", "finger width ")
+        self.least(f"{prefix}.l_um", length, device, "length")
 
     def fail(self, key: str, message: str):
         raise DesignError(f"{self.path}: {key}: {message}")
@@ -115,6 +137,20 @@ def _check_integrator(check: _Checker, integrator: dict):
             check.fail(name, f"must hold numbers, not {type(value).__name__}")
 
 
+def _check_integrator_passives(check: _Checker, integrator: dict):
+    # netlist imports this module, so its sizing of the passives is read here
+    from biaswright.netlist import cmim_side, rppd_length
+
+    # Check every cap_cmim side and rppd segment against the kit
+    for key in ("c_f", "cload_f", "cc_f", "cs_f"):
+        check.least(f"integrator.{key}", cmim_side(integrator[key]), "cap_cmim", "width", "side ")
+    unit = cmim_side(integrator["c_f"] / integrator["c_units"])
+    check.least("integrator.c_units", unit, "cap_cmim", "width", "side of c_f / c_units ")
+    check.least("integrator.r_ohm", rppd_length(integrator["r_ohm"]), "rppd", "length", "length ")
+    segment = rppd_length(integrator["r_ohm"] / integrator["r_segments"])
+    check.least("integrator.r_segments", segment, "rppd", "length", "length of r_ohm / r_segments ")
+
+
 def _check_device(check: _Checker, devices: dict, cell: str, key: str):
     entry, prefix = check.get(devices, key, f"{cell}.devices")
     kind = check.string(entry, "type", prefix)
@@ -126,7 +162,8 @@ def _check_device(check: _Checker, devices: dict, cell: str, key: str):
     fingers = check.integer(entry, "ng", prefix)
     units = check.integer(entry, "units", prefix)
 
-    # Check the layout grid and the finger width
+    # Check the kit's least sizes, then the layout grid and the finger width
+    check.mos(prefix, kind, width, length, fingers)
     finger = width / fingers
     if finger < MIN_FINGER_UM - 1e-9:
         check.fail(f"{prefix}.w_um", f"finger width {finger:g} um is below {MIN_FINGER_UM} um")
@@ -167,6 +204,7 @@ def load(path) -> dict:
     check.string(design, "generator", "")
     integrator, _ = check.get(design, "integrator", "")
     _check_integrator(check, integrator)
+    _check_integrator_passives(check, integrator)
 
     # Check every device of every cell
     for cell in CELL_DEVICES:
@@ -187,13 +225,13 @@ BROWNOUT_COUNTS = ("q1_units", "q2_units", "q3_units", "detect_units", "mirror_m
                    "rs_segments", "tap_switched_segments", "tap_kept_segments", "tap_bottom_segments",
                    "beta_segments")
 BROWNOUT_VALUES = ("core_current_a", "r_unit_ohm", "tap_unit_ohm", "beta_unit_ohm", "rppd_width_um")
-KIT_MIN_UM = {"nmos": (0.15, 0.13), "pmos": (0.15, 0.13), "nmos_hv": (0.3, 0.45)}
-# Least side of a square cap_cmim in the kit
-CMIM_MIN_SIDE_UM = 1.14
 
 
 def load_brownout(path) -> dict:
     """The monitor's sizing file, checked field by field."""
+    # netlist imports this module, so its sizing of the rppd is read here
+    from biaswright.netlist import rppd_length
+
     path = Path(path)
     check = _Checker(path)
     design = read_json(path, DesignError, "sizing")
@@ -209,26 +247,27 @@ def load_brownout(path) -> dict:
     for key, entry in devices.items():
         prefix = f"devices.{key}"
         kind = check.string(entry, "type", prefix)
-        if kind not in KIT_MIN_UM:
-            check.fail(f"{prefix}.type", f"must be nmos, nmos_hv or pmos, not {kind}")
+        if kind not in cells.MODELS:
+            check.fail(f"{prefix}.type", f"must be {', '.join(sorted(cells.MODELS))}, not {kind}")
         width = check.number(entry, "w_um", prefix)
         length = check.number(entry, "l_um", prefix)
         fingers = check.integer(entry, "ng", prefix)
         check.integer(entry, "units", prefix)
-        least_width, least_length = KIT_MIN_UM[kind]
-        if width / fingers < least_width - 1e-9:
-            check.fail(f"{prefix}.w_um", f"finger width {width / fingers:g} um is below the kit's {least_width} um")
-        if length < least_length - 1e-9:
-            check.fail(f"{prefix}.l_um", f"{length:g} um is below the kit's {least_length} um")
+        check.mos(prefix, kind, width, length, fingers)
         if not _on_grid(width / fingers) or not _on_grid(length):
             check.fail(prefix, f"sizes must be multiples of {GRID_UM} um")
+
+    # Check the capacitors and the rppd segments against the kit
     capacitors, _ = check.get(design, "capacitors", "")
     if not isinstance(capacitors, dict) or not capacitors:
         check.fail("capacitors", "must be a non-empty object")
     for key in capacitors:
         side = check.number(capacitors, key, "capacitors")
-        if side < CMIM_MIN_SIDE_UM - 1e-9:
-            check.fail(f"capacitors.{key}", f"side {side:g} um is below the kit's {CMIM_MIN_SIDE_UM} um")
+        check.least(f"capacitors.{key}", side, "cap_cmim", "width", "side ")
         if not _on_grid(side):
             check.fail(f"capacitors.{key}", f"side must be a multiple of {GRID_UM} um")
+    width = monitor["rppd_width_um"]
+    check.least("monitor.rppd_width_um", width, "rppd", "width")
+    for key in ("r_unit_ohm", "tap_unit_ohm", "beta_unit_ohm"):
+        check.least(f"monitor.{key}", rppd_length(monitor[key], width), "rppd", "length", "length ")
     return design

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from biaswright import ROOT, spice
+from biaswright import ROOT, kit, spice
 
 GENERATOR = "biaswright.hbt"
 
@@ -129,6 +129,21 @@ def read_fields(path: Path, names: tuple, error: type) -> dict:
         if name not in fields:
             raise error(f"{path}: {name} is missing")
     return fields
+
+
+def check_name(path: Path, fields: dict, device: str, error: type) -> None:
+    """Refuse a table whose recorded device or corner is not the one its file name gives."""
+    path = Path(path)
+    corner = path.stem.removeprefix(f"{device}_")
+    if corner == path.stem or corner not in CORNERS:
+        raise error(f"{path}: the file name must read {device}_CORNER.npz, with a corner of {', '.join(CORNERS)}")
+    named = {"device": device, "corner": corner}
+    recorded = {"device": str(fields["device"]), "corner": str(fields["corner"])}
+    differ = [key for key in named if recorded[key] != named[key]]
+    if differ:
+        listed = {name: " and ".join(f"{key} {values[key]}" for key in differ)
+                  for name, values in (("recorded", recorded), ("named", named))}
+        raise error(f"{path}: records {listed['recorded']}, but its file name gives {listed['named']}")
 
 
 def rising_axis(path: Path, fields: dict, name: str, error: type, least: int = 2) -> np.ndarray:
@@ -270,6 +285,7 @@ class HbtTable:
     def __init__(self, path):
         self.path = Path(path)
         fields = read_fields(self.path, HBT_FIELDS, HbtError)
+        check_name(self.path, fields, HBT, HbtError)
         self.device = str(fields["device"])
         self.corner = str(fields["corner"])
         self.nx = int(fields["nx"])
@@ -389,6 +405,7 @@ class RppdTable:
     def __init__(self, path):
         self.path = Path(path)
         fields = read_fields(self.path, RPPD_FIELDS, RppdError)
+        check_name(self.path, fields, RESISTOR, RppdError)
         self.device = str(fields["device"])
         self.corner = str(fields["corner"])
         self.current = float(fields["current"])
@@ -525,12 +542,16 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default=str(DEFAULT_DIR))
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
+
+    # Check the kit before anything is written
     try:
+        kit.spiceinit()
+        kit.models_dir()
         written = build(Path(args.out), args.workers)
         print(f"hbt: wrote {len(written)} tables to {args.out}", flush=True)
         for line in summary(Path(args.out)):
             print(f"hbt: {line}")
-    except (spice.SpiceError, HbtError) as error:
+    except (kit.KitError, spice.SpiceError, HbtError) as error:
         print(f"hbt: {error}", file=sys.stderr)
         return 1
     return 0

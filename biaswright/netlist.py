@@ -143,8 +143,10 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
 
-    # Render every template
+    # Check both sizing files, then render every template
     try:
+        load(args.design)
+        load_brownout(args.brownout)
         written = render(args.design, args.out) + render_brownout(args.brownout, args.out)
     except (DesignError, jinja2.TemplateError) as error:
         print(f"netlist: {error}", file=sys.stderr)

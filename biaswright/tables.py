@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biaswright import ROOT, cells, spice
+from biaswright import ROOT, cells, kit, spice
 
 GENERATOR = "biaswright.tables"
 
@@ -36,6 +36,7 @@ QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cdd", "vdsat", "noise_white", "n
 DEFAULT_DIR = ROOT / "build" / "tables"
 
 TRACE = re.compile(r"^[iv]\((@.*)\)$")
+FILE_NAME = re.compile(r"^(?P<kind>[a-z]+)_(?P<corner>[a-z]+)_(?P<temp>-?\d+)C$")
 
 
 class TableError(ValueError):
@@ -197,6 +198,27 @@ class OperatingPoint:
         return self.gm / (2 * math.pi * self.cgg)
 
 
+def check_name(path: Path, fields: dict) -> None:
+    """Refuse a table whose recorded device, corner or temperature is not the one its file name gives."""
+    match = FILE_NAME.match(path.stem)
+    if not match or match["kind"] not in DEVICES or match["corner"] not in CORNERS:
+        raise TableError(f"{path}: the file name must read KIND_CORNER_TEMPC.npz, with a kind of "
+                         f"{' or '.join(DEVICES)} and a corner of {', '.join(CORNERS)}")
+    named = {"device": DEVICES[match["kind"]], "corner": match["corner"], "temperature": float(match["temp"])}
+    try:
+        recorded = {"device": str(fields["device"]), "corner": str(fields["corner"]),
+                    "temperature": float(fields["temp"])}
+    except (TypeError, ValueError):
+        raise TableError(f"{path}: the recorded device, corner or temperature cannot be read") from None
+    differ = [key for key in named if recorded[key] != named[key]]
+    if differ:
+        raise TableError(f"{path}: records {_listed(recorded, differ)}, but its file name gives {_listed(named, differ)}")
+
+
+def _listed(values: dict, keys: list) -> str:
+    return " and ".join(f"{key} {values[key]:g} C" if key == "temperature" else f"{key} {values[key]}" for key in keys)
+
+
 class Table:
     def __init__(self, path):
         self.path = Path(path)
@@ -208,10 +230,11 @@ class Table:
         except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{self.path}: not a readable table ({error})") from None
 
-        # Check the axes and every quantity
+        # Check the recorded device, corner and temperature, then the axes and every quantity
         for key in ("device", "corner", "temp", "width_um", "lengths_um", "vsb", "vds", "vgs", "noise_hz", *QUANTITIES):
             if key not in fields:
                 raise TableError(f"{self.path}: {key} is missing")
+        check_name(self.path, fields)
         self.device = str(fields["device"])
         self.corner = str(fields["corner"])
         self.temp = float(fields["temp"])
@@ -337,14 +360,43 @@ def load_all(folder: Path = DEFAULT_DIR) -> dict:
             for kind, corner, temp in jobs()}
 
 
+def faults(folder: Path = DEFAULT_DIR) -> list[str]:
+    """One line for each MOS, HBT or rppd table of the folder that is missing or cannot be used."""
+    from biaswright import hbt
+
+    found = []
+    readers = [(Table, Path(folder) / f"{name_of(*job)}.npz", TableError) for job in jobs()]
+    for corner in hbt.CORNERS:
+        readers.append((hbt.HbtTable, hbt.hbt_path(folder, corner), hbt.HbtError))
+        readers.append((hbt.RppdTable, hbt.rppd_path(folder, corner), hbt.HbtError))
+    for reader, path, error in readers:
+        try:
+            reader(path)
+        except error as fault:
+            found.append(str(fault))
+    return found
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m biaswright.tables", description="Build the device tables.")
     parser.add_argument("--out", default=str(DEFAULT_DIR))
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--check", action="store_true", help="build nothing; exit 1 if a table is missing or unusable")
     args = parser.parse_args(argv)
+
+    # Check the tables that are there
+    if args.check:
+        found = faults(Path(args.out))
+        for line in found:
+            print(f"tables: {line}", file=sys.stderr)
+        return 1 if found else 0
+
+    # Check the kit before anything is written, then sweep
     try:
+        kit.spiceinit()
+        kit.models_dir()
         written = build(Path(args.out), args.workers)
-    except spice.SpiceError as error:
+    except (kit.KitError, spice.SpiceError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
     print(f"tables: wrote {len(written)} tables to {args.out}")

@@ -195,7 +195,7 @@ def rewrite(table, folder, change):
     with np.load(table.path, allow_pickle=False) as data:
         fields = {key: data[key] for key in data.files}
     change(fields)
-    path = folder / "changed.npz"
+    path = folder / table.path.name
     np.savez(path, **fields)
     return path
 

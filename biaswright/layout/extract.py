@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -16,6 +15,8 @@ import klayout.pex as pex
 from scipy import sparse
 from scipy.sparse import csgraph
 from scipy.sparse import linalg as sparse_linalg
+
+from biaswright import kit as kit_files
 
 EPSILON0 = 8.854187817e-18  # F/um
 
@@ -68,6 +69,17 @@ LABEL_LAYERS = {
 
 class ExtractionError(RuntimeError):
     pass
+
+
+def read_text(path, kind):
+    """The text of an input file, or ExtractionError with the file named."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"{path}: no such {kind}")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ExtractionError(f"{path}: cannot read the {kind} ({type(error).__name__}: {error})") from None
 
 
 # ITF stack
@@ -169,12 +181,10 @@ ITF_NEEDED = {
 
 def read_itf(path):
     path = Path(path)
-    if not path.is_file():
-        raise ExtractionError(f"{path}: no such ITF file")
 
     # Read the statements top down
     statements = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
+    for number, raw in enumerate(read_text(path, "ITF file").splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("$"):
             continue
@@ -232,10 +242,10 @@ def read_itf(path):
 def kit_paths(kit):
     if kit != KIT:
         raise ExtractionError(f"kit {kit} is not supported; only {KIT} is")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractionError("PDK_ROOT is not set")
-    base = Path(root) / kit / "libs.tech"
+    try:
+        base = kit_files.pdk_root() / "libs.tech"
+    except kit_files.KitError as error:
+        raise ExtractionError(str(error)) from None
     paths = {
         "deck": base / "klayout/tech/lvs/sg13g2.lvs",
         "layers": base / "klayout/tech/lvs/rule_decks/layers_definitions.lvs",
@@ -250,7 +260,7 @@ def kit_paths(kit):
 def kit_layers(path):
     layers = set()
     for number, datatype in re.findall(r"(?:get_polygons|get_texts|polygons|labels|input)\(\s*(\d+)\s*,\s*(\d+)\s*\)",
-                                       Path(path).read_text()):
+                                       read_text(path, "layer definition file")):
         layers.add((int(number), int(datatype)))
     if not layers:
         raise ExtractionError(f"{path}: no layer definitions found")
@@ -259,7 +269,10 @@ def kit_layers(path):
 
 def check_layers(gds, cell, known):
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ExtractionError(f"{gds}: not a readable layout ({error})") from None
     top = layout.cell(cell)
     if top is None:
         raise ExtractionError(f"{gds}: no cell {cell}")
@@ -468,12 +481,10 @@ def read_spice(paths):
     current = None
     for path in paths:
         path = Path(path)
-        if not path.is_file():
-            raise ExtractionError(f"{path}: no such schematic")
 
         # Join continued lines
         lines = []
-        for raw in path.read_text().splitlines():
+        for raw in read_text(path, "schematic").splitlines():
             line = raw.split(";")[0].strip()
             if not line or line.startswith("*"):
                 continue
@@ -1058,7 +1069,7 @@ def write_netlist(path, cell, ports, layout, names, parasitics, substrate_name, 
 def find_schematics(cell):
     folder = Path("build/netlist")
     files = sorted(folder.glob("*.spice")) if folder.is_dir() else []
-    if not any(re.search(rf"^\.subckt\s+{re.escape(cell)}\s", path.read_text(), re.M | re.I) for path in files):
+    if not any(re.search(rf"^\.subckt\s+{re.escape(cell)}\s", read_text(path, "netlist"), re.M | re.I) for path in files):
         raise ExtractionError(f"no netlist under {folder} defines {cell}; give --schematic")
     return files
 
@@ -1071,6 +1082,7 @@ def extract(cell, gds, schematics, out, kit=KIT, itf=None, lateral_reach=None, r
         raise ExtractionError(f"{gds}: no such layout")
     stack = read_itf(itf or paths["itf"])
     check_layers(gds, cell, kit_layers(paths["layers"]))
+    circuits = read_spice(schematics) if schematics else None
 
     # Devices and connectivity from the kit's deck
     with tempfile.TemporaryDirectory(prefix="extract-") as workdir:
@@ -1080,8 +1092,8 @@ def extract(cell, gds, schematics, out, kit=KIT, itf=None, lateral_reach=None, r
         raise ExtractionError(f"{cell}: the deck found {', '.join(unknown)}, which this extractor cannot write")
 
     # Net names from the schematic
-    if schematics:
-        ports, schematic_devices = flatten(read_spice(schematics), cell)
+    if circuits is not None:
+        ports, schematic_devices = flatten(circuits, cell)
         names = match(cell, layout, ports, schematic_devices)
     else:
         ports = sorted(layout.pins)
@@ -1121,10 +1133,8 @@ SMALL_DIFFERENCE = 0.5e-15
 
 def read_capacitance(path):
     path = Path(path)
-    if not path.is_file():
-        raise ExtractionError(f"{path}: no such netlist")
     lines = []
-    for raw in path.read_text().splitlines():
+    for raw in read_text(path, "netlist").splitlines():
         line = raw.strip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
@@ -1213,13 +1223,13 @@ def compare(own_path, reference_path, report=None, tolerance=TOLERANCE, run=""):
 
 def _elements(path):
     """The netlist's lines without comments and blank lines."""
-    return [line.split() for line in Path(path).read_text().splitlines()
+    return [line.split() for line in read_text(path, "netlist").splitlines()
             if line.strip() and not line.lstrip().startswith("*")]
 
 
 def total_capacitance(path):
     total = 0.0
-    for line in Path(path).read_text().splitlines():
+    for line in read_text(path, "netlist").splitlines():
         words = line.split()
         if words and words[0][0] in "Cc":
             total += spice_number(words[3])

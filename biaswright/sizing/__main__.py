@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from biaswright import ROOT, spice
+from biaswright import ROOT, kit, spice
 from biaswright.design import CELL_DEVICES, DEVICES, DesignError, load
 from biaswright.sizing import dda, model
 from biaswright.tables import DEFAULT_DIR, TableError, load_all
@@ -125,11 +125,12 @@ def main(argv=None) -> int:
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
 
-    # Read the tables and the limits
+    # Read the kit's least sizes, the tables and the limits
     try:
+        kit.device_limits()
         limits = model.read_limits(Path(args.limits))
         tables = load_all(Path(args.tables))
-    except (model.ModelError, TableError) as error:
+    except (kit.KitError, model.ModelError, TableError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
     print(f"size: {len(tables)} tables, {len(limits.points)} points of {args.limits}")

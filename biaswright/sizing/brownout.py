@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from biaswright import ROOT, hbt
+from biaswright import ROOT, hbt, kit
 from biaswright.tables import DEFAULT_DIR, TableError, Table, name_of
 
 GENERATOR = "biaswright.sizing.brownout"
@@ -462,12 +462,14 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default=str(ROOT / "designs" / "brownout.json"))
     args = parser.parse_args(argv)
 
+    # Read the kit's least sizes, then size from the tables
     try:
+        kit.device_limits()
         chosen, options = choose(Path(args.tables))
         design = design_dict(chosen)
         lines = report(chosen, options)
         lines.append(q3_collector_base(Path(args.tables), design, chosen.trips))
-    except (hbt.HbtError, TableError, SizingError) as error:
+    except (kit.KitError, hbt.HbtError, TableError, SizingError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
     for line in lines:

@@ -29,7 +29,7 @@ Both set up a Python 3.11 virtual environment in `.venv` on first use, with ever
 
 `signoff` is required. A block is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. A run that ends `SIGNOFF OPEN` has failed items that are all listed in `signoff/pending`, and is not signed off.
 
-Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-sg13g2` for every run.
+Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-sg13g2` for every run. When `PDK_ROOT` is unset, the Makefile and the package use `/opt/pdk`, and a step that does not find `ihp-sg13g2` there stops with one line that names the folder.
 
 ## How the pieces fit
 
@@ -52,7 +52,7 @@ Note that `$PDK` may name another kit in your shell. The Makefile sets `PDK=ihp-
 | Monitor margins | `build/signoff/brownout/spec/values.csv` | | `make margins` |
 | Clocked gain check | the netlists, `dda_ac` on the schematic at tt | `doc/gain_check.md` | `make gain-check` |
 
-`make` runs every step up to the layouts, and `make check` adds the tests, the rule script, the area check, the own extraction, the sign-off, the predictions, the loop model and the monitor's window margins at its worst corner and worst sample. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
+`make` runs every step up to the layouts, and `make check` adds the tests, the rule script, the area check, the own extraction, the sign-off, the predictions, the loop model and the monitor's window margins at its worst corner and worst sample. The sizing engine writes `designs/integrator.json`, which is committed, and names itself in the file. CI sizes again from fresh tables and fails when the result differs from the committed file, so you commit the file that `make size` writes. Every step that reads a sizing file holds each transistor, cap_cmim and rppd to the kit's least width and length, as the kit's PCells read them from `sg13g2_tech.json`, and stops before it writes anything with one line that names the file, the field and the limit. `make tables` reads every table again and builds them all when one is missing, cannot be read, or records another device, corner or temperature than its file name. `doc/dda_sizing.md` describes the tables, the sizing rules and what the engine prints.
 
 The specification tables in `signoff/*.limits.toml` are locked copies and are never edited. `signoff/integrator.toml` names the cells, benches and planted faults, and adds rows of its own without a limit (`loop_*`), so that the figures of the testbenches `integ_ac` and `integ_swing` reach `spec/values.csv` for the loop model. `signoff` prints them as measured and they gate nothing. `signoff/pending` lists every row and item that is not built or not met yet, with its reason, and CI prints it.
 

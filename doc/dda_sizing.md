@@ -6,11 +6,11 @@ The sizes are written by the sizing engine into `designs/integrator.json`, which
 
     make size
 
-which first builds the device tables (`make tables`) if they are missing or older than their sources. `make size` sizes the DDA at every resistance of the area model at fs = 1 MHz and writes the point of least area (see Design point below). The engine refuses to write anything when a binding row fails at any of the 54 points in its tables, so an older sizing file is never replaced by a worse one. CI runs the same command on a clean clone and fails when the result differs from the committed file.
+which first builds the device tables (`make tables`) if they are older than their sources or if one of them is missing or cannot be used. `make size` sizes the DDA at every resistance of the area model at fs = 1 MHz and writes the point of least area (see Design point below). The engine refuses to write anything when a binding row fails at any of the 54 points in its tables, so an older sizing file is never replaced by a worse one. CI runs the same command on a clean clone and fails when the result differs from the committed file.
 
 ## Device tables
 
-`biaswright/tables.py` runs one ngspice deck (`benches/tables/sweep.spice.j2`) for each of `sg13_lv_nmos` and `sg13_lv_pmos` at the corners mos_tt, mos_ss and mos_ff of `cornerMOSlv.lib` and at -20 C, 27 C and 125 C. Each deck holds a 10 um wide reference device for every length and source-bulk voltage and sweeps VGS and VDS in one nested DC analysis. The 18 decks run in parallel, one ngspice thread each, and take about 12 s on 8 cores. Tables go to `build/tables/*.npz`.
+`biaswright/tables.py` runs one ngspice deck (`benches/tables/sweep.spice.j2`) for each of `sg13_lv_nmos` and `sg13_lv_pmos` at the corners mos_tt, mos_ss and mos_ff of `cornerMOSlv.lib` and at -20 C, 27 C and 125 C. Each deck holds a 10 um wide reference device for every length and source-bulk voltage and sweeps VGS and VDS in one nested DC analysis. The 18 decks run in parallel, one ngspice thread each, and take about 12 s on 8 cores. Tables go to `build/tables/*.npz`. Each table records its device, corner and temperature, and the reader refuses a table whose records differ from its file name, such as a mos_ss table copied over a mos_tt one.
 
 | Axis | Values |
 |---|---|
