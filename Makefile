@@ -54,15 +54,15 @@ netlists: setup
 CELLS := dda chopper cmfb integrator
 
 layouts: setup
-	@$(call clock,for cell in $(CELLS); do $(PYTHON) -m biaswright.layout.$$cell --design $(DESIGN) || exit 1; done,layouts)
+	@$(call clock,$(PYTHON) -m biaswright.layout --design $(DESIGN) $(CELLS),layouts)
 
 # Own RC extraction of every cell into build/pex/
 pex: layouts
-	@$(call clock,for cell in $(CELLS); do $(PYTHON) -m biaswright.layout.extract $$cell || exit 1; done,pex)
+	@$(call clock,$(PYTHON) -m biaswright.layout.extract --design $(DESIGN) $(CELLS),pex)
 
 # Guard rings and clock shields of every cell, from its net map
 rules: layouts
-	@$(call clock,for cell in $(CELLS); do $(PYTHON) -m biaswright.layout.rules $$cell || exit 1; done,rules)
+	@$(call clock,$(PYTHON) -m biaswright.layout.rules --design $(DESIGN) $(CELLS),rules)
 
 test: setup
 	@$(call clock,$(PYTHON) -m pytest -q,test)

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from biaswright import ROOT, cells, read_json, spice
+from biaswright import ROOT, cells, outputs, read_json, spice
 
 # Sweep of the front; the design point keeps fs = 1 MHz
 FS_HZ = (0.5e6, 1e6, 2e6, 4e6)
@@ -352,6 +352,11 @@ def _compare_main(argv) -> int:
     args = parser.parse_args(argv)
     try:
         model, drawn, miss = compare(Path(args.design), Path(args.gds))
+        # Refuse a layout made from another design
+        try:
+            outputs.check(args.gds, args.design)
+        except outputs.OutputError as error:
+            raise AreaError(str(error)) from None
     except AreaError as error:
         print(f"area: {error}", file=sys.stderr)
         return 1

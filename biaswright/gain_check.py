@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from biaswright import ROOT, kit, spice
+from biaswright import ROOT, kit, outputs, spice
 from biaswright.design import DesignError, load
 from biaswright.sizing import model
 
@@ -295,9 +295,12 @@ def main(argv=None) -> int:
 
     try:
         design = load(args.design)
+        # Refuse netlists made from another design
+        for name in ("dda.spice", "integrator.spice"):
+            outputs.check(Path(args.netlists) / name, args.design)
         limits = model.read_limits(LIMITS)
         values = read_values(ROOT / args.values)
-    except (DesignError, model.ModelError, CheckError) as error:
+    except (DesignError, model.ModelError, CheckError, outputs.OutputError) as error:
         print(f"gain_check: {error}", file=sys.stderr)
         return 1
     vicms = design["integrator"]["vicm_v"]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from biaswright import ROOT, cells
+from biaswright import ROOT, cells, outputs
 from biaswright.design import DesignError, load, load_brownout
 from biaswright.spice import environment
 
@@ -87,19 +87,22 @@ def context(design: dict, source: Path) -> dict:
     }
 
 
-def render(design_path, out_dir) -> list[Path]:
+def texts(design_path) -> dict[str, str]:
+    """The integrator's netlists and benches by target, each with the record of its design."""
     design_path = Path(design_path)
-    out_dir = Path(out_dir)
-    design = load(design_path)
-    values = context(design, design_path)
+    values = context(load(design_path), design_path)
+    made_from = outputs.record(design_path)
     templates = environment()
-    written = []
-    for template, target in RENDERS:
-        path = out_dir / target
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(templates.get_template(template).render(values))
-        written.append(path)
-    return written
+    return {target: outputs.with_record(templates.get_template(template).render(values), made_from)
+            for template, target in RENDERS}
+
+
+def write(rendered: dict[str, str], out_dir) -> list[Path]:
+    return [outputs.write_text(Path(out_dir) / target, text) for target, text in rendered.items()]
+
+
+def render(design_path, out_dir) -> list[Path]:
+    return write(texts(design_path), out_dir)
 
 
 def brownout_context(design: dict, source: Path) -> dict:
@@ -123,17 +126,17 @@ def brownout_context(design: dict, source: Path) -> dict:
     }
 
 
-def render_brownout(design_path, out_dir) -> list[Path]:
+def brownout_texts(design_path) -> dict[str, str]:
     design_path = Path(design_path)
     values = brownout_context(load_brownout(design_path), design_path)
+    made_from = outputs.record(design_path)
     templates = environment()
-    written = []
-    for template, target in BROWNOUT_RENDERS:
-        path = Path(out_dir) / target
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(templates.get_template(template).render(values))
-        written.append(path)
-    return written
+    return {target: outputs.with_record(templates.get_template(template).render(values), made_from)
+            for template, target in BROWNOUT_RENDERS}
+
+
+def render_brownout(design_path, out_dir) -> list[Path]:
+    return write(brownout_texts(design_path), out_dir)
 
 
 def main(argv=None) -> int:
@@ -143,10 +146,14 @@ def main(argv=None) -> int:
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
 
-    # Render every template
+    # Render every template before writing any, and leave none of the older
+    # files when one fails, so that no later step reads a netlist of another design
+    targets = [Path(args.out) / target for _, target in RENDERS + BROWNOUT_RENDERS]
     try:
-        written = render(args.design, args.out) + render_brownout(args.brownout, args.out)
-    except (DesignError, jinja2.TemplateError) as error:
+        rendered = texts(args.design) | brownout_texts(args.brownout)
+        written = write(rendered, args.out)
+    except (DesignError, jinja2.TemplateError, outputs.OutputError, OSError) as error:
+        outputs.remove(targets)
         print(f"netlist: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from biaswright import ROOT, read_json
+from biaswright import ROOT, outputs, read_json
 
 MISS = 0.25
 TEXT_KEYS = ("row", "figure", "unit", "where")
@@ -179,12 +179,19 @@ def main(argv=None) -> int:
     parser.add_argument("--block", default="integrator")
     parser.add_argument("--predict", help="default build/predict/BLOCK.json")
     parser.add_argument("--values", help="default build/signoff/BLOCK/spec/values.csv")
+    parser.add_argument("--design", help="sizing file that the predictions must be made from, default designs/BLOCK.json")
     args = parser.parse_args(argv)
     predict_path = Path(args.predict or ROOT / "build" / "predict" / f"{args.block}.json")
     values_path = Path(args.values or ROOT / "build" / "signoff" / args.block / "spec" / "values.csv")
+    design_path = Path(args.design or ROOT / "designs" / f"{args.block}.json")
 
     try:
         predictions = read_predictions(predict_path, args.block)
+        # Refuse predictions made from another design
+        try:
+            outputs.check(predict_path, design_path)
+        except outputs.OutputError as error:
+            raise PredictError(str(error)) from None
         measured = read_values(values_path)
         rows = compare(predictions, measured, predict_path, values_path)
     except PredictError as error:

@@ -43,7 +43,7 @@ def write_pair(folder, scale, name="own.spice"):
 
 
 def run_compare(own, reference):
-    return extract.main(["compare", str(own), str(reference), "--no-report"])
+    return extract.main(["compare", str(own), str(reference), "--no-report", "--no-design"])
 
 
 def test_compare_accepts_a_close_copy(tmp_path):
@@ -156,7 +156,7 @@ def test_itf_refuses_an_unknown_layer(tmp_path):
 def test_plate_matches_the_hand_calculation(tmp_path):
     print("extracting the Metal4 plate")
     out = tmp_path / "plate.spice"
-    status = extract.main(["plate", "--gds", str(CASES / "plate.gds"), "--no-schematic", "--out", str(out)])
+    status = extract.main(["plate", "--gds", str(CASES / "plate.gds"), "--no-schematic", "--no-design", "--out", str(out)])
     assert status == 0
     capacitors = [line.split() for line in out.read_text().splitlines() if line.startswith("C")]
     assert len(capacitors) == 1
@@ -169,7 +169,7 @@ def test_plate_matches_the_hand_calculation(tmp_path):
 def test_extractor_refuses_a_missing_layout(tmp_path):
     print("extracting a layout that does not exist")
     out = tmp_path / "none.spice"
-    status = extract.main(["plate", "--gds", str(tmp_path / "none.gds"), "--no-schematic", "--out", str(out)])
+    status = extract.main(["plate", "--gds", str(tmp_path / "none.gds"), "--no-schematic", "--no-design", "--out", str(out)])
     assert status != 0
     assert not out.exists()
 
@@ -177,7 +177,7 @@ def test_extractor_refuses_a_missing_layout(tmp_path):
 def test_extractor_refuses_a_wrong_kit(tmp_path):
     print("extracting with the kit nokit")
     out = tmp_path / "plate.spice"
-    status = extract.main(["plate", "--gds", str(CASES / "plate.gds"), "--no-schematic",
+    status = extract.main(["plate", "--gds", str(CASES / "plate.gds"), "--no-schematic", "--no-design",
                            "--kit", "nokit", "--out", str(out)])
     assert status != 0
     assert not out.exists()
@@ -187,7 +187,7 @@ def test_extractor_refuses_a_missing_kit(tmp_path, monkeypatch):
     print("extracting with PDK_ROOT pointing nowhere")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
     out = tmp_path / "plate.spice"
-    status = extract.main(["plate", "--gds", str(CASES / "plate.gds"), "--no-schematic", "--out", str(out)])
+    status = extract.main(["plate", "--gds", str(CASES / "plate.gds"), "--no-schematic", "--no-design", "--out", str(out)])
     assert status != 0
     assert not out.exists()
 
@@ -202,14 +202,14 @@ def test_extractor_refuses_an_unknown_layer(tmp_path):
     gds = tmp_path / "plate.gds"
     layout.write(str(gds))
     out = tmp_path / "plate.spice"
-    assert extract.main(["plate", "--gds", str(gds), "--no-schematic", "--out", str(out)]) != 0
+    assert extract.main(["plate", "--gds", str(gds), "--no-schematic", "--no-design", "--out", str(out)]) != 0
     assert not out.exists()
 
 
 def test_extractor_refuses_a_missing_cell(tmp_path):
     print("extracting a cell that the layout lacks")
     out = tmp_path / "other.spice"
-    assert extract.main(["other", "--gds", str(CASES / "plate.gds"), "--no-schematic", "--out", str(out)]) != 0
+    assert extract.main(["other", "--gds", str(CASES / "plate.gds"), "--no-schematic", "--no-design", "--out", str(out)]) != 0
     assert not out.exists()
 
 
@@ -217,7 +217,7 @@ def test_extractor_keeps_out_of_signoffs_folder(tmp_path, monkeypatch):
     print("writing into build/extracted")
     monkeypatch.chdir(tmp_path)
     out = Path("build/extracted/plate.spice")
-    status = extract.main(["plate", "--gds", str(CASES / "plate.gds"), "--no-schematic", "--out", str(out)])
+    status = extract.main(["plate", "--gds", str(CASES / "plate.gds"), "--no-schematic", "--no-design", "--out", str(out)])
     assert status != 0
     assert not out.exists()
 

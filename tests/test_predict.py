@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from biaswright import ROOT
+from biaswright import ROOT, outputs
 from biaswright.predict import main
 
 TYPICAL = "tt temp=27 vdd=1.2 vicm=0.2"
@@ -29,7 +29,8 @@ def prediction(row, where, value):
 
 def write_predictions(tmp_path, predictions) -> str:
     path = tmp_path / "integrator.json"
-    document = {"generator": "biaswright.sizing", "block": "integrator", "predictions": predictions}
+    document = {"generator": "biaswright.sizing", "block": "integrator", "predictions": predictions,
+                "made_from": outputs.record(ROOT / "designs" / "integrator.json")}
     path.write_text(json.dumps(document))
     return str(path)
 

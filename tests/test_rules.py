@@ -29,7 +29,7 @@ write_cases(CASES)
 
 def run(tmp_path, name, gds=None, nets=None):
     report = tmp_path / f"rules_{name}.txt"
-    argv = [name, "--gds", str(gds or CASES / f"{name}.gds"), "--report", str(report)]
+    argv = [name, "--gds", str(gds or CASES / f"{name}.gds"), "--report", str(report), "--no-design"]
     if nets is not None:
         argv += ["--nets", str(nets)]
     status = rules.main(argv)

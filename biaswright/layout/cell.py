@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from biaswright import cells, design
+from biaswright import cells, design, outputs
 from biaswright.layout import devices, placement, rules, tech
 from biaswright.layout.router import Router, RoutingError
 
@@ -394,6 +394,31 @@ def _boxes(region: db.Region) -> list:
     return [polygon.bbox() for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()]
 
 
+def layout_outputs(out) -> list[Path]:
+    """The layout of a cell and the files written beside it."""
+    out = Path(out)
+    return [out, outputs.side_path(out), rules.net_map_path(out)]
+
+
+def write_layout(layout: db.Layout, top: db.Cell, out, made_from: dict) -> None:
+    """Write the GDS, its record and its net map, each through a temporary file."""
+    out = Path(out)
+    with outputs.replacing(out) as partial:
+        layout.write(str(partial))
+    outputs.write_side(out, made_from)
+    rules.write_net_map(top, rules.net_map_path(out), made_from)
+
+
+def draw(name: str, build, sizing: dict, out, made_from: dict) -> None:
+    layout, top = build(sizing)
+    write_layout(layout, top, out, made_from)
+    box = top.dbbox()
+    print(f"{name}: {box.width():.1f} um x {box.height():.1f} um = {box.area():.0f} um2, written to {out}")
+
+
+FAILURES = (ValueError, RuntimeError, RoutingError, OSError)
+
+
 def run(name: str, build, argv=None) -> int:
     """Command line of a generator: read the sizing, draw the cell and write it, or write nothing."""
     parser = argparse.ArgumentParser(description=f"Write the {name} layout")
@@ -402,20 +427,14 @@ def run(name: str, build, argv=None) -> int:
     args = parser.parse_args(argv)
 
     # Remove an older layout first, so that a failed run leaves none to be signed off
-    out = Path(args.out)
-    out.unlink(missing_ok=True)
-    rules.net_map_path(out).unlink(missing_ok=True)
+    written = layout_outputs(args.out)
+    outputs.remove(written)
     print(f"{name}: drawing from {args.design}")
     try:
         sizing = design.load(args.design)
-        layout, top = build(sizing)
-    except (ValueError, RuntimeError, RoutingError) as error:
+        draw(name, build, sizing, args.out, outputs.record(args.design))
+    except FAILURES as error:
+        outputs.remove(written)
         print(f"{name}: failed: {error}", file=sys.stderr)
         return 1
-
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    rules.write_net_map(top, rules.net_map_path(out))
-    box = top.dbbox()
-    print(f"{name}: {box.width():.1f} um x {box.height():.1f} um = {box.area():.0f} um2, written to {out}")
     return 0

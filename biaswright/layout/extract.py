@@ -17,6 +17,8 @@ from scipy import sparse
 from scipy.sparse import csgraph
 from scipy.sparse import linalg as sparse_linalg
 
+from biaswright import ROOT, outputs
+
 EPSILON0 = 8.854187817e-18  # F/um
 
 KIT = "ihp-sg13g2"
@@ -997,7 +999,7 @@ def net_name(names, net, substrate_name):
     return name if name else f"n{net}"
 
 
-def write_netlist(path, cell, ports, layout, names, parasitics, substrate_name, source):
+def write_netlist(path, cell, ports, layout, names, parasitics, substrate_name, source, made_from=None):
     lines = [f"* {cell}, extracted by biaswright.layout.extract from {source}",
              f".subckt {cell} {' '.join(ports)}"]
 
@@ -1050,20 +1052,30 @@ def write_netlist(path, cell, ports, layout, names, parasitics, substrate_name, 
     for count, ((first, second), value) in enumerate(sorted(totals.items())):
         lines.append(f"Cw{count} {first} {second} {value:.6g}")
     lines.append(f".ends {cell}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    outputs.write_spice(path, "\n".join(lines) + "\n", made_from)
     return sum(totals.values())
 
 
-def find_schematics(cell):
+def find_schematics(cell, design=None):
+    """The netlists under build/netlist, only those made from the design when one is given."""
     folder = Path("build/netlist")
     files = sorted(folder.glob("*.spice")) if folder.is_dir() else []
+
+    # Leave out the netlists of other design files, and refuse those of other bytes of this one
+    if design is not None:
+        try:
+            name = outputs.design_name(design)
+            files = [path for path in files if outputs.read_record(path)["design"] == name]
+            for path in files:
+                outputs.check(path, design)
+        except outputs.OutputError as error:
+            raise ExtractionError(str(error)) from None
     if not any(re.search(rf"^\.subckt\s+{re.escape(cell)}\s", path.read_text(), re.M | re.I) for path in files):
         raise ExtractionError(f"no netlist under {folder} defines {cell}; give --schematic")
     return files
 
 
-def extract(cell, gds, schematics, out, kit=KIT, itf=None, lateral_reach=None, resistance=True):
+def extract(cell, gds, schematics, out, kit=KIT, itf=None, lateral_reach=None, resistance=True, made_from=None):
     started = time.monotonic()
     paths = kit_paths(kit)
     gds = Path(gds)
@@ -1107,7 +1119,7 @@ def extract(cell, gds, schematics, out, kit=KIT, itf=None, lateral_reach=None, r
     parasitics = capacitances(layout, stack, "substrate", lateral_reach)
     if resistance:
         resistances(layout, stack, names, parasitics)
-    total = write_netlist(Path(out), cell, ports, layout, names, parasitics, substrate_name, gds)
+    total = write_netlist(Path(out), cell, ports, layout, names, parasitics, substrate_name, gds, made_from)
     return {"seconds": time.monotonic() - started, "capacitance": total, "devices": len(layout.devices),
             "nets": len(layout.names), "resistors": len(parasitics.resistors)}
 
@@ -1262,8 +1274,16 @@ def main(argv=None):
         parser.add_argument("--report", default="doc/extraction.md")
         parser.add_argument("--no-report", action="store_true")
         parser.add_argument("--run", default="", help="words on the run that made the figures")
+        parser.add_argument("--design", default=str(ROOT / "designs" / "integrator.json"),
+                            help="sizing file that the own netlist must be made from")
+        parser.add_argument("--no-design", action="store_true", help="compare netlists that no design made")
         args = parser.parse_args(argv[1:])
         try:
+            if not args.no_design:
+                try:
+                    outputs.check(args.own, args.design)
+                except outputs.OutputError as error:
+                    raise ExtractionError(str(error)) from None
             ok = compare(args.own, args.reference, None if args.no_report else args.report, run=args.run)
         except ExtractionError as error:
             print(f"error: {error}", file=sys.stderr)
@@ -1272,30 +1292,51 @@ def main(argv=None):
         return 0 if ok else 1
 
     parser = argparse.ArgumentParser(prog="python -m biaswright.layout.extract")
-    parser.add_argument("cell")
-    parser.add_argument("--gds")
+    parser.add_argument("cells", nargs="+", metavar="cell")
+    parser.add_argument("--gds", help="layout, build/gds/CELL.gds by default; with one cell only")
     parser.add_argument("--schematic", action="append", help="SPICE file; repeat for more (default: build/netlist/*.spice)")
     parser.add_argument("--no-schematic", action="store_true", help="name nets from the layout's labels alone")
-    parser.add_argument("--out")
+    parser.add_argument("--out", help="build/pex/CELL.spice by default; with one cell only")
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--itf")
     parser.add_argument("--no-resistance", action="store_true")
+    parser.add_argument("--design", default=str(ROOT / "designs" / "integrator.json"),
+                        help="sizing file that the layouts and netlists must be made from")
+    parser.add_argument("--no-design", action="store_true", help="extract layouts that no design made, such as the test cases")
     args = parser.parse_args(argv)
+    if len(args.cells) > 1 and (args.gds or args.out or args.schematic):
+        parser.error("--gds, --out and --schematic go with one cell")
+    design = None if args.no_design else Path(args.design)
 
-    out = Path(args.out or f"build/pex/{args.cell}.spice")
-    if Path("build/extracted").resolve() in out.resolve().parents:
+    targets = {cell: Path(args.out or f"build/pex/{cell}.spice") for cell in args.cells}
+    if any(Path("build/extracted").resolve() in out.resolve().parents for out in targets.values()):
         print("error: build/extracted/ holds signoff's own extraction; write elsewhere", file=sys.stderr)
         return 1
-    try:
-        schematics = None if args.no_schematic else (args.schematic or find_schematics(args.cell))
-        summary = extract(args.cell, args.gds or f"build/gds/{args.cell}.gds", schematics, out,
-                          kit=args.kit, itf=args.itf, resistance=not args.no_resistance)
-    except ExtractionError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {out}: {summary['devices']} devices, {summary['nets']} nets, "
-          f"{summary['capacitance'] * 1e15:.1f} fF, {summary['resistors']} resistors, "
-          f"{summary['seconds']:.1f} s")
+
+    # Remove every cell's older extraction first, and all of them when one cell fails
+    outputs.remove(targets.values())
+    for cell, out in targets.items():
+        gds = Path(args.gds or f"build/gds/{cell}.gds")
+        try:
+            # Refuse a layout or a netlist made from another design
+            made_from = None
+            if design is not None:
+                try:
+                    made_from = outputs.check(gds, design)
+                    for path in args.schematic or []:
+                        outputs.check(path, design)
+                except outputs.OutputError as error:
+                    raise ExtractionError(str(error)) from None
+            schematics = None if args.no_schematic else (args.schematic or find_schematics(cell, design))
+            summary = extract(cell, gds, schematics, out, kit=args.kit, itf=args.itf,
+                              resistance=not args.no_resistance, made_from=made_from)
+        except ExtractionError as error:
+            outputs.remove(targets.values())
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {out}: {summary['devices']} devices, {summary['nets']} nets, "
+              f"{summary['capacitance'] * 1e15:.1f} fF, {summary['resistors']} resistors, "
+              f"{summary['seconds']:.1f} s")
     return 0
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from biaswright import cells
+from biaswright import ROOT, cells, outputs
 from biaswright.layout import placement, tech
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -171,8 +171,8 @@ def net_map_of(cell: db.Cell) -> dict:
     return json.loads(text)
 
 
-def write_net_map(cell: db.Cell, path: Path) -> None:
-    path.write_text(json.dumps(net_map_of(cell), indent=1) + "\n")
+def write_net_map(cell: db.Cell, path: Path, made_from: dict | None = None) -> None:
+    outputs.write_json(path, net_map_of(cell), made_from)
 
 
 def net_map_path(gds: Path) -> Path:
@@ -602,32 +602,60 @@ def report_lines(result: Result) -> list[str]:
     return lines
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Check the guard rings and the clock shields of a cell")
-    parser.add_argument("cell")
-    parser.add_argument("--gds", help="layout, build/gds/CELL.gds by default")
-    parser.add_argument("--nets", help="net map, build/gds/CELL.nets.json by default")
-    parser.add_argument("--report", help="report, build/reports/rules_CELL.txt by default")
-    args = parser.parse_args(argv)
-    gds = Path(args.gds or f"build/gds/{args.cell}.gds")
-    nets = Path(args.nets or net_map_path(gds))
-    report = Path(args.report or f"build/reports/rules_{args.cell}.txt")
-    report.parent.mkdir(parents=True, exist_ok=True)
-
-    print(f"rules {args.cell}: checking {gds} with {nets}")
+def check_cell(cell: str, gds: Path, nets: Path, report: Path, design: Path | None) -> int:
+    """Check one cell and write its report; 1 on a violation, 2 on input that cannot be read."""
+    print(f"rules {cell}: checking {gds} with {nets}")
+    made_from = None
     try:
-        result = check(args.cell, gds, nets)
-    except InputError as error:
-        lines = [f"rules {args.cell}: INPUT ERROR", f"  {error}"]
+        # Refuse a layout or a net map made from another design
+        if design is not None:
+            made_from = outputs.check(gds, design)
+            outputs.check(nets, design)
+        result = check(cell, gds, nets)
+    except (InputError, outputs.OutputError) as error:
+        lines = [f"rules {cell}: INPUT ERROR", f"  {error}"]
         status = 2
     else:
         lines = report_lines(result)
         status = 1 if result.violations else 0
-    report.write_text("\n".join(lines) + "\n")
+    if made_from is not None:
+        lines.insert(1, outputs.record_line(made_from))
+    outputs.write_text(report, "\n".join(lines) + "\n")
     shown = lines if len(lines) <= 60 else lines[:60] + [f"  ... {len(lines) - 60} more lines in {report}"]
     print("\n".join(shown))
-    print(f"rules {args.cell}: report written to {report}")
+    print(f"rules {cell}: report written to {report}")
     return status
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Check the guard rings and the clock shields of cells")
+    parser.add_argument("cells", nargs="+", metavar="cell")
+    parser.add_argument("--gds", help="layout, build/gds/CELL.gds by default; with one cell only")
+    parser.add_argument("--nets", help="net map, build/gds/CELL.nets.json by default; with one cell only")
+    parser.add_argument("--report", help="report, build/reports/rules_CELL.txt by default; with one cell only")
+    parser.add_argument("--design", default=str(ROOT / "designs" / "integrator.json"),
+                        help="sizing file that the layouts must be made from")
+    parser.add_argument("--no-design", action="store_true",
+                        help="check layouts that no design made, such as the test cases")
+    args = parser.parse_args(argv)
+    if len(args.cells) > 1 and (args.gds or args.nets or args.report):
+        parser.error("--gds, --nets and --report go with one cell")
+    design = None if args.no_design else Path(args.design)
+
+    # Remove every cell's older report first. When a cell fails, the reports
+    # of the others are removed as well and only the failing one is kept.
+    reports = {}
+    for cell in args.cells:
+        gds = Path(args.gds or f"build/gds/{cell}.gds")
+        nets = Path(args.nets or net_map_path(gds))
+        reports[cell] = (gds, nets, Path(args.report or f"build/reports/rules_{cell}.txt"))
+    outputs.remove(report for _, _, report in reports.values())
+    for cell, (gds, nets, report) in reports.items():
+        status = check_cell(cell, gds, nets, report, design)
+        if status:
+            outputs.remove(other for name, (_, _, other) in reports.items() if name != cell)
+            return status
+    return 0
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from biaswright import ROOT, spice
+from biaswright import ROOT, outputs, spice
 from biaswright.design import CELL_DEVICES, DEVICES, DesignError, load
 from biaswright.sizing import dda, model
 from biaswright.tables import DEFAULT_DIR, TableError, load_all
@@ -100,16 +100,14 @@ def write(sizing: dda.Sizing, out: Path, predict: Path) -> int:
             print(f"size: row unmet in the tables: {text}", file=sys.stderr)
         print("size: refused, nothing written", file=sys.stderr)
         return 1
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(design_text(sizing.devices, sizing.integrator, sizing.cells))
+    outputs.write_text(out, design_text(sizing.devices, sizing.integrator, sizing.cells))
     try:
         load(out)
     except DesignError as error:
         out.unlink()
         print(f"size: the sizing does not load: {error}", file=sys.stderr)
         return 1
-    predict.parent.mkdir(parents=True, exist_ok=True)
-    predict.write_text(json.dumps(predictions(sizing), indent=1) + "\n")
+    outputs.write_json(predict, predictions(sizing), outputs.record(out))
     print(f"size: wrote {out} and {predict}")
     return 0
 

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from biaswright import ROOT, hbt
+from biaswright import ROOT, hbt, outputs
 from biaswright.tables import DEFAULT_DIR, TableError, Table, name_of
 
 GENERATOR = "biaswright.sizing.brownout"
@@ -474,10 +474,9 @@ def main(argv=None) -> int:
         print(line)
 
     # Write the design and the engine's predictions
-    Path(args.out).write_text(design_text(design))
+    outputs.write_text(args.out, design_text(design))
     predict = ROOT / "build" / "predict" / "brownout.json"
-    predict.parent.mkdir(parents=True, exist_ok=True)
-    predict.write_text(json.dumps(predictions(chosen, design), indent=1) + "\n")
+    outputs.write_json(predict, predictions(chosen, design), outputs.record(args.out))
     print(f"size: wrote {args.out} and {predict}")
     return 0
 

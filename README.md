@@ -60,11 +60,11 @@ The specification tables in `signoff/*.limits.toml` are locked copies and are ne
 
 `biaswright/layout/` holds one generator per cell (`dda.py`, `chopper.py`, `cmfb.py` and `integrator.py`), all reading the same sizing file and the same instance tables in `biaswright/cells.py` as the netlist templates. Each transistor is a row of equal unit cells built on the kit's `sg13_lv_nmos` and `sg13_lv_pmos` PCells, each MOS group sits in a guard ring of its type, and the capacitors and resistors come from the kit's `cmim` and `rppd` PCells (`passives.py`). In the DDA the signal pair and the feedback pair are each placed in two rows in common centroid (ABBA over BAAB) with a dummy at each row end, and the mirrors are interdigitated. The integrator places the other three cells whole, with a common-centroid array of the two integrating capacitors and the two resistor strings interleaved in rows, and keeps the arrangement of least area that routes. Every passive array sits in a ptap ring. Ports are Metal3 stubs labelled on `Metal3.pin` and `Metal3.text` in each top cell.
 
-Each generator also writes `build/gds/CELL.nets.json`, which places the clock nets, vss and vdd and lists each guard-ring group with its devices. The rule script (`make rules`, or `python -m biaswright.layout.rules CELL`) checks that every MOS group and passive array sits in a closed ring of its type (ptap for NMOS and passives, ntap for PMOS, gaps of up to 0.27 um) and that every clock wire on Metal1 to Metal4 has supply metal on both sides, close enough that no other wire fits between (0.52 um on Metal1, 0.62 um above), or supply metal above and below. It writes `build/reports/rules_CELL.txt`, exits 1 on a violation and 2 on input it cannot read.
+Each generator also writes `build/gds/CELL.nets.json`, which places the clock nets, vss and vdd and lists each guard-ring group with its devices. The rule script (`make rules`, or `python -m biaswright.layout.rules CELL`) checks that every MOS group and passive array sits in a closed ring of its type (ptap for NMOS and passives, ntap for PMOS, gaps of up to 0.27 um) and that every clock wire on Metal1 to Metal4 has supply metal on both sides, close enough that no other wire fits between (0.52 um on Metal1, 0.62 um above), or supply metal above and below. It writes `build/reports/rules_CELL.txt`, exits 1 on a violation and 2 on input it cannot read or that was made from another design.
 
 `make pex` writes the project's own RC extraction of each cell to `build/pex/CELL.spice`, from the kit's KLayout LVS deck and the kit's layer stack, and the integrator is signed off on it. `doc/extraction.md` describes it and compares it with Magic's extraction.
 
-`biaswright/layout/router.py` joins the terminals on a 0.5 um grid on Metal1 to Metal4. Wires are drawn at the minimum width and vias with a pad on both metals, so wires of different nets on neighbouring grid nodes always keep the spacing rule; a node is taken away from a net that would come too near other metal. A clock net is routed only where the tracks on both sides are free, and those tracks become VSS shield wires. A net that cannot route moves to the front and all nets route again, at most once per net; if that fails, the generator writes nothing and removes an older layout.
+`biaswright/layout/router.py` joins the terminals on a 0.5 um grid on Metal1 to Metal4. Wires are drawn at the minimum width and vias with a pad on both metals, so wires of different nets on neighbouring grid nodes always keep the spacing rule; a node is taken away from a net that would come too near other metal. A clock net is routed only where the tracks on both sides are free, and those tracks become VSS shield wires. A net that cannot route moves to the front and all nets route again, at most once per net; if that fails, `make layouts` writes nothing and removes the layouts of every cell.
 
 ## State of the blocks
 
@@ -116,3 +116,16 @@ On 2 cores the monitor's sign-off is the longest step: its 282 ramp runs and the
 | `doc/` | the guides of both blocks and their generated tables of sizes and figures, sizing notes, the engine check, the gain check, the loop model and the design review table |
 
 GDS files, waveforms, extracted netlists and every other output stay in `build/`, which is not committed.
+
+## Build outputs
+
+Every output of the netlist, layout, rule, extraction and sizing steps names the design file that made it, by its path from the project root and the sha256 of its bytes. It is recorded in a different place for each kind of file:
+
+| Output | Record |
+|---|---|
+| netlists, benches, `build/pex/CELL.spice` | a comment line `* made from designs/integrator.json sha256 ...` after the title |
+| `build/gds/CELL.nets.json`, `build/predict/NAME.json` | the field `made_from` |
+| `build/gds/CELL.gds` | the side file `build/gds/CELL.gds.json`, which holds the GDS's own sha256 as well |
+| `build/reports/rules_CELL.txt` | its second line |
+
+The rule script, the extraction, the area check, the predictions and the clocked gain check refuse an output that was made from another design file or from other contents of the same file, and name both. Each file is written under a temporary name and renamed into place. A step that fails removes its outputs for every cell, so that no file of an earlier design remains beside the new ones. The rule script is the exception, because it keeps the report of the cell that failed. The rule script and the extraction take `--no-design` for layouts that no design made, such as the test cases.

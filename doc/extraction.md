@@ -9,19 +9,21 @@ python -m biaswright.layout.extract integrator
 python -m biaswright.layout.extract compare build/pex/integrator.spice build/extracted/integrator.spice
 ```
 
-The first command reads `build/gds/CELL.gds` and every `build/netlist/*.spice`, and writes `build/pex/CELL.spice`. It never writes under `build/extracted/`, which belongs to `signoff extract`. The second prints the capacitance of each net from both files and appends the table to this document.
+The first command reads `build/gds/CELL.gds` and every `build/netlist/*.spice` made from the same design file, and writes `build/pex/CELL.spice`. It takes more than one cell (`make pex` gives it all four), and when one of them fails, it removes the outputs of all of them. It never writes under `build/extracted/`, which belongs to `signoff extract`. The second prints the capacitance of each net from both files and appends the table to this document.
 
 | option | default | meaning |
 | --- | --- | --- |
 | `--gds` | `build/gds/CELL.gds` | layout to extract |
-| `--schematic` | every `build/netlist/*.spice` | SPICE files that define the cell and its subcells, repeated for more than one |
+| `--schematic` | every `build/netlist/*.spice` made from `--design` | SPICE files that define the cell and its subcells, repeated for more than one |
 | `--no-schematic` | off | name nets from the layout's labels and take the labelled nets as ports in name order |
 | `--out` | `build/pex/CELL.spice` | netlist to write |
 | `--kit` | `ihp-sg13g2` | the only kit this extractor knows |
 | `--itf` | the kit's `sg13g2_typ.itf` | layer stack |
 | `--no-resistance` | off | write capacitance only |
+| `--design` | `designs/integrator.json` | sizing file that the GDS and the netlists must be made from |
+| `--no-design` | off | extract a layout that no design made, such as a test case |
 
-The extractor exits non-zero and writes nothing when an input is missing, when the GDS holds a layer that the kit's layer definitions do not name, when a line of the ITF cannot be read, when the deck fails, or when the layout does not match the schematic.
+The extractor exits non-zero, writes nothing and removes its older output when an input is missing, when the GDS or a netlist was made from another design than `--design` (`designs/integrator.json` by default), when the GDS holds a layer that the kit's layer definitions do not name, when a line of the ITF cannot be read, when the deck fails, or when the layout does not match the schematic.
 
 ## How it works
 
