@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from biaswright import ROOT, cells, kit, pending, spice
+from biaswright import ROOT, cells, kit, outputs, pending, spice
 from biaswright.design import DesignError, load
 
 # Sweep of the front; the design point keeps fs = 1 MHz
@@ -359,6 +359,11 @@ def _compare_main(argv) -> int:
     args = parser.parse_args(argv)
     try:
         model, drawn, miss = compare(Path(args.design), Path(args.gds))
+        # Refuse a layout made from another design
+        try:
+            outputs.check(args.gds, args.design)
+        except outputs.OutputError as error:
+            raise AreaError(str(error)) from None
         rows = pending.read(Path(args.pending))
     except (AreaError, pending.PendingError) as error:
         print(f"area: {error}", file=sys.stderr)

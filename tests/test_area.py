@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from biaswright import ROOT, area, read_json
+from biaswright import ROOT, area, outputs, read_json
 from biaswright.sizing import model
 
 DESIGN = ROOT / "designs" / "integrator.json"
@@ -163,6 +163,8 @@ def outline(path, width: float, height: float, name: str = "integrator"):
     cell = layout.create_cell(name)
     cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, width, height))
     layout.write(str(path))
+    # Record the committed design, as the layout step does
+    outputs.write_side(path, outputs.record(DESIGN))
     return path
 
 

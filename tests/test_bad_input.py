@@ -370,7 +370,7 @@ def test_the_extraction_finds_the_kit_at_the_default(monkeypatch):
 def test_the_extraction_refuses_a_truncated_layout(tmp_path, capsys):
     gds = truncated(outline(tmp_path / "plate.gds", "plate"), tmp_path)
     out = tmp_path / "plate.spice"
-    assert extract.main(["plate", "--gds", str(gds), "--no-schematic", "--out", str(out)]) != 0
+    assert extract.main(["plate", "--gds", str(gds), "--no-schematic", "--no-design", "--out", str(out)]) != 0
     line = one_line(capsys.readouterr())
     assert str(gds) in line and "not a readable layout" in line
     assert not out.exists()
@@ -381,7 +381,7 @@ def test_the_extraction_refuses_a_schematic_that_is_not_text(tmp_path, capsys):
     schematic = tmp_path / "plate_schematic.spice"
     schematic.write_bytes(b"\xff\xfe\x00.subckt plate\x9c\n")
     out = tmp_path / "plate.spice"
-    assert extract.main(["plate", "--gds", str(gds), "--schematic", str(schematic), "--out", str(out)]) != 0
+    assert extract.main(["plate", "--gds", str(gds), "--schematic", str(schematic), "--no-design", "--out", str(out)]) != 0
     line = one_line(capsys.readouterr())
     assert str(schematic) in line and "cannot read the schematic" in line
     assert not out.exists()
@@ -392,7 +392,7 @@ def test_the_comparison_refuses_a_netlist_that_is_not_text(tmp_path, capsys):
     own.write_bytes(b"\xff\xfe\x00C1 a b 1f\n")
     reference = tmp_path / "magic.spice"
     reference.write_text(".subckt cell a b\nC1 a b 1f\n.ends cell\n")
-    assert extract.main(["compare", str(own), str(reference), "--no-report"]) != 0
+    assert extract.main(["compare", str(own), str(reference), "--no-report", "--no-design"]) != 0
     line = one_line(capsys.readouterr())
     assert str(own) in line and "cannot read the netlist" in line
 
@@ -401,7 +401,7 @@ def test_the_rule_script_and_the_area_check_refuse_a_truncated_layout(tmp_path, 
     gds = truncated(ROOT / "build" / "gds" / "chopper.gds", tmp_path)
     report = tmp_path / "rules_chopper.txt"
     status = rules.main(["chopper", "--gds", str(gds), "--nets", str(ROOT / "build" / "gds" / "chopper.nets.json"),
-                         "--report", str(report)])
+                         "--report", str(report), "--no-design"])
     assert status == 2
     assert f"layout {gds} cannot be read" in report.read_text()
     capsys.readouterr()

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from biaswright import ROOT
+from biaswright import ROOT, outputs
 from biaswright.predict import main
 
 TYPICAL = "tt temp=27 vdd=1.2 vicm=0.2"
@@ -29,7 +29,8 @@ def prediction(row, where, value):
 
 def write_predictions(tmp_path, predictions) -> str:
     path = tmp_path / "integrator.json"
-    document = {"generator": "biaswright.sizing", "block": "integrator", "predictions": predictions}
+    document = {"generator": "biaswright.sizing", "block": "integrator", "predictions": predictions,
+                "made_from": outputs.record(ROOT / "designs" / "integrator.json")}
     path.write_text(json.dumps(document))
     return str(path)
 
@@ -158,7 +159,9 @@ def test_header_only_values_fail_for_both_blocks(tmp_path):
     for block, row in (("integrator", "dda_gain"), ("brownout", "cmp_gain")):
         predict = tmp_path / f"{block}.json"
         entry = {"row": row, "figure": "bench.figure", "unit": "dB", "where": "tt", "value": 40.0}
-        predict.write_text(json.dumps({"generator": "biaswright.sizing", "block": block, "predictions": [entry]}))
+        made_from = outputs.record(ROOT / "designs" / f"{block}.json")
+        predict.write_text(json.dumps({"generator": "biaswright.sizing", "block": block, "predictions": [entry],
+                                       "made_from": made_from}))
         command = [sys.executable, "-m", "biaswright.predict", "--block", block,
                    "--predict", str(predict), "--values", str(values)]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biaswright import ROOT, hbt, kit
+from biaswright import ROOT, hbt, kit, outputs
 from biaswright.tables import DEFAULT_DIR, TableError, Table, name_of
 
 GENERATOR = "biaswright.sizing.brownout"
@@ -523,10 +523,9 @@ def main(argv=None) -> int:
         print(line)
 
     # Write the design and the engine's predictions
-    Path(args.out).write_text(design_text(design))
+    outputs.write_text(args.out, design_text(design))
     predict = ROOT / "build" / "predict" / "brownout.json"
-    predict.parent.mkdir(parents=True, exist_ok=True)
-    predict.write_text(json.dumps(predictions(chosen, design, Path(args.tables)), indent=1) + "\n")
+    outputs.write_json(predict, predictions(chosen, design, Path(args.tables)), outputs.record(args.out))
     print(f"size: wrote {args.out} and {predict}")
     return 0
 
