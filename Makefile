@@ -67,7 +67,7 @@ layouts: setup
 	@$(call clock,$(PYTHON) -m biaswright.layout --design $(DESIGN) $(CELLS),layouts)
 
 # Own RC extraction of every cell into build/pex/
-pex: layouts
+pex: netlists layouts
 	@$(call clock,$(PYTHON) -m biaswright.layout.extract --design $(DESIGN) $(CELLS),pex)
 
 # Guard rings and clock shields of every cell, from its net map
