@@ -248,3 +248,11 @@ def test_long_device_is_read_at_its_w_over_l_with_its_own_gate_area():
     assert long.id == pytest.approx(short.id)
     assert long.gm == pytest.approx(short.gm)
     assert long.cgg / short.cgg == pytest.approx(3.2 * 12.8 / (2.5 * 10.0))
+
+
+def test_engine_window_is_the_locked_table():
+    from biaswright.monitor_guide import window_limits
+
+    limits = window_limits()
+    assert limits["asserted_below"] == ("min", brownout.ASSERT_BELOW_V)
+    assert limits["released_above"] == ("max", brownout.RELEASE_ABOVE_V)

@@ -15,7 +15,8 @@ from biaswright.tables import DEFAULT_DIR, TableError, Table, name_of
 
 GENERATOR = "biaswright.sizing.brownout"
 
-# Window of the specification and the plan's targets inside it
+# Window of the specification and the plan's targets inside it; a test holds
+# the window to the locked table
 ASSERT_BELOW_V = 1.067
 RELEASE_ABOVE_V = 1.2
 # The plan's trips, moved by what the corner runs of the schematic show and
