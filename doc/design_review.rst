@@ -51,7 +51,7 @@ The plan of bias-wright was read against the specification tables before any des
      - No monitor bench gave the gain, UGF or noise that the predictions must match within 25%.
      - Blocks the monitor's prediction item.
      - A bench ``bor_cmp`` of the comparator's first stage at the rising trip, with stretch rows for its gain, UGF and noise.
-     - ``bor_cmp`` is built, and ``make predict`` compares it at tt. In the sign-off run of 2026-12-24 at 05:34 UTC it gives 15.1 dB and 477 uVrms, with the supply 5.5 mV below the rising trip at tt rather than at it. The engine models the clamp on ``y`` from the thick-oxide table and the noise currents at ``y`` from the tables, and predicts 14.85 dB and 474 uVrms, but no unity-gain frequency is found. The supply current is held within 14.6%. The prediction item stays open in ``signoff/pending``.
+     - ``bor_cmp`` is built, and ``make predict`` compares it at tt. In the sign-off run of 2026-12-24 at 05:34 UTC it gives 15.1 dB and 477 uVrms, with the supply 5.5 mV below the rising trip at tt rather than at it. The engine models the clamp on ``y`` from the thick-oxide table and the noise currents at ``y`` from the tables, and predicts 14.85 dB and 474 uVrms, but no unity-gain frequency is found. The supply current is held within 14.0%. The prediction item stays open in ``signoff/pending``.
    * - R9
      - CI time. On two cores the plan came to about two hours, and a chopped transient-noise run at a 10 ns step over 10 ms would take hours more.
      - Blocks CI within 60 minutes.

@@ -256,3 +256,16 @@ def test_engine_window_is_the_locked_table():
     limits = window_limits()
     assert limits["asserted_below"] == ("min", brownout.ASSERT_BELOW_V)
     assert limits["released_above"] == ("max", brownout.RELEASE_ABOVE_V)
+
+
+def test_bias_current_is_near_the_simulated_one():
+    # bor_op at tt, 27 C and 1.2 V puts 49.0 mV on RB's 335 kohm, 0.146 uA
+    design = json.loads((ROOT / "designs" / "brownout.json").read_text())
+    assert brownout.bias_current(design, 27, DEFAULT_DIR) == pytest.approx(0.146e-6, rel=0.1)
+
+
+def test_bias_current_without_an_operating_point_fails():
+    design = json.loads((ROOT / "designs" / "brownout.json").read_text())
+    design["monitor"]["beta_unit_ohm"] = 0.1
+    with pytest.raises(brownout.SizingError, match="no operating point"):
+        brownout.bias_current(design, 27, DEFAULT_DIR)

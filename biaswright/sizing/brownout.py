@@ -549,6 +549,31 @@ def device_point(design: dict, key: str, folder: Path, vds: float, vgs: float | 
     return replace(point, cgg=point.cgg / scale ** 2, cdd=point.cdd / scale, flicker_1hz=point.flicker_1hz * scale ** 2)
 
 
+def bias_current(design: dict, temp: int, folder: Path) -> float:
+    """Current of the beta multiplier at tt, where MB1's VGS is MB2's VGS plus the drop on RB."""
+    monitor = design["monitor"]
+    resistance = monitor["beta_segments"] * monitor["beta_unit_ohm"] * resistance_scale("typ", temp, folder)
+    table = Table(Path(folder) / f"{name_of('nmos', 'tt', temp)}.npz")
+
+    def excess(current):
+        drops = []
+        for key, vsb in (("bias_n", 0.0), ("bias_k", current * resistance)):
+            device = design["devices"][key]
+            scale = min(1.0, TABLE_LENGTH_UM / device["l_um"])
+            width = device["w_um"] * scale * device["units"]
+            drops.append(table.vgs_for(device["l_um"] * scale, width, current, 0.3, vsb))
+        return drops[0] - drops[1] - current * resistance
+
+    # Bisect on a log scale between the currents that bracket the root
+    low, high = 6e-8, 2e-6
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise SizingError(f"the beta multiplier has no operating point between {low:g} A and {high:g} A at {temp} C")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
+    return math.sqrt(low * high)
+
+
 def pmos_share(design: dict, key: str) -> float:
     """A PMOS on pg carries this share of the PTAT current, by W/L against the core's."""
     device, core = design["devices"][key], design["devices"]["core_p"]
@@ -568,7 +593,7 @@ def predictions(sizing: Sizing, design: dict, folder: Path) -> dict:
     for temp in TEMPS:
         scale = (273.15 + temp) / 300.15
         core = sizing.core_current * scale
-        beta = 0.146e-6 * scale
+        beta = bias_current(design, temp, folder)
         supply = core * copies + beta * (4 + 0.25) + 1.2 / tap_ohm
         entries.append({"row": "supply_current", "figure": "bor_op.idd_ua", "unit": "uA",
                         "where": f"tt temp={temp} vdd=1.2", "value": 1e6 * supply})

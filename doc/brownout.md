@@ -55,7 +55,7 @@ The core has a zero-current state, so it has a start-up of its own. MSU3 (4 unit
 | Flag | High when |
 |---|---|
 | `zc` | the comparison reads release (Q3 carries more than 2 I_P) |
-| `okc` | the detector npn QK (1 unit on Q1's base, so half the PTAT current) carries more than the bias copy MNK (half a bias branch), which at the bias current of about 0.146 uA that the engine assumes at 27 C needs the core above about 57% of its nominal current |
+| `okc` | the detector npn QK (1 unit on Q1's base, so half the PTAT current) carries more than the bias copy MNK (half a bias branch), which at the bias current of 0.146 uA at 27 C (49.0 mV on RB in `bor_op`) needs the core above about 57% of its nominal current |
 | `bok` | a copy of the bias current (MSB) beats a copy of the core current (MPB), so the bias runs |
 | `sun` | the start-up has let go (`su` low), a few microseconds late |
 
@@ -108,7 +108,7 @@ The planted fault `hbt_ratio_one` (`tests/faults/hbt_ratio_one.patch`) gives Q2 
 
 ### Hand check and predictions
 
-From the tables at tt and 27 C, delta VBE is 91.7 mV across R1 (356.9 kohm, 0.257 uA), and VBE3 is 0.6111 V at 0.1285 uA a unit (2 I_P over 4 units). The sum VBE3 + G delta VBE is 0.6111 + 4.667 x 0.0917 = 1.0391 V. With k = 88/97 this gives a rising trip of 1.1454 V, and with k = 88/95 a falling trip of 1.1218 V. The 2 ms run at tt and 27 C gives 1.1317 V and 1.1054 V, 13.7 mV and 16.4 mV below, which is the comparison's offset named in the engine's targets. The hysteresis is 23.6 mV in the model and 26.3 mV in the run. A swapped edge would put the falling trip 24 mV above the rising one, and a factor of 2 in the PTAT term would move the trip by 0.47 V. `make predict` prints the same comparison (1.2% and 1.5%) with the supply current at tt (within 14.6% at the three temperatures).
+From the tables at tt and 27 C, delta VBE is 91.7 mV across R1 (356.9 kohm, 0.257 uA), and VBE3 is 0.6111 V at 0.1285 uA a unit (2 I_P over 4 units). The sum VBE3 + G delta VBE is 0.6111 + 4.667 x 0.0917 = 1.0391 V. With k = 88/97 this gives a rising trip of 1.1454 V, and with k = 88/95 a falling trip of 1.1218 V. The 2 ms run at tt and 27 C gives 1.1317 V and 1.1054 V, 13.7 mV and 16.4 mV below, which is the comparison's offset named in the engine's targets. The hysteresis is 23.6 mV in the model and 26.3 mV in the run. A swapped edge would put the falling trip 24 mV above the rising one, and a factor of 2 in the PTAT term would move the trip by 0.47 V. `make predict` prints the same comparison (1.2% and 1.5%) with the supply current at tt (within 14.0% at the three temperatures, with the bias current that the engine works from the MOS table, 0.154 uA at 27 C).
 
 `bor_cmp` holds the supply with a servo where `y` sits at 0.5 V. At tt that is 1.1262 V, 5.5 mV below the rising trip of the 2 ms run at 27 C, because `y` is a little lower when `z` turns, so the bench sits near but not at the rising trip that the rows `cmp_gain`, `cmp_ugf` and `cmp_noise` name. A servo on `z` would reach the trip only until the release switches the tap. Tried on 2026-12-24 outside the repository, its operating point did not converge, and it is not built. At tt the bench gives 15.1 dB from the tap to `y` and 477 uVrms of noise from 1 Hz to 10 MHz referred to the supply. Because `y` is clamped by MCL, the small-signal gain is that of the clamp, not of the decision, and no unity-gain frequency is found. The engine reads MCL's gm at 0.5 V from the thick-oxide table and predicts Q3's transconductance through Rs over the conductance of `y`, 14.85 dB against the 15.06 dB of the run. For the noise it adds the drain noise currents at `y` from the tables (MPA, the core's reference MP2 copied twice over, MPN, MNB0 and MNB, MCL) and the thermal noise of Rs and the tap through Q3, refers them to the supply and integrates them from 1 Hz to 10 MHz through the pole of `y` (155 kHz, from the gate and drain capacitances there), while the bench's supply reaches `y` through the stage's couplings without that pole. It predicts 474 uVrms against the 477 uVrms of the run. Most of it is the white noise of the PMOS mirrors between 1 kHz and the pole, about 1 uV/rtHz at the supply, and the flicker noise below 1 kHz adds about 100 uVrms. Because the supply reaches `y` through those couplings, the bench's gain stays above 1 up to 1 GHz, so the unity-gain frequency (830 kHz predicted) is not measured and the prediction item stays open for it. At ss_wcs and ss_bcs the servo does not reach its point (the clamp holds `y` away from 0.5 V), and the bench's figures there (-56.6 dB and -67.8 dB) are not figures of the trip.
 
