@@ -34,7 +34,7 @@ Each of MCL, MND and MND2 has 40 um2 of gate, so the ratio of 8 is drawn in W/L 
 | 0.5/2 units, 1 + 8 + 2, CX 30 um (before) | 11 um2 | +6 mV to +15 mV | -10 mV to -4 mV | 29.3 mV, 28.6 mV |
 | 3.2/12.8 units, 1 + 8 + 2, CX 30 um | 451 um2 | +67 mV to +81 mV | -50 mV to -39 mV | outside the window |
 | one device each, CX 30 um | 122 um2 | +29 mV to +40 mV | -24 mV to -18 mV | 4.9 mV, 12.2 mV |
-| one device each, CX 38 um (built) | 122 um2 | +10 mV to +20 mV | -8 mV to +1 mV | 25.8 mV, 28.6 mV |
+| one device each, CX 38 um (built) | 122 um2 | +10 mV to +20 mV | -8 mV to +1 mV | 25.9 mV, 28.6 mV |
 
 The last three rows also have the level shift, MSU2 and the start-up delay as built. MCL and MND differ in L, so their ratio matches less well than one of equal units. Its error moves only the residue of about I_PL/8 left in MCL when `z` turns, which is under 1% of the comparison's current.
 
