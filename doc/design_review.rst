@@ -56,7 +56,7 @@ The plan of bias-wright was read against the specification tables before any des
      - CI time. On two cores the plan came to about two hours, and a chopped transient-noise run at a 10 ns step over 10 ms would take hours more.
      - Blocks CI within 60 minutes.
      - The chopped run uses trnoise steps of 50 ns or more with a ``minutes`` limit, ``.ci/run`` prints the time of each step, and ramps and sample counts are never shortened.
-     - ``.ci/run`` prints the step times on every run. The ``chopped`` testbench runs 5 ms at a trnoise step of 100 ns with ``minutes = 50``, about 14 minutes on one thread on the own extraction, in parallel with the other runs, and both blocks are signed off at once. On clean clones of 2026-12-24, ``.ci/run`` took 2,463 s on 2 cores (``taskset -c 0,1``, commit 953b260) and 1,243 s on 8 cores (9359e11); the README gives each step.
+     - ``.ci/run`` prints the step times on every run. The ``chopped`` testbench runs 5 ms at a trnoise step of 100 ns with ``minutes = 50``, about 14 minutes on one thread on the own extraction, in parallel with the other runs, and both blocks are signed off at once. On clean clones of commit 96a7ac5 on 2026-12-24, ``.ci/run`` took 2,643 s on 2 cores (``taskset -c 0,1``) and 1,239 s on 8 cores; the README gives each step. This leaves about 16 minutes of the 60 on 2 cores for the monitor's layout, extraction and faults.
 
 Second review
 -------------

@@ -86,22 +86,22 @@ The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-or
 
 ## CI time
 
-`.ci/run` prints the time of each step. These runs were made on clean clones with an empty HOME on 2026-12-24, the 2-core run at commit 953b260 and the 8-core run at 9359e11, which differs from it only in documents and a bench comment.
+`.ci/run` prints the time of each step. These runs were made on clean clones of commit 96a7ac5 with an empty HOME on 2026-12-24. The 2-core run shared the machine with a run of `.ci/run` pinned to the other six cores for its first 20 minutes.
 
 | Step | 8 cores (s) | 2 cores, `taskset -c 0,1` (s) |
 |---|---|---|
-| install | 30 | 25 |
-| tables and HBT tables | 15 | 36 |
-| size and size brownout | 41 | 89 |
-| netlists and layouts | 31 | 24 |
-| test | 36 | 32 |
-| rules, area-check and pex | 30 | 26 |
-| sign-off of the integrator (at the same time as the monitor's) | 1,038 | 1,208 |
-| sign-off of the monitor | 524 | 2,180 |
-| predict and loop | 22 | 50 |
-| total | 1,243 | 2,463 |
+| install | 26 | 25 |
+| tables and HBT tables | 14 | 45 |
+| size and size brownout | 43 | 105 |
+| netlists and layouts | 26 | 26 |
+| test | 72 | 65 |
+| rules, area-check and pex | 33 | 32 |
+| sign-off of the integrator (at the same time as the monitor's) | 997 | 1,394 |
+| sign-off of the monitor | 596 | 2,309 |
+| predict and loop | 28 | 36 |
+| total | 1,239 | 2,643 |
 
-On 2 cores the monitor's sign-off is the longest step: its 282 ramp runs and the 42 of its fault take about 50 CPU-minutes, against about 23 for the whole integrator, whose chopped run holds one core for about 14 minutes. The ramp bench holds the supply for `trise`/20 and ends at `vdd`/20, which cut its runs by 9% against the first hold of `trise`/5 and a run to 0 V. The rise and fall times, the rows and the sample count are those of the specification. A step of 1 us instead of 0.5 us would have halved the 2 ms runs, but 3 of the first 166 runs stopped with a time step too small (`doc/brownout.md`). The 2-core run leaves about 19 minutes of the 60 for the monitor's layout, extraction and faults.
+On 2 cores the monitor's sign-off is the longest step: its 282 ramp runs and the 42 of its fault take about 50 CPU-minutes, against about 23 for the whole integrator, whose chopped run holds one core for about 14 minutes. The ramp bench holds the supply for `trise`/20 and ends at `vdd`/20, which cut its runs by 9% against the first hold of `trise`/5 and a run to 0 V. The rise and fall times, the rows and the sample count are those of the specification. A step of 1 us instead of 0.5 us would have halved the 2 ms runs, but 3 of the first 166 runs stopped with a time step too small (`doc/brownout.md`). The 2-core run leaves about 16 minutes of the 60 for the monitor's layout, extraction and faults.
 
 ## Folders
 
