@@ -1,11 +1,39 @@
 """Devices and nets of each cell"""
 
+import math
+
 # Both the netlist templates and the layout generators read these tables,
 # so that LVS compares the drawing with the same circuit the benches run.
 
 BULK = {"pmos": "vdd", "nmos": "vss", "nmos_hv": "vss"}
 # kit model of each device type
 MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos", "nmos_hv": "sg13_hv_nmos"}
+
+# cap_cmim at typical: area and edge capacitance
+CMIM_AREA_F_UM2 = 1.5e-15
+CMIM_EDGE_F_UM = 40e-18
+
+# rppd at typical: sheet, width and end resistance. The kit widens the
+# drawn width twice by 6 nm, once in the subcircuit and once in the model.
+RPPD_SHEET_OHM = 260.0
+RPPD_WIDTH_UM = 0.5
+RPPD_WIDTH_BIAS_UM = 0.012
+RPPD_END_OHM_UM = 35.0
+
+
+def cmim_side(capacitance: float) -> float:
+    """Side in um of the square cap_cmim that has this capacitance at typical."""
+    a, b, c = CMIM_AREA_F_UM2, 4 * CMIM_EDGE_F_UM, -capacitance
+    side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return round(side, 2)
+
+
+def rppd_length(resistance: float, width: float = RPPD_WIDTH_UM) -> float:
+    """Length in um of a straight rppd with this resistance at typical."""
+    ends = 2 * RPPD_END_OHM_UM / width
+    length = (resistance - ends) / RPPD_SHEET_OHM * (width + RPPD_WIDTH_BIAS_UM)
+    return round(length, 2)
+
 
 DDA_PORTS = ["vdd", "vss", "ip", "in", "fp", "fn", "op", "on", "cmfb", "ibias", "vtop", "chop", "chop_b"]
 

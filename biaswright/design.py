@@ -138,16 +138,13 @@ def _check_integrator(check: _Checker, integrator: dict):
 
 
 def _check_integrator_passives(check: _Checker, integrator: dict):
-    # netlist imports this module, so its sizing of the passives is read here
-    from biaswright.netlist import cmim_side, rppd_length
-
     # Check every cap_cmim side and rppd segment against the kit
     for key in ("c_f", "cload_f", "cc_f", "cs_f"):
-        check.least(f"integrator.{key}", cmim_side(integrator[key]), "cap_cmim", "width", "side ")
-    unit = cmim_side(integrator["c_f"] / integrator["c_units"])
+        check.least(f"integrator.{key}", cells.cmim_side(integrator[key]), "cap_cmim", "width", "side ")
+    unit = cells.cmim_side(integrator["c_f"] / integrator["c_units"])
     check.least("integrator.c_units", unit, "cap_cmim", "width", "side of c_f / c_units ")
-    check.least("integrator.r_ohm", rppd_length(integrator["r_ohm"]), "rppd", "length", "length ")
-    segment = rppd_length(integrator["r_ohm"] / integrator["r_segments"])
+    check.least("integrator.r_ohm", cells.rppd_length(integrator["r_ohm"]), "rppd", "length", "length ")
+    segment = cells.rppd_length(integrator["r_ohm"] / integrator["r_segments"])
     check.least("integrator.r_segments", segment, "rppd", "length", "length of r_ohm / r_segments ")
 
 
@@ -229,9 +226,6 @@ BROWNOUT_VALUES = ("core_current_a", "r_unit_ohm", "tap_unit_ohm", "beta_unit_oh
 
 def load_brownout(path) -> dict:
     """The monitor's sizing file, checked field by field."""
-    # netlist imports this module, so its sizing of the rppd is read here
-    from biaswright.netlist import rppd_length
-
     path = Path(path)
     check = _Checker(path)
     design = read_json(path, DesignError, "sizing")
@@ -269,5 +263,5 @@ def load_brownout(path) -> dict:
     width = monitor["rppd_width_um"]
     check.least("monitor.rppd_width_um", width, "rppd", "width")
     for key in ("r_unit_ohm", "tap_unit_ohm", "beta_unit_ohm"):
-        check.least(f"monitor.{key}", rppd_length(monitor[key], width), "rppd", "length", "length ")
+        check.least(f"monitor.{key}", cells.rppd_length(monitor[key], width), "rppd", "length", "length ")
     return design

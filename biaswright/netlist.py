@@ -1,7 +1,6 @@
 """Netlist and bench writer"""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -31,32 +30,6 @@ BROWNOUT_RENDERS = (
     ("benches/bor_cmp.spice.j2", "bench/bor_cmp.spice"),
 )
 
-# cap_cmim at typical: area and edge capacitance
-CMIM_AREA_F_UM2 = 1.5e-15
-CMIM_EDGE_F_UM = 40e-18
-
-# rppd at typical: sheet, width and end resistance. The kit widens the
-# drawn width twice by 6 nm, once in the subcircuit and once in the model.
-RPPD_SHEET_OHM = 260.0
-RPPD_WIDTH_UM = 0.5
-RPPD_WIDTH_BIAS_UM = 0.012
-RPPD_END_OHM_UM = 35.0
-
-
-def cmim_side(capacitance: float) -> float:
-    """Side in um of the square cap_cmim that has this capacitance at typical."""
-    a, b, c = CMIM_AREA_F_UM2, 4 * CMIM_EDGE_F_UM, -capacitance
-    side = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
-    return round(side, 2)
-
-
-def rppd_length(resistance: float, width: float = RPPD_WIDTH_UM) -> float:
-    """Length in um of a straight rppd with this resistance at typical."""
-    ends = 2 * RPPD_END_OHM_UM / width
-    length = (resistance - ends) / RPPD_SHEET_OHM * (width + RPPD_WIDTH_BIAS_UM)
-    return round(length, 2)
-
-
 def context(design: dict, source: Path) -> dict:
     integrator = design["integrator"]
     try:
@@ -71,18 +44,18 @@ def context(design: dict, source: Path) -> dict:
         "bulk": cells.BULK,
         "models": cells.MODELS,
         "resistor_nets": cells.resistor_nets,
-        "cmfb_sides": {key: cmim_side(integrator[key]) for key in ("cc_f", "cs_f")},
-        "c_unit_side_um": cmim_side(integrator["c_f"] / integrator["c_units"]),
-        "r_segment_um": rppd_length(integrator["r_ohm"] / integrator["r_segments"]),
+        "cmfb_sides": {key: cells.cmim_side(integrator[key]) for key in ("cc_f", "cs_f")},
+        "c_unit_side_um": cells.cmim_side(integrator["c_f"] / integrator["c_units"]),
+        "r_segment_um": cells.rppd_length(integrator["r_ohm"] / integrator["r_segments"]),
         "ibias_a": design["dda"]["ibias_a"],
         "devices": design["dda"]["devices"],
         "integrator": integrator,
-        "c_side_um": cmim_side(integrator["c_f"]),
-        "cload_side_um": cmim_side(integrator["cload_f"]),
-        "cc_side_um": cmim_side(integrator["cc_f"]),
-        "cs_side_um": cmim_side(integrator["cs_f"]),
-        "r_width_um": RPPD_WIDTH_UM,
-        "r_length_um": rppd_length(integrator["r_ohm"]),
+        "c_side_um": cells.cmim_side(integrator["c_f"]),
+        "cload_side_um": cells.cmim_side(integrator["cload_f"]),
+        "cc_side_um": cells.cmim_side(integrator["cc_f"]),
+        "cs_side_um": cells.cmim_side(integrator["cs_f"]),
+        "r_width_um": cells.RPPD_WIDTH_UM,
+        "r_length_um": cells.rppd_length(integrator["r_ohm"]),
         "r_cmfb_ohm": 1.0 / (integrator["cmfb_clock_hz"] * integrator["cs_f"]),
     }
 
@@ -111,7 +84,7 @@ def brownout_context(design: dict, source: Path) -> dict:
     except ValueError:
         pass
     monitor = design["monitor"]
-    lengths = {key: rppd_length(monitor[key], monitor["rppd_width_um"])
+    lengths = {key: cells.rppd_length(monitor[key], monitor["rppd_width_um"])
                for key in ("r_unit_ohm", "tap_unit_ohm", "beta_unit_ohm")}
     return {
         "generator": GENERATOR,

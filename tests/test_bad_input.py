@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from biaswright import ROOT, area, guide, hbt, kit, netlist, tables
+from biaswright import ROOT, area, cells, guide, hbt, kit, netlist, tables
 from biaswright.design import DesignError, load, load_brownout
 from biaswright.layout import chopper, extract, rules
 from biaswright.tables import Table, TableError
@@ -156,8 +156,8 @@ INTEGRATOR_EDGES = {
 @pytest.mark.parametrize("case", sorted(INTEGRATOR_EDGES))
 def test_the_integrator_is_held_to_the_kit_just_past_each_limit(tmp_path, case):
     at_limit, past_limit, field = INTEGRATOR_EDGES[case]
-    assert netlist.cmim_side(2.14e-15) == 1.14 and netlist.cmim_side(2.10e-15) == 1.13
-    assert netlist.rppd_length(500e3 / 1277) == 0.5 and netlist.rppd_length(500e3 / 1278) == 0.49
+    assert cells.cmim_side(2.14e-15) == 1.14 and cells.cmim_side(2.10e-15) == 1.13
+    assert cells.rppd_length(500e3 / 1277) == 0.5 and cells.rppd_length(500e3 / 1278) == 0.49
     load(edited(tmp_path, at_limit))
     with pytest.raises(DesignError, match=field) as caught:
         load(edited(tmp_path, past_limit))

@@ -5,7 +5,7 @@ import copy
 import klayout.db as db
 import pytest
 
-from biaswright import cells, design, netlist
+from biaswright import cells, design
 from biaswright.layout import cell, chopper, cmfb, placement, tech
 from biaswright.layout.router import RoutingError
 
@@ -167,7 +167,7 @@ def test_cmfb_draws_four_cmim_of_the_schematic_sides(sizing):
     generator = cmfb.Generator.first_routed(sizing)
     mim = db.Region(generator.top.begin_shapes_rec(tech.layer(generator.layout, "MIM"))).merged()
     sides = sorted(round(polygon.bbox().width() * tech.DBU, 3) for polygon in mim.each())
-    expected = sorted(netlist.cmim_side(sizing["integrator"][key]) for key, _, _ in cells.CMFB_CAPS.values())
+    expected = sorted(cells.cmim_side(sizing["integrator"][key]) for key, _, _ in cells.CMFB_CAPS.values())
     assert sides == expected
 
 

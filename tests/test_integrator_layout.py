@@ -7,7 +7,7 @@ import types
 import klayout.db as db
 import pytest
 
-from biaswright import cells, design, netlist
+from biaswright import cells, design
 from biaswright.layout import integrator, passives, tech
 from biaswright.layout.router import RoutingError
 
@@ -130,7 +130,7 @@ def test_resistor_rows_link_each_string_in_order(point, rows, pitch):
 def test_odd_rows_end_next_to_the_row_above():
     generator = integrator.Generator(POINTS["small"])
     block = generator.resistors(8, 1.0)
-    segment = passives.rppd(generator.layout, netlist.RPPD_WIDTH_UM, generator.segment_length, 1.0)
+    segment = passives.rppd(generator.layout, cells.RPPD_WIDTH_UM, generator.segment_length, 1.0)
     ends = {}
     for net, shapes in block.pins:
         ends.setdefault(net, []).append(shapes[0][1].center())
@@ -142,8 +142,8 @@ def test_odd_rows_end_next_to_the_row_above():
 
 def test_resistor_segment_matches_the_netlist():
     generator = integrator.Generator(SIZING)
-    assert generator.segment_length == netlist.rppd_length(SIZING["integrator"]["r_ohm"] / SIZING["integrator"]["r_segments"])
-    assert generator.unit_side == netlist.cmim_side(SIZING["integrator"]["c_f"] / SIZING["integrator"]["c_units"])
+    assert generator.segment_length == cells.rppd_length(SIZING["integrator"]["r_ohm"] / SIZING["integrator"]["r_segments"])
+    assert generator.unit_side == cells.cmim_side(SIZING["integrator"]["c_f"] / SIZING["integrator"]["c_units"])
 
 
 # Floorplan

@@ -6,7 +6,8 @@ import pytest
 
 from biaswright import ROOT, cells
 from biaswright.design import load
-from biaswright.netlist import cmim_side, main, render, rppd_length
+from biaswright.cells import cmim_side, rppd_length
+from biaswright.netlist import main, render
 
 DESIGN = ROOT / "designs" / "integrator.json"
 

@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from biaswright import cells, netlist
+from biaswright import cells
 from biaswright.layout import devices, passives, placement, tech
 from biaswright.layout.cell import PITCH, CellGenerator, SizingError, run, snap
 
@@ -67,7 +67,7 @@ class Generator(CellGenerator):
             value = integrator.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise SizingError(f"integrator.{key} is {value!r}")
-            self.sides[name] = netlist.cmim_side(value)
+            self.sides[name] = cells.cmim_side(value)
         self.caps: dict[str, tuple[db.DBox, db.DBox, db.DBox]] = {}
         self.cap_outlines: dict[str, db.DBox] = {}
         self.cap_rings: list[list] = []

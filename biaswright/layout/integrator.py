@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from biaswright import cells, netlist
+from biaswright import cells
 from biaswright.layout import devices, passives, placement, rules, tech
 from biaswright.layout.cell import drop_unused_cells, run
 from biaswright.layout.router import Router, RoutingError
@@ -208,8 +208,8 @@ class Generator:
             raise LayoutError("integrator.r_segments and integrator.c_units must be whole numbers")
         self.segments = int(self.segments)
         self.units = int(self.units)
-        self.unit_side = netlist.cmim_side(integrator["c_f"] / self.units)
-        self.segment_length = netlist.rppd_length(integrator["r_ohm"] / self.segments)
+        self.unit_side = cells.cmim_side(integrator["c_f"] / self.units)
+        self.segment_length = cells.rppd_length(integrator["r_ohm"] / self.segments)
         self.sources = sources if sources is not None else {}
         self.gap = gap
 
@@ -318,7 +318,7 @@ class Generator:
         Each string runs along a row and back along the next, so that a row
         of an odd number of segments ends next to the start of the row above.
         """
-        segment = passives.rppd(self.layout, netlist.RPPD_WIDTH_UM, self.segment_length, pitch)
+        segment = passives.rppd(self.layout, cells.RPPD_WIDTH_UM, self.segment_length, pitch)
         pattern = placement.interleave_rows("RP", "RN", self.segments, rows)
         cell = self.layout.create_cell(f"resistors_{rows}_{round(pitch * 1000)}n")
         result = Passive(cell, (rows, pitch))
