@@ -87,6 +87,14 @@ def write_text(path, text: str) -> Path:
     return Path(path)
 
 
+def write_checked(path, text: str, check) -> Path:
+    """Write text under a temporary name, and rename it into place only once check accepts that file."""
+    with replacing(path) as partial:
+        partial.write_text(text)
+        check(partial)
+    return Path(path)
+
+
 def with_record(text: str, made_from: dict | None) -> str:
     """SPICE text with the record line after its leading comment lines, which hold the title."""
     if made_from is None:

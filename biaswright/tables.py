@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from biaswright import ROOT, cells, kit, spice
+from biaswright import ROOT, cells, hbt, kit, spice
 
 GENERATOR = "biaswright.tables"
 
@@ -371,8 +371,6 @@ def load_all(folder: Path = DEFAULT_DIR) -> dict:
 
 def faults(folder: Path = DEFAULT_DIR) -> list[str]:
     """One line for each MOS, HBT or rppd table of the folder that is missing or cannot be used."""
-    from biaswright import hbt
-
     found = []
     readers = [(Table, Path(folder) / f"{name_of(*job)}.npz", TableError) for job in jobs()]
     for corner in hbt.CORNERS:

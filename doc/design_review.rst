@@ -106,7 +106,7 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - With Q3's collector into a PMOS diode, the collector junction is forward-biased at ss_bcs and 125 C and moves the trip.
      - Met on the schematic.
      - Q3's collector is held below the supply by the common-gate PMOS input MCG of the comparator.
-     - ``make size`` prints Q3's collector-base voltage at the highest rising trip, and ``ramp`` prints it at the release point (row ``q3_collector_base``). ``make size`` gives -0.157 V at ss, and in the sign-off run of 2026-12-24 at 05:34 UTC Q3's collector sits at most 0.119 V below its base over every corner (``doc/brownout.md``). The plan's PMOS diode is not used, because it leaves MPA no headroom at 1.067 V and -20 C. The collector sits 0.123 V to 0.226 V below the supply at the rising trip, so the plan's range of 0.15 V to 0.25 V is missed at the cold corners (``doc/brownout.md``).
+     - ``make size`` prints Q3's collector-base voltage at the highest rising trip, and ``ramp`` prints it at the release point (row ``q3_collector_base``). ``make size`` gives -0.153 V at ss, and in the sign-off run of 2026-12-24 at 05:34 UTC Q3's collector sits at most 0.119 V below its base over every corner (``doc/brownout.md``). The plan's PMOS diode is not used, because it leaves MPA no headroom at 1.067 V and -20 C. The collector sits 0.123 V to 0.226 V below the supply at the rising trip, so the plan's range of 0.15 V to 0.25 V is missed at the cold corners (``doc/brownout.md``).
    * - M4
      - Runs of the 2 ms ramp stop with a time step too small, most at the trips, some in start-up, and which runs stop moves with any change of solver setting. The stops had hidden a start-up release.
      - Met on the schematic.

@@ -162,6 +162,22 @@ def test_the_predictions_record_the_design_written_with_them(tmp_path, monkeypat
     assert json.loads(predictions.read_text())["made_from"] == outputs.record(out)
 
 
+def test_a_sizing_that_does_not_load_leaves_the_committed_file(tmp_path, monkeypatch, capsys):
+    committed = json.loads(DESIGN.read_text())
+    committed["dda"]["devices"]["bias_diode"]["l_um"] = 0.05
+    sizing = type("Sizing", (), {
+        "limits": None, "devices": committed["dda"]["devices"], "integrator": committed["integrator"],
+        "cells": {name: committed[name]["devices"] for name in ("chopper", "cmfb")},
+    })()
+    monkeypatch.setattr(sizer.dda, "row_failures", lambda *_: [])
+    out, predictions = tmp_path / "integrator.json", tmp_path / "predict" / "integrator.json"
+    out.write_text("older sizing\n")
+    assert sizer.write(sizing, out, predictions) == 1
+    assert "dda.devices.bias_diode.l_um" in capsys.readouterr().err
+    assert out.read_text() == "older sizing\n"
+    assert sorted(item.name for item in tmp_path.iterdir()) == ["integrator.json"]
+
+
 # Readers that refuse an output of another design
 
 def test_the_rule_script_passes_a_fresh_layout_and_refuses_one_of_another_design(drawn, tmp_path, capsys):

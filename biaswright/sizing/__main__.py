@@ -100,12 +100,11 @@ def write(sizing: dda.Sizing, out: Path, predict: Path) -> int:
             print(f"size: row unmet in the tables: {text}", file=sys.stderr)
         print("size: refused, nothing written", file=sys.stderr)
         return 1
-    outputs.write_text(out, design_text(sizing.devices, sizing.integrator, sizing.cells))
+    # Load the new file before it replaces the committed one
     try:
-        load(out)
+        outputs.write_checked(out, design_text(sizing.devices, sizing.integrator, sizing.cells), load)
     except DesignError as error:
-        out.unlink()
-        print(f"size: the sizing does not load: {error}", file=sys.stderr)
+        print(f"size: the sizing does not load, nothing written: {error}", file=sys.stderr)
         return 1
     outputs.write_json(predict, predictions(sizing), outputs.record(out))
     print(f"size: wrote {out} and {predict}")

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from biaswright import ROOT, hbt, kit, outputs
+from biaswright.design import DesignError, load_brownout
 from biaswright.tables import DEFAULT_DIR, TableError, Table, name_of
 
 GENERATOR = "biaswright.sizing.brownout"
@@ -307,12 +308,34 @@ def vth_mismatch(kind: str) -> float:
     return float(match.group(1))
 
 
+def table_point(kind: str, width: float, length: float, units: int, corner: str, temp: float, folder: Path,
+                vds: float, vgs: float | None = None, current: float | None = None, vsb: float = 0.0):
+    """A device from the MOS tables, at a gate voltage or a drain current.
+
+    The tables stop at L = 10 um, so a longer device is read at the same W/L.
+    Its capacitances and flicker noise are then scaled back to its own gate area.
+    """
+    scale = min(1.0, TABLE_LENGTH_UM / length)
+    table = Table(Path(folder) / f"{name_of(kind, corner, round(temp))}.npz")
+    short, wide = length * scale, width * scale * units
+    if current is None:
+        point = table.at(short, vgs, vds, vsb, wide)
+    else:
+        point = table.bias(short, wide, current, vds, vsb)
+    return replace(point, cgg=point.cgg / scale ** 2, cdd=point.cdd / scale, flicker_1hz=point.flicker_1hz * scale ** 2)
+
+
+def core_current_of(design: dict, temp: float, folder: Path) -> float:
+    """PTAT current of a written design at tt, from the npn13G2 and rppd tables."""
+    monitor = design["monitor"]
+    r1_ohm = monitor["r_unit_ohm"] * monitor["r1_segments"]
+    return core_current(r1_ohm, (monitor["q1_units"], monitor["q2_units"]), "typ", "typ", temp, folder)
+
+
 def current_error(key: str, unit_current: float, temp: float, folder: Path) -> float:
     """One-sigma relative current error of a sizing key's device, from its threshold mismatch."""
     kind, width, length, fingers, units = DEVICES[key]
-    scale = min(1.0, TABLE_LENGTH_UM / length)
-    table = Table(Path(folder) / f"{name_of(kind, 'tt', round(temp))}.npz")
-    gm_id = table.bias(length * scale, width * scale, unit_current, 0.3).gm_id
+    gm_id = table_point(kind, width, length, 1, "tt", temp, folder, 0.3, current=unit_current).gm_id
     return gm_id * vth_mismatch(kind) / math.sqrt(width * length * units)
 
 
@@ -487,15 +510,14 @@ def q3_collector_base(folder: Path, design: dict, trips: list) -> str:
     high = worst(trips, "rising_v", True)
     hot = round(high.temp)
     line = []
+    core = core_current_of(design, hot, folder)
+    level = design["devices"]["level"]
+    preamp = design["devices"]["preamp"]
     for corner in ("ss", "tt", "ff"):
-        table = Table(Path(folder) / f"{name_of('pmos', corner, hot)}.npz")
-        level = design["devices"]["level"]
-        preamp = design["devices"]["preamp"]
-        core = CORE_CURRENT_A * (1 + 0.004 * (hot - 27))
-        # The tables stop at L = 10 um, so the level shift is read at the same W/L
-        scale = min(1.0, 10.0 / level["l_um"])
-        drop = (table.vgs_for(level["l_um"] * scale, level["w_um"] * scale, core / LEVEL_SHARE, 0.5)
-                - table.vgs_for(preamp["l_um"], preamp["w_um"], SINK_B * core, 0.3))
+        drop = (table_point("pmos", level["w_um"], level["l_um"], level["units"], corner, hot, folder, 0.5,
+                            current=core / LEVEL_SHARE).vgs
+                - table_point("pmos", preamp["w_um"], preamp["l_um"], preamp["units"], corner, hot, folder, 0.3,
+                              current=SINK_B * core).vgs)
         switched, kept, bottom = (design["monitor"][key] for key in
                                   ("tap_switched_segments", "tap_kept_segments", "tap_bottom_segments"))
         tap = high.rising_v * bottom / (switched + kept + bottom)
@@ -523,8 +545,12 @@ def main(argv=None) -> int:
     for line in lines:
         print(line)
 
-    # Write the design and the engine's predictions
-    outputs.write_text(args.out, design_text(design))
+    # Load the new design before it replaces the committed one, then write the predictions
+    try:
+        outputs.write_checked(args.out, design_text(design), load_brownout)
+    except DesignError as error:
+        print(f"size: the sizing does not load, nothing written: {error}", file=sys.stderr)
+        return 1
     predict = ROOT / "build" / "predict" / "brownout.json"
     outputs.write_json(predict, predictions(chosen, design, Path(args.tables)), outputs.record(args.out))
     print(f"size: wrote {args.out} and {predict}")
@@ -533,35 +559,23 @@ def main(argv=None) -> int:
 
 def device_point(design: dict, key: str, folder: Path, vds: float, vgs: float | None = None,
                  current: float | None = None):
-    """A design device at tt and 27 C, at a gate voltage or a drain current.
-
-    A device longer than the tables is read at the same W/L. Its capacitances
-    and flicker noise are then scaled back to its own gate area.
-    """
+    """A design device at tt and 27 C, at a gate voltage or a drain current."""
     device = design["devices"][key]
-    scale = min(1.0, TABLE_LENGTH_UM / device["l_um"])
-    table = Table(Path(folder) / f"{name_of(device['type'], 'tt', 27)}.npz")
-    length, width = device["l_um"] * scale, device["w_um"] * scale * device["units"]
-    if current is None:
-        point = table.at(length, vgs, vds, 0.0, width)
-    else:
-        point = table.bias(length, width, current, vds)
-    return replace(point, cgg=point.cgg / scale ** 2, cdd=point.cdd / scale, flicker_1hz=point.flicker_1hz * scale ** 2)
+    return table_point(device["type"], device["w_um"], device["l_um"], device["units"], "tt", 27, folder, vds,
+                       vgs=vgs, current=current)
 
 
 def bias_current(design: dict, temp: int, folder: Path) -> float:
     """Current of the beta multiplier at tt, where MB1's VGS is MB2's VGS plus the drop on RB."""
     monitor = design["monitor"]
     resistance = monitor["beta_segments"] * monitor["beta_unit_ohm"] * resistance_scale("typ", temp, folder)
-    table = Table(Path(folder) / f"{name_of('nmos', 'tt', temp)}.npz")
 
     def excess(current):
         drops = []
         for key, vsb in (("bias_n", 0.0), ("bias_k", current * resistance)):
             device = design["devices"][key]
-            scale = min(1.0, TABLE_LENGTH_UM / device["l_um"])
-            width = device["w_um"] * scale * device["units"]
-            drops.append(table.vgs_for(device["l_um"] * scale, width, current, 0.3, vsb))
+            drops.append(table_point(device["type"], device["w_um"], device["l_um"], device["units"], "tt", temp,
+                                     folder, 0.3, current=current, vsb=vsb).vgs)
         return drops[0] - drops[1] - current * resistance
 
     # Bisect on a log scale between the currents that bracket the root
@@ -591,8 +605,7 @@ def predictions(sizing: Sizing, design: dict, folder: Path) -> dict:
     copies = (1 + CORE_RATIO + MIRROR_M + SINK_B + 2 * detector + 1 / LEVEL_SHARE
               + sum(pmos_share(design, key) for key in ("decision_load", "decision_sense_load", "bias_p")))
     for temp in TEMPS:
-        scale = (273.15 + temp) / 300.15
-        core = sizing.core_current * scale
+        core = core_current_of(design, temp, folder)
         beta = bias_current(design, temp, folder)
         supply = core * copies + beta * (4 + 0.25) + 1.2 / tap_ohm
         entries.append({"row": "supply_current", "figure": "bor_op.idd_ua", "unit": "uA",
