@@ -16,10 +16,14 @@ GENERATOR = "biaswright.monitor_guide"
 # Binding rows of the window, whose limits come from the locked table
 WINDOW_ROWS = ("asserted_below", "released_above", "asserted_below_mc", "released_above_mc")
 LIMITS = ROOT / "signoff" / "brownout.limits.toml"
+# Binding row of the supply's return after an interruption, whose limit the
+# project's configuration sets
+RETURN_ROWS = ("asserted_below_return",)
+CONFIG = ROOT / "signoff" / "brownout.toml"
 TRIP_ROWS = ("rising_trip", "falling_trip", "hysteresis", "core_current_at_release", "q3_collector_base")
-# A point is a corner, then the temperature and the ramp or supply where the
-# row has them (bor_cmp runs at each corner's own conditions), then a sample
-WHERE = re.compile(r"(?P<corner>\S+)(?: temp=(?P<temp>-?[\d.]+))?(?: (?:trise|vdd)=(?P<point>[\d.e+-]+))?"
+# A point is a corner, then the temperature and the ramp, supply or off time
+# where the row has them (bor_cmp runs at each corner's own conditions), then a sample
+WHERE = re.compile(r"(?P<corner>\S+)(?: temp=(?P<temp>-?[\d.]+))?(?: (?:trise|vdd|toff)=(?P<point>[\d.e+-]+))?"
                    r"(?: sample (?P<sample>\d+))?$")
 
 
@@ -130,8 +134,8 @@ def margin(value: float, side: str, limit: float) -> float:
     return value - limit if side == "min" else limit - value
 
 
-def window_limits(path=LIMITS) -> dict:
-    """Each window row's side (min or max) and limit, from a limits file."""
+def window_limits(path=LIMITS, names=WINDOW_ROWS) -> dict:
+    """Each named row's side (min or max) and limit, from a limits or configuration file."""
     path = Path(path)
     try:
         rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
@@ -140,7 +144,7 @@ def window_limits(path=LIMITS) -> dict:
     except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise FiguresError(f"{path}: not a limits file ({error})") from None
     found = {}
-    for name in WINDOW_ROWS:
+    for name in names:
         sides = [side for side in ("min", "max") if side in rows.get(name, {})]
         if len(sides) != 1:
             raise FiguresError(f"{path}: row {name} must have one limit, min or max")
@@ -205,8 +209,8 @@ def figures(values_path, run: str, limits: dict) -> str:
         "",
         "# Brown-out monitor figures",
         "",
-        "Each binding row with its worst point over every corner, temperature and ramp (and, for the `_mc` rows, "
-        "the 40 samples at tt). The margin is the distance inside the limit.",
+        "Each binding row with its worst point over every corner, temperature and ramp or off time (and, for the "
+        "`_mc` rows, the 40 samples at tt). The margin is the distance inside the limit.",
         "",
         *window_table(rows, limits),
         "",
@@ -232,6 +236,7 @@ def main(argv=None) -> int:
     parser.add_argument("--run", default="the last sign-off run", help="the run that the values came from")
     parser.add_argument("--figures", default=str(ROOT / "doc" / "brownout_figures.md"))
     parser.add_argument("--limits", default=str(LIMITS), help="the limits of the window rows")
+    parser.add_argument("--config", default=str(CONFIG), help="the configuration that sets the return row's limit")
     parser.add_argument("--margins", action="store_true", help="only print the window margins of --values")
     args = parser.parse_args(argv)
 
@@ -241,7 +246,8 @@ def main(argv=None) -> int:
             print("monitor_guide: --margins needs --values", file=sys.stderr)
             return 1
         try:
-            print("\n".join(window_table(read_values(args.values), window_limits(args.limits))))
+            limits = window_limits(args.limits) | window_limits(args.config, RETURN_ROWS)
+            print("\n".join(window_table(read_values(args.values), limits)))
         except FiguresError as error:
             print(f"monitor_guide: {error}", file=sys.stderr)
             return 1
@@ -252,7 +258,8 @@ def main(argv=None) -> int:
         write(Path(args.out), sizes(args.design))
         print(f"monitor_guide: wrote {args.out}")
         if args.values:
-            write(Path(args.figures), figures(args.values, args.run, window_limits(args.limits)))
+            limits = window_limits(args.limits) | window_limits(args.config, RETURN_ROWS)
+            write(Path(args.figures), figures(args.values, args.run, limits))
             print(f"monitor_guide: wrote {args.figures} from {args.values}")
     except (DesignError, FiguresError) as error:
         print(f"monitor_guide: {error}", file=sys.stderr)

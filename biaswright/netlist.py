@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from biaswright import ROOT, cells, outputs
+from biaswright import ROOT, cells, kit, outputs
 from biaswright.design import DesignError, load, load_brownout
 from biaswright.spice import environment
 
@@ -28,6 +28,7 @@ BROWNOUT_RENDERS = (
     ("benches/ramp.spice.j2", "bench/ramp.spice"),
     ("benches/bor_op.spice.j2", "bench/bor_op.spice"),
     ("benches/bor_cmp.spice.j2", "bench/bor_cmp.spice"),
+    ("benches/ramp_return.spice.j2", "bench/ramp_return.spice"),
 )
 
 def context(design: dict, source: Path) -> dict:
@@ -96,6 +97,7 @@ def brownout_context(design: dict, source: Path) -> dict:
         "devices": design["devices"],
         "monitor": monitor,
         "lengths": lengths,
+        "stdcells": kit.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"),
     }
 
 
@@ -125,7 +127,7 @@ def main(argv=None) -> int:
     try:
         rendered = texts(args.design) | brownout_texts(args.brownout)
         written = write(rendered, args.out)
-    except (DesignError, jinja2.TemplateError, outputs.OutputError, OSError) as error:
+    except (DesignError, kit.KitError, jinja2.TemplateError, outputs.OutputError, OSError) as error:
         outputs.remove(targets)
         print(f"netlist: {error}", file=sys.stderr)
         return 1

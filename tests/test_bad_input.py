@@ -337,6 +337,17 @@ def test_a_layout_stops_on_a_missing_kit(tmp_path, monkeypatch, capsys, with_kit
     assert not out.exists()
 
 
+def test_netlists_stop_on_a_kit_without_its_standard_cells(tmp_path, monkeypatch, capsys):
+    root = tmp_path / "pdk"
+    fake_kit(root, kit.kit_path(*kit.TECH_JSON).read_text())
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    out = tmp_path / "build"
+    assert netlist.main(["--out", str(out)]) != 0
+    line = one_line(capsys.readouterr())
+    assert "sg13g2_stdcell.spice: missing from the kit" in line
+    assert not list(out.rglob("*.spice"))
+
+
 # PDK_ROOT unset
 
 def test_an_unset_pdk_root_uses_the_default_that_the_readme_names(tmp_path, monkeypatch):

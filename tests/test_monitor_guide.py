@@ -77,6 +77,19 @@ def test_missing_values_file_fails(tmp_path):
     assert not (tmp_path / "figures.md").exists()
 
 
+def test_figures_give_the_return_row_with_its_off_time():
+    limits = monitor_guide.window_limits() | monitor_guide.window_limits(monitor_guide.CONFIG, monitor_guide.RETURN_ROWS)
+    text = monitor_guide.figures(CASES / "values.csv", "the case run", limits)
+    assert "| `asserted_below_return` | at least 1.067 V | 1.1141 V | fs_bcs temp=27 toff=1e-05 | +47.1 mV |" in text
+
+
+def test_off_time_is_read_as_the_point():
+    rows = monitor_guide.read_values(CASES / "values.csv")
+    back = [row for row in rows if row["row"] == "asserted_below_return"]
+    assert [row["point"] for row in back] == [5e-06, 1e-05]
+    assert [row["temp"] for row in back] == [27, 27]
+
+
 def test_point_with_only_a_corner_reads():
     rows = monitor_guide.read_values(CASES / "values.csv")
     gain = [row for row in rows if row["row"] == "cmp_gain"]
@@ -86,7 +99,7 @@ def test_point_with_only_a_corner_reads():
 def test_margins_print_each_row(capsys):
     assert monitor_guide.main(["--values", str(CASES / "values.csv"), "--margins"]) == 0
     printed = capsys.readouterr().out
-    assert all(f"`{name}`" in printed for name in monitor_guide.WINDOW_ROWS)
+    assert all(f"`{name}`" in printed for name in monitor_guide.WINDOW_ROWS + monitor_guide.RETURN_ROWS)
 
 
 def test_margins_without_values_fail(capsys):
@@ -102,6 +115,17 @@ def test_margins_of_a_garbled_file_fail(capsys):
 def test_window_limits_come_from_the_locked_table():
     assert monitor_guide.window_limits() == {"asserted_below": ("min", 1.067), "released_above": ("max", 1.2),
                                              "asserted_below_mc": ("min", 1.067), "released_above_mc": ("max", 1.2)}
+
+
+def test_return_limit_comes_from_the_configuration():
+    assert monitor_guide.window_limits(monitor_guide.CONFIG, monitor_guide.RETURN_ROWS) == \
+        {"asserted_below_return": ("min", 1.067)}
+
+
+def test_a_configuration_without_the_return_row_fails(capsys):
+    assert monitor_guide.main(["--values", str(CASES / "values.csv"), "--margins", "--config",
+                               str(monitor_guide.LIMITS)]) == 1
+    assert "row asserted_below_return must have one limit" in capsys.readouterr().err
 
 
 def test_a_limits_file_without_a_window_row_fails(tmp_path):

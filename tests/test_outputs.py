@@ -2,6 +2,7 @@
 
 import json
 import shutil
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -59,8 +60,9 @@ def test_a_design_inside_the_project_is_named_from_its_root(tmp_path, monkeypatc
 
 def test_every_netlist_and_bench_records_its_design(tmp_path):
     written = netlist.render(DESIGN, tmp_path) + netlist.render_brownout(BROWNOUT, tmp_path)
+    monitor = {Path(target).stem for _, target in netlist.BROWNOUT_RENDERS}
     for path in written:
-        design = BROWNOUT if path.stem in ("brownout", "ramp", "bor_op", "bor_cmp") else DESIGN
+        design = BROWNOUT if path.stem in monitor else DESIGN
         found = outputs.check(path, design)
         print(f"{path.name}: {found['design']} {found['sha256'][:12]}")
         assert found["design"] == outputs.design_name(design)
