@@ -9,7 +9,7 @@ Vdd vdd 0 pwl(0 0 200u {vdd})
 Vss vss 0 0
 Xdut vdd vss por_n brownout
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=1
 .tran 1u 400u 0 0.5u uic
 
 .control

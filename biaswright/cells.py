@@ -231,17 +231,36 @@ BROWNOUT = {
     "MSI1": ("logic_n", "sun", "su", "vss"),
     "MSI2": ("delay_p", "sun", "su", "vdd"),
 
+    # re-arm the delay below the lockout: lo follows rst while the supply is
+    # too low for the thick-oxide MLO2, whatever charge CSU kept. MLO1 is fed
+    # from rst, so it draws nothing once reset is released. MSI3 is weak, so
+    # that the charge MLO1's channel puts on lo when rst falls cannot empty CSU.
+    "MSI3": ("rearm", "sun", "lo", "vss"),
+    "MLO1": ("lockout_pull", "lo", "vss", "rst"),
+    "MLO2": ("lockout_sense", "lo", "vdd", "vss"),
+
+    # square up the delay, which rises slowly on CSU
+    "MSD1": ("logic_n", "sunb", "sun", "vss"),
+    "MSD2": ("logic_p", "sunb", "sun", "vdd"),
+    "MSD3": ("logic_n", "sund", "sunb", "vss"),
+    "MSD4": ("logic_p", "sund", "sunb", "vdd"),
+
+    # hold x at the supply until the delay has run. CX then starts above its
+    # operating point, where the comparison reads reset, and never below it,
+    # where a cut-off MCG reads release.
+    "MXP": ("precharge", "x", "sund", "vdd"),
+
     # release gate and output; the thick-oxide lockout in the pull-down
     # cannot conduct below about half a volt, where the weak pull-up holds rst
     "MR1": ("logic_n", "rst", "zc", "r1n"),
     "MR2": ("logic_n", "r1n", "okc", "r2n"),
     "MR3": ("logic_n", "r2n", "bok", "r3n"),
-    "MR7": ("logic_n", "r3n", "sun", "r4n"),
+    "MR7": ("logic_n", "r3n", "sund", "r4n"),
     "MLK": ("lockout", "r4n", "vdd", "vss"),
     "MR4": ("logic_p", "rst", "zc", "vdd"),
     "MR5": ("logic_p", "rst", "okc", "vdd"),
     "MR6": ("logic_p", "rst", "bok", "vdd"),
-    "MR8": ("logic_p", "rst", "sun", "vdd"),
+    "MR8": ("logic_p", "rst", "sund", "vdd"),
     "MRW": ("hold_p", "rst", "vss", "vdd"),
     "MO1": ("out_n", "por_n", "rst", "vss"),
     "MO2": ("out_p", "por_n", "rst", "vdd"),

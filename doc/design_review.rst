@@ -132,3 +132,8 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - Open.
      - A tap of about three times the resistance, fewer copies of the core current, and the unit count of M6.
      - The tap is 3.6 Mohm and the detector and level shift carry half the PTAT current each. In the sign-off run of 2026-12-24 at 05:34 UTC the supply current at 1.2 V is 3.38 uA to 6.65 uA (4.23 uA at tt and 27 C), so the 5 uA stretch row is still missed at 6 of 21 points, all at 125 C, and the 3 uA goal everywhere.
+   * - M9
+     - After a short supply interruption, reset was released at 0.79 V to 0.96 V.
+     - Met on the schematic.
+     - The detector ``lo`` arms the delay again, and MXP holds ``x`` at the supply until it ends.
+     - ``ramp_return``, row ``asserted_below_return``.

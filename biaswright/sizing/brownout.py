@@ -131,6 +131,13 @@ DEVICES = {
     "lockout": ("nmos_hv", 1.0, 0.5, 1, 1),
     "hold_p": ("pmos", 0.15, 40.0, 1, 1),
     "delay_p": ("pmos", 0.15, 20.0, 1, 1),
+    # Supply-low detector: lo reads high below 0.41 V to 0.89 V over the
+    # corners. A shorter thick-oxide device leaks past the pull-up at fs and
+    # 125 C, and a longer one lets go too near the falling trip at sf and -20 C.
+    "lockout_pull": ("pmos", 0.15, 20.0, 1, 1),
+    "lockout_sense": ("nmos_hv", 0.3, 6.0, 1, 1),
+    "rearm": ("nmos", 0.15, 1.0, 1, 1),
+    "precharge": ("pmos", 0.15, 0.5, 1, 1),
 }
 
 # cap_cmim sides in um: the ramp-rate compensation at x (a gate capacitor

@@ -1,6 +1,6 @@
 # Brown-out monitor
 
-`brownout` holds `por_n` low while the 1.2 V rail is too low for the front end and releases it once the rail is up. It must assert reset at every supply below 1.067 V and release it at every supply of 1.2 V or more, on a 2 ms and a 50 us ramp, at the seven corners of `signoff/brownout.limits.toml`, at -20 C, 27 C and 125 C, and in each of 40 mismatch samples. The engine sizes it into `designs/brownout.json` (`make size`), and `build/netlist/brownout.spice` is written from that file and the instance tables in `biaswright/cells.py`. The sizes are listed in `doc/brownout_sizes.md` and the figures of the last sign-off run in `doc/brownout_figures.md`, both generated. The monitor meets its four binding rows on the schematic. It has no layout yet, so the rows stay open in `signoff/pending` under the layout's name.
+`brownout` holds `por_n` low while the 1.2 V rail is too low for the front end and releases it once the rail is up. It must assert reset at every supply below 1.067 V and release it at every supply of 1.2 V or more, on a 2 ms and a 50 us ramp, at the seven corners of `signoff/brownout.limits.toml`, at -20 C, 27 C and 125 C, and in each of 40 mismatch samples. It must also keep reset asserted below 1.067 V when the supply comes back over 20 us after 5 us or 10 us at 0 V. The engine sizes it into `designs/brownout.json` (`make size`), and `build/netlist/brownout.spice` is written from that file and the instance tables in `biaswright/cells.py`. The sizes are listed in `doc/brownout_sizes.md` and the figures of the last sign-off run in `doc/brownout_figures.md`, both generated. The monitor meets its five binding rows on the schematic. It has no layout yet, so the rows stay open in `signoff/pending` under the layout's name.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -57,11 +57,13 @@ The core has a zero-current state, so it has a start-up of its own. MSU3 (4 unit
 | `zc` | the comparison reads release (Q3 carries more than 2 I_P) |
 | `okc` | the detector npn QK (1 unit on Q1's base, so half the PTAT current) carries more than the bias copy MNK (half a bias branch), which at the bias current of 0.146 uA at 27 C (49.0 mV on RB in `bor_op`) needs the core above about 57% of its nominal current |
 | `bok` | a copy of the bias current (MSB) beats a copy of the core current (MPB), so the bias runs |
-| `sun` | the start-up has let go (`su` low), a few microseconds late |
+| `sund` | the start-up has let go (`su` low) a few microseconds ago, and the supply has stayed above the detector `lo` since |
 
 The pull-down of `rst` is MR1, MR2, MR3 and MR7 in series with the thick-oxide lockout MLK, whose gate is the supply. MLK cannot conduct below about half a volt, where the weak pull-up MRW holds `rst` high. Each of the PMOS MR4, MR5, MR6 and MR8 pulls `rst` high when its flag is low, and MO1 and MO2 invert `rst` to `por_n`. With no core current or no bias current `rst` stays high and `por_n` stays low.
 
-`sun` is the inverse of `su` through the inverter MSI1 and MSI2. Its PMOS MSI2 (0.15/20) is weak and charges CSU (20 um square) on `sun`, so that `sun` rises microseconds after the core runs and `x` and `y` have settled before the decision can count. While CX charges, MCG is cut off and the comparison reads release. Without the delay, 4 of 240 samples on the 50 us ramp released `por_n` at 0.81 V to 0.85 V, and with the shorter delay of the earlier sizing (MSI2 0.15/10 and CSU 14 um) the 40 um2 level shift let 7 of the 42 corner runs release at 0.76 V to 0.91 V. Below about 0.6 V the flags are set by leakage and coupling, not by the circuit's currents, so three cap_cmim hold them towards reset while the supply rises faster than leakage can act: CR couples `rst` to the supply, CS couples the bias start-up's node `sb` to the supply, and CP holds `por_n` to vss.
+`sun` is the inverse of `su` through the inverter MSI1 and MSI2. Its PMOS MSI2 (0.15/20) is weak and charges CSU (20 um square) on `sun`, so that `sun` rises microseconds after the core runs. The inverters MSD1 to MSD4 square it up into `sund`, which gates MR7 and MR8. Until `sund` rises, the PMOS MXP holds `x` at the supply. CX therefore starts above its operating point, where MCG passes more current than MNB takes and the comparison reads reset, and `zc` reads release only once the comparison has settled from that side. If CX started below its operating point, MCG would be cut off and the comparison would read release until CX had charged. Without the delay, 4 of 240 samples on the 50 us ramp released `por_n` at 0.81 V to 0.85 V, and with the shorter delay of the earlier sizing (MSI2 0.15/10 and CSU 14 um) the 40 um2 level shift let 7 of the 42 corner runs release at 0.76 V to 0.91 V. Below about 0.6 V the flags are set by leakage and coupling, not by the circuit's currents, so three cap_cmim hold them towards reset while the supply rises faster than leakage can act: CR couples `rst` to the supply, CS couples the bias start-up's node `sb` to the supply, and CP holds `por_n` to vss.
+
+The delay is armed again after every interruption that takes the supply below the detector `lo`, whatever charge CSU has kept. While the supply is too low for the thick-oxide MLO2 (0.3/6), the weak PMOS MLO1 (0.15/20) pulls `lo` up to `rst`, which MLK and MRW hold high at such a supply, and MSI3 empties CSU. In DC sweeps of MLO1 and MLO2 alone, made on 2026-12-24 outside the repository, `lo` reads high below 0.41 V (fs, 125 C) to 0.89 V (sf, -20 C). A shorter MLO2 leaked past MLO1 at fs and 125 C, and a longer one let go at 1.0 V at sf and -20 C. MLO1 is fed from `rst`, so it draws no current once reset is released. When `rst` falls, the channel charge of MLO1 lifts `lo` for some nanoseconds, so MSI3 is weak (0.15/1) and that pulse cannot empty CSU. Note that a dip that stays above `lo`'s threshold does not arm the delay again, and the comparison then holds reset alone.
 
 ## Window budget
 
@@ -81,14 +83,15 @@ The mirror terms take gm/ID from the MOS tables at each device's current at 125 
 
 ## Measured figures
 
-The sign-off run of 2026-12-24 at 05:34 UTC (`signoff run signoff/brownout.toml`, 8 cores shared with other jobs, 11 minutes) ran the 42 corner points and the 40 samples at tt on the schematic, 282 ramp runs in all. No run stopped, every row is met, and the fault `hbt_ratio_one` is caught. Its worst points are:
+The sign-off run of 2026-12-24 at 20:27 UTC (`signoff run signoff/brownout.toml`, 8 cores, 11 minutes) ran the 42 corner points and the 40 samples at tt on the schematic, 282 ramp runs in all, and the 42 runs of `ramp_return`. No run stopped, every row is met, and the fault `hbt_ratio_one` is caught. Its worst points are:
 
 | Runs | Lowest release | Margin | Highest assert | Margin |
 |---|---|---|---|---|
-| 7 corners, 3 temperatures, 2 ramps (42) | 1.0956 V (fs_bcs, 27 C, 50 us) | 28.6 mV | 1.1741 V (sf_wcs, 125 C, 50 us) | 25.9 mV |
-| 40 samples at tt (240) | 1.0878 V (27 C, 50 us, sample 21) | 20.8 mV | 1.1792 V (125 C, 50 us, sample 2) | 20.8 mV |
+| 7 corners, 3 temperatures, 2 ramps (42) | 1.0956 V (fs_bcs, 27 C, 50 us) | 28.6 mV | 1.1743 V (sf_wcs, 125 C, 50 us) | 25.7 mV |
+| 40 samples at tt (240) | 1.0880 V (27 C, 50 us, sample 20) | 21.0 mV | 1.1736 V (125 C, 50 us, sample 33) | 26.4 mV |
+| return after 5 us and 10 us off, 7 corners, 3 temperatures (42) | 1.1141 V (fs_bcs, 27 C, 5 us off) | 47.1 mV | | |
 
-At the worst corner both sides keep the goal of 25 mV. In the worst sample neither does (20.8 mV on each side). Over the 240 sample runs the trips spread from 1.1164 V to 1.1793 V rising and from 1.0878 V to 1.1414 V falling. The sample sigma of the 2 ms rising trip is 6.9 mV at -20 C, 7.6 mV at 27 C and 9.1 mV at 125 C, against the engine's 8.3 mV at 125 C. `doc/brownout_figures.md` gives the trips at tt, with the hysteresis, the core current and Q3's collector-base voltage at the release point.
+At the worst corner both sides keep the goal of 25 mV. In the worst samples the released side keeps it (26.4 mV) and the asserted side does not (21.0 mV). Over the 240 sample runs the trips spread from 1.1164 V to 1.1736 V rising and from 1.0880 V to 1.1347 V falling. The sample sigma of the 2 ms rising trip is 6.7 mV at -20 C, 7.3 mV at 27 C and 8.6 mV at 125 C, against the engine's 8.3 mV at 125 C. `doc/brownout_figures.md` gives the trips at tt, with the hysteresis, the core current and Q3's collector-base voltage at the release point.
 
 The worst samples are both on the 50 us ramp, whose trips at tt lie 12 mV to 17 mV above the 2 ms trips on the rising edge and 2 mV to 5 mV below them on the falling edge, because `y` and `z` are charged by currents of a few nanoamperes. Three attempts to bring the samples to 25 mV were run on 2026-12-24 outside the repository, on the earlier sizing with the small decision stage (20.3 mV and 23.8 mV in the worst sample), and none is kept:
 
@@ -100,11 +103,11 @@ The worst samples are both on the 50 us ramp, whose trips at tt lie 12 mV to 17 
 
 The larger load lets `w` stay high at about 0.45 V and 125 C, where the thick-oxide MND2 barely conducts and every other flag reads release for a moment, and a weaker lockout no longer pulls the release node down in every sample.
 
-At release the core carries 0.210 uA to 0.361 uA over all 282 runs, its full PTAT current at each temperature (0.215 uA at -20 C, 0.257 uA at 27 C and 0.348 uA at 125 C at tt). Q3's collector sits 0.017 V to 0.119 V below its base at the release point over the corners, and 0.022 V to 0.111 V in the samples. The largest forward bias is at 125 C, because the level shift grows with temperature.
+At release the core carries 0.210 uA to 0.357 uA over all 282 runs, its full PTAT current at each temperature (0.215 uA at -20 C, 0.257 uA at 27 C and 0.348 uA at 125 C at tt). Q3's collector sits 0.017 V to 0.119 V below its base at the release point over the corners, and 0.022 V to 0.111 V in the samples. The largest forward bias is at 125 C, because the level shift grows with temperature.
 
-The supply current at 1.2 V (`bor_op`) is 3.38 uA to 6.65 uA over the corners and temperatures, and 4.23 uA at tt and 27 C. The stretch row of 5 uA is missed at 6 of 21 points, all at 125 C, and the goal of 3 uA is missed everywhere. The tap takes 0.34 uA, and most of the rest is the core (5 I_P, because Q1 carries 4 times Q2's current), MPA's 3 I_P, the other copies of the core current and the bias.
+The supply current at 1.2 V (`bor_op`) is 3.38 uA to 6.73 uA over the corners and temperatures, and 4.23 uA at tt and 27 C. The devices that arm the delay again and hold `x` (MSI3, MLO1, MLO2, MSD1 to MSD4 and MXP) add 76 nA of it at ff and 125 C and 17 nA at tt and 125 C, against the netlist without them in `bor_op` runs of 2026-12-24 outside the repository. The stretch row of 5 uA is missed at 6 of 21 points, all at 125 C, and the goal of 3 uA is missed everywhere. The tap takes 0.34 uA, and most of the rest is the core (5 I_P, because Q1 carries 4 times Q2's current), MPA's 3 I_P, the other copies of the core current and the bias.
 
-The planted fault `hbt_ratio_one` (`tests/faults/hbt_ratio_one.patch`) gives Q2 the 8 units of Q1. delta VBE falls to VT ln 4, so the core carries about 40% of its current, the detector never lets `por_n` rise, and 36 of the 42 runs of `asserted_below` give no release figure. The other six (sf_wcs, ss_bcs and ss_wcs on the 50 us ramp) release at 0.91 V to 0.95 V. The row fails, so the sign-off catches the fault.
+The planted fault `hbt_ratio_one` (`tests/faults/hbt_ratio_one.patch`) gives Q2 the 8 units of Q1. delta VBE falls to VT ln 4, so the core carries about 40% of its current, the detector never lets `por_n` rise, and 40 of the 42 runs of `asserted_below` give no release figure. The other two (ss_bcs and ss_wcs at 125 C on the 50 us ramp) release at 0.96 V and 0.97 V. The row fails, so the sign-off catches the fault.
 
 ### Hand check and predictions
 
@@ -115,6 +118,10 @@ From the tables at tt and 27 C, delta VBE is 91.7 mV across R1 (356.9 kohm, 0.25
 ## Simulation
 
 The `ramp` bench raises the supply from 0 V to 1.3 V in `trise`, holds it for `trise`/20 and lowers it again over `trise`, from all nodes at 0 V with no current. The run ends with the supply at 0.065 V. `benches/ramp_trips.py` judges every time point from 0.1 V up, and a run in which `por_n` never rises gives no release figure and fails the row. The bench runs Gear integration with a relative tolerance of 1e-4, a truncation error factor (`trtol`) of 1 and a step of at most 0.5 us (50 ns on the 50 us ramp). With the default tolerances, with KLU, or with longer steps, a Newton step at a trip returns NaN from the device models and some runs stop with a time step too small. On an earlier sizing, 4 of 282 runs of a sign-off stopped at 1 us, and 4 of 40 at 2 us. On the sizing before the 40 um2 decision stage, at 1 us, 3 of the first 166 runs of a spec run stopped (samples at -20 C on the 2 ms ramp, in Q1's model near the rising trip). With the 40 um2 decision stage and the default `trtol` of 7, 1 of the 282 runs of a sign-off (sample 29 at 27 C on the 2 ms ramp, at the falling trip) and 2 of 240 samples of an earlier centring stopped. With `trtol` = 1 none of 282 stopped in two full runs, the trips moved by less than 0.1 mV, and two 2 ms runs timed side by side took the same time within 5%. Logic gates of 0.13 um stopped 8 of 40 samples at 125 C where a gate switched, and the logic is therefore 0.5 um long. A 2 ms run takes about 16 s and a 50 us run about 5 s on one idle core. A hold of `trise`/5 and a run to 0 V, as first built, took 9% longer and gave the same figures within 0.1 mV.
+
+The `ramp_return` bench powers the monitor up on the 50 us ramp from all nodes at 0 V and holds the supply at 1.3 V until 100 us. It then lowers the supply to 0 V in 1 us, keeps it there for `toff` (5 us and 10 us) and brings it back to 1.3 V in 20 us. `por_n` drives the input of a kit `sg13g2_buf_1` and 10 fF. `benches/ramp_return_trips.py` judges the return alone, from the last point below 0.1 V on, and gives the lowest supply at which `por_n` is above half the supply (row `asserted_below_return`, at least 1.067 V). The bench runs the solver settings of `ramp` with a step of at most 20 ns, which is 1.3 mV of the return, and a run takes about 14 s on one core. A hold until 350 us gave the same release within 1 uV at tt and fs_bcs at 27 C, ss_wcs at -20 C and sf_wcs at 125 C. `bor_op` runs with `trtol` = 1 as well, because with the default of 7 its run at ff_wcs and -20 C stopped with a time step too small at 0.78 V of its ramp.
+
+Runs of 2026-12-24 outside the repository, with the same netlist and solver settings at the 7 corners and 3 temperatures, went beyond the bench. With off times of 1 ns, 1 us, 2 us and 100 us and a 20 us return, and with 5 us off and returns over 5 us and 50 us, reset was released at 1.116 V at the lowest (126 runs). Dips to 0.3 V, 0.5 V, 0.7 V and 0.9 V for 5 us with a 20 us return released at 1.131 V at the lowest (84 runs), and fresh ramps of 2 us, 5 us and 20 us at 1.173 V (63 runs).
 
 ## Deviations
 

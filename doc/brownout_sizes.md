@@ -22,10 +22,14 @@ Each MOS instance is one kit device with `units` in parallel (`m=` on the kit de
 | `follower` | MFN | nmos | 0.3 | 0.3 | 1 | 0.1 |
 | `decision_sense` | MND2 | nmos_hv | 4.5 | 9 | 1 | 40.5 |
 | `decision_sense_load` | MPL2 | pmos | 1.6 | 51.2 | 1 | 81.9 |
-| `logic_n` | MZ1, MZ3, MKC1, MKD1, MSI1, MR1 to MR3, MR7, MK1 | nmos | 1 | 0.5 | 1 | 0.5 |
-| `logic_p` | MZ2, MZ4, MKC2, MKD2, MR4 to MR6, MR8, MK2 | pmos | 1 | 0.5 | 1 | 0.5 |
+| `logic_n` | MZ1, MZ3, MKC1, MKD1, MSI1, MSD1, MSD3, MR1 to MR3, MR7, MK1 | nmos | 1 | 0.5 | 1 | 0.5 |
+| `logic_p` | MZ2, MZ4, MKC2, MKD2, MSD2, MSD4, MR4 to MR6, MR8, MK2 | pmos | 1 | 0.5 | 1 | 0.5 |
 | `detect_n` | MNK | nmos | 1.6 | 25.6 | 2 | 81.9 |
 | `delay_p` | MSI2 | pmos | 0.15 | 20 | 1 | 3.0 |
+| `rearm` | MSI3 | nmos | 0.15 | 1 | 1 | 0.1 |
+| `lockout_pull` | MLO1 | pmos | 0.15 | 20 | 1 | 3.0 |
+| `lockout_sense` | MLO2 | nmos_hv | 0.3 | 6 | 1 | 1.8 |
+| `precharge` | MXP | pmos | 0.15 | 0.5 | 1 | 0.1 |
 | `lockout` | MLK | nmos_hv | 1 | 0.5 | 1 | 0.5 |
 | `hold_p` | MRW | pmos | 0.15 | 40 | 1 | 6.0 |
 | `out_n` | MO1 | nmos | 4 | 0.5 | 1 | 2.0 |
