@@ -123,7 +123,8 @@ def passive_table(design: dict, values: dict) -> list[str]:
         f"| fs | `fs_hz` | {quantity(integrator['fs_hz'], 'Hz')} "
         f"| RC = {quantity(integrator['r_ohm'] * integrator['c_f'], 's')} |",
         f"| CMFB clock | `cmfb_clock_hz` | {quantity(integrator['cmfb_clock_hz'], 'Hz')} "
-        f"| Cs switched at this clock acts as {quantity(values['r_cmfb_ohm'], 'ohm')}, the resistor 1/(f Cs) in `dda_ac` |",
+        f"| 1/(f Cs) of the drawn Cs, {quantity(values['r_cmfb_ohm'], 'ohm')}, is the resistor in `dda_ac`. The switches "
+        "and the wiring of the switched node add to Cs, so the cell loads the outputs more heavily |",
         f"| Cgg,f | `cggf_f` | {quantity(integrator['cggf_f'], 'F')} "
         "| the gate capacitance of one feedback device at tt, a capacitor to ground at each feedback node in `dda_ac` |",
         f"| Load | `cload_f` | {quantity(integrator['cload_f'], 'F')} "

@@ -740,7 +740,9 @@ def moved_section(table: dict, inputs: dict, variant_list: list, changes: dict) 
         f"Up to the overload level the first integrator's differential output peaks at {first * 1e3:.0f} mV, inside "
         f"the swing of {low:.3f} V to {high:.3f} V at the slow corner, so the clip does not bind and the loop's "
         "stability at the largest input is set by the quantizer, as in the ideal loop. The circuit noise sets the SNR "
-        "far below the SQNR, so a change of the SQNR by a few dB does not show in the SNR.",
+        "far below the SQNR, so a change of the SQNR by a few dB does not show in the SNR. The overload level assumes "
+        "a linear integrator. The built integrator's input range is not characterised, and at N = 1 its feedback pair "
+        "runs out of tail current below this model's full scale at some corners (`doc/integrator.md`).",
     ]
     return lines
 

@@ -92,6 +92,11 @@ A second reading of the plan raised four cases. Each was checked with the shorte
      - Fixed.
      - The CMFB refresh is fixed at fs (``cmfb_clock_hz`` in ``designs/integrator.json``), and Cs is 9 fF from the engine, so 1/(fs Cs) is 111 Mohm, at least five times the DDA's largest Rout in the tables. ``dda_ac`` loads the outputs with that same value.
      - ``dda_gain`` at all 54 points in ``signoff run``.
+   * - S5
+     - The documents gave ``dda_ac``'s gain and UGF as the built integrator's and stated no input range.
+     - Documents only.
+     - The figures are narrowed to ``dda_ac``, and the range is stated as not characterised.
+     - ``doc/integrator.md``.
    * - M1
      - The PTAT core has a zero-current state of its own. On the 50 us ramp from 0 V it carries 2.5 to 33 nA at 1.0 V while Q3 conducts from about 0.55 V, so a biased comparator releases reset far below 1.067 V.
      - Met on the schematic.

@@ -70,7 +70,7 @@ Each generator also writes `build/gds/CELL.nets.json`, which places the clock ne
 
 ## State of the blocks
 
-The integrator is sized by the engine at the point of least area that the area model finds at fs = 1 MHz, R = 500 kohm and C = 4 pF (`doc/area.md`). The `make signoff` run of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing. The brown-out monitor has its own configuration, `signoff/brownout.toml`. Its rows stay open in `signoff/pending` until the monitor is laid out, and their `ROW/schematic` items hold the schematic to them meanwhile. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC, LVS and the rule script, and after extraction (the integrator by the own extractor, the other cells by Magic) every binding row of the integrator is met at all 54 points: `dda_gain` 61.89 dB and `dda_ugf` 1.423 MHz at worst, `white_noise` 61.00 nV/rtHz and `supply_current` 22.97 uA at worst. The integrator measures 124.3 um by 162.2 um, 20,162 um2 against the limits of 160,000 um2 and 80,000 um2 (stretch), and the area model priced it at 24,555 um2 (+21.8%). The three planted faults are caught:
+The integrator is sized by the engine at the point of least area that the area model finds at fs = 1 MHz, R = 500 kohm and C = 4 pF (`doc/area.md`). The `make signoff` run of 2026-12-22 on that sizing ends `SIGNOFF PASS`, so the integrator is signed off; the stretch rows are printed and gate nothing. The brown-out monitor has its own configuration, `signoff/brownout.toml`. Its rows stay open in `signoff/pending` until the monitor is laid out, and their `ROW/schematic` items hold the schematic to them meanwhile. The four cells (`dda`, `chopper`, `cmfb` and `integrator`) are clean in DRC, LVS and the rule script, and after extraction (the integrator by the own extractor, the other cells by Magic) every binding row of the integrator is met at all 54 points: `dda_gain` 61.89 dB and `dda_ugf` 1.423 MHz at worst in `dda_ac`, `white_noise` 61.00 nV/rtHz and `supply_current` 22.97 uA at worst. `dda_ac` runs the DDA cell extracted alone, with the integrator's load as schematic devices and the CMFB as 1/(fs Cs) of the drawn Cs. The integrator's wiring and the parasitics of the CMFB's switched node are not in its figures, and both lower them (`doc/integrator.md`). The integrator measures 124.3 um by 162.2 um, 20,162 um2 against the limits of 160,000 um2 and 80,000 um2 (stretch), and the area model priced it at 24,555 um2 (+21.8%). The three planted faults are caught:
 
 | Fault | Patch | Fails |
 |---|---|---|
@@ -80,7 +80,7 @@ The integrator is sized by the engine at the point of least area that the area m
 
 The stretch row `inband_noise` is measured by the `chopped` testbench, a 5 ms transient with trnoise sources, analysed without a window, that took 24 minutes in a `signoff sim` run of 2026-12-23 (the earlier 10 ms record took 23 to 44 minutes), which makes it the longest step of CI; five runs on the own extraction at the same design gave from 0.63 uV to 1.39 uV against 3.3 uV, because trnoise cannot be seeded and one record scatters widely (`doc/integrator.md`). The stretch row `dda_gain_feedback` is missed: 46.4 dB at worst against 60 dB. `signoff` prints stretch rows as notes and refuses a pending row under which nothing fails, so this miss is named here and in `doc/dda_sizing.md` rather than in `signoff/pending`. Two of the plan's sizing rules are not met by the engine's sizing, the flicker corner of 2.5 kHz (26.3 kHz) and Af of 54 dB (45.7 dB in the tables). Both stay on the open list.
 
-The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-order 1-bit modulator at fs = 1 MHz and OSR 500, first with an ideal first integrator and then with the built one, whose transfer, noise and output swing it reads from the sign-off run's `spec/values.csv`. On the `make signoff` run of 2026-12-23 at commit 369ae42, the ideal loop gives the same bit stream at N = 1, 2, 4 and 8 (a spread of 0.00 dB against the limit of 1 dB), a noise floor of 123.2 dB against the textbook estimate of 123.8 dB, and a peak SQNR of 115.7 dB at -5 dBFS. The built integrator's transfer lowers the floor by 2.8 dB at tt and 2.7 dB at the least feedback gain, mostly because its unity-gain frequency is 0.85 of the intended one at tt (its resistance is R + 1/gmf, not R) and because gmf R is only 5 to 7. The output swing of ±0.265 V at the slow corner does not bind, and the overload level stays at -0.5 dBFS. With the chopped noise of that run (1.389 uV) the SNR of a full-scale sine is 78.9 dB at N = 1 and falls by 6 dB for each doubling of N. With the power mean of five chopped runs (0.95 uV) it would be 3.3 dB higher. `doc/loop.md` also gives the R, C and gmf R that would recover the floor. `make loop` fails when the ideal loop's spread over N passes 1 dB.
+The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-order 1-bit modulator at fs = 1 MHz and OSR 500, first with an ideal first integrator and then with the built one, whose transfer, noise and output swing it reads from the sign-off run's `spec/values.csv`. On the `make signoff` run of 2026-12-23 at commit 369ae42, the ideal loop gives the same bit stream at N = 1, 2, 4 and 8 (a spread of 0.00 dB against the limit of 1 dB), a noise floor of 123.2 dB against the textbook estimate of 123.8 dB, and a peak SQNR of 115.7 dB at -5 dBFS. The built integrator's transfer lowers the floor by 2.8 dB at tt and 2.7 dB at the least feedback gain, mostly because its unity-gain frequency is 0.85 of the intended one at tt (its resistance is R + 1/gmf, not R) and because gmf R is only 5 to 7. The output swing of ±0.265 V at the slow corner does not bind, and the overload level, which assumes a linear integrator, stays at -0.5 dBFS. With the chopped noise of that run (1.389 uV) the SNR of a full-scale sine is 78.9 dB at N = 1 and falls by 6 dB for each doubling of N. With the power mean of five chopped runs (0.95 uV) it would be 3.3 dB higher. `doc/loop.md` also gives the R, C and gmf R that would recover the floor. `make loop` fails when the ideal loop's spread over N passes 1 dB.
 
 `make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. On its schematic the brown-out monitor keeps reset asserted below 1.067 V and releases it below 1.2 V at every corner, temperature and ramp and in all 40 samples, it keeps reset asserted below 1.067 V when the supply comes back after 5 us or 10 us at 0 V, and its planted fault `hbt_ratio_one` is caught. In the sign-off run of 2026-12-24 at 20:27 UTC the worst corner leaves 28.6 mV above 1.067 V and 25.7 mV below 1.2 V, the worst sample 21.0 mV and 26.4 mV, short of the block's goal of 25 mV on the first side, and the return 47.1 mV. The supply current at 1.2 V is 3.38 uA to 6.73 uA, above the stretch row of 5 uA at 6 of 21 points and above the goal of 3 uA everywhere (`doc/brownout.md`, with the figures of the run in `doc/brownout_figures.md`). The monitor is not signed off, because it has no layout yet. `signoff/pending` lists its open rows with every other open item.
 

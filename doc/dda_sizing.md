@@ -142,7 +142,7 @@ Runs that set no input common mode (the mismatch samples) use 0.3 V.
 | `dda_gain_feedback` (stretch) | at least 60 dB | 46.4 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
 | `offset_sigma` (stretch) | at most 2 mV | 0.52 mV | tt, 20 samples |
 
-`make predict` of the same run compares the engine's figures with these and with `integ_noise` at every point. The gain differs by 12.7% at most, the UGF by 2.9%, the noise at 20 kHz by 5.2% and the supply current by 1.2%, so none is a miss.
+These are figures of the DDA cell extracted alone, with the integrator's load as schematic devices and the CMFB as 1/(fs Cs) of the drawn Cs. `doc/integrator.md` gives what the integrator's wiring and the CMFB's switched node take off them. `make predict` of the same run compares the engine's figures with these and with `integ_noise` at every point. The gain differs by 12.7% at most, the UGF by 2.9%, the noise at 20 kHz by 5.2% and the supply current by 1.2%, so none is a miss.
 
 ## Planted fault
 

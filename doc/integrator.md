@@ -19,6 +19,8 @@ The cell `integrator` contains the DDA, two transmission-gate choppers, the swit
 | `chop`, `chop_b` | input | chopper clock at fch = fs and its complement |
 | `cmfb` | inout | the CMFB control node, brought out so that operating-point testbenches can hold the output common mode; left open in use |
 
+The differential input range is not characterised. At N = 1 the DDA's feedback pair runs out of tail current below the loop model's full scale at some corners, so the integrator overloads there. In DC sweeps of the extracted integrator made outside the repository (tt at 1.2 V at both common modes, ss_wcs and ff_bcs at -20 C and 125 C), with the loop broken at the feedback pair's gates and a servo there holding the output at zero, the gain from the input to the virtual ground departs from its small-signal value by 1% at 3.0 mV to 4.0 mV of differential input and by 10% at 7.5 mV to 10.5 mV. The feedback pair can no longer balance the signal pair above 12.5 mV at ss_wcs and ff_bcs at -20 C, 14.5 mV at tt and 18 mV at 125 C, while the loop model's full scale at N = 1 is 100 mV over n, about 16.7 mV (`doc/loop.md`).
+
 Note that `vbn` is an output, not an input as first planned. No other block makes a level that tracks the top sources' gate voltage over supply and corners (design review S2), so the DDA makes it.
 
 ## Circuit
@@ -131,18 +133,20 @@ The engine's swing is twice the saturation margin (VDS less the table's Vdsat) o
 
 ## Results after extraction
 
-The `make signoff` run of 2026-12-22 on this sizing extracts the integrator with the project's own extractor (`doc/extraction.md`) and the other three cells with Magic, and runs both testbenches at all 54 points on the extracted netlists. The four cells are clean in DRC and LVS, every planted fault is caught, and the run ends `SIGNOFF PASS`.
+The `make signoff` run of 2026-12-22 on this sizing extracts the integrator with the project's own extractor (`doc/extraction.md`) and the other three cells with Magic, and runs both testbenches at all 54 points on the extracted netlists. The four cells are clean in DRC and LVS, every planted fault is caught, and the run ends `SIGNOFF PASS`. The rows `dda_gain` and `dda_ugf` come from `dda_ac`, which runs the DDA cell extracted alone, with the integrator's load as schematic devices and the CMFB as 1/(fs Cs) of the drawn Cs. The integrator's wiring and the parasitics of the CMFB's switched node are not in these figures, and both lower them.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| `dda_gain` | at least 60 dB | 61.89 dB | ff_bcs, 125 C, 1.067 V, 0.2 V |
-| `dda_ugf` | at least 1 MHz | 1.423 MHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
+| `dda_gain` | at least 60 dB | 61.89 dB in `dda_ac` | ff_bcs, 125 C, 1.067 V, 0.2 V |
+| `dda_ugf` | at least 1 MHz | 1.423 MHz in `dda_ac` | ss_wcs, 125 C, 1.067 V, 0.4 V |
 | `white_noise` | at most 105 nV/rtHz | 61.00 nV/rtHz | ss_wcs, 125 C, 1.067 V, 0.4 V |
 | `supply_current` | at most 55 uA | 22.97 uA | ff_bcs, 125 C, 1.3 V, 0.2 V |
 | `area` | at most 160,000 um2 | 20,162 um2 | bounding box |
 | `area_small` (stretch) | at most 80,000 um2 | 20,162 um2 | bounding box |
 | `dda_gain_feedback` (stretch) | at least 60 dB | 46.44 dB, missed | ff_bcs, 125 C, 1.067 V, 0.2 V |
 | `offset_sigma` (stretch) | at most 2 mV | 0.52 mV | tt, 20 samples |
+
+Runs made outside the repository show what the built integrator leaves of the two rows. The whole extracted integrator, with the loop broken at the feedback pair's gates and the same loads, gives `dda_ugf` of 1.128 MHz at worst over the same 54 points (ss_wcs, 125 C, 1.067 V, 0.4 V), 21% below `dda_ac`, where the schematic integrator gives 1.453 MHz. The difference is the wiring on `op` and `on`, about 169 fF on each output, 65 fF of it between the two. The `cmfb` cell run with its clocks, with its outputs held 10 mV either side of their common mode, loads each output with 46.6 Mohm to 52.9 Mohm rather than 111.1 Mohm (tt, ss_wcs at 125 C, ff_bcs at 125 C and -20 C), an effective Cs of 18.9 fF to 21.4 fF, because the switches' junctions and the wiring of the switched node are charged with Cs on every cycle. With that load the worst `dda_gain` over the 54 points is 60.32 dB (ss_wcs, 125 C, 1.067 V, 0.2 V), where the same bench gives 61.87 dB with the drawn 9 fF. Both rows are still met, with about a third of the UGF margin and a sixth of the gain margin that the table shows.
 
 `make predict` of the same run holds the engine's figures to these at every point: gain within 12.7%, UGF within 2.9%, noise within 5.2% and supply current within 1.2%. The flicker corner that the engine predicts is 26.3 kHz at the slow corner, against the plan's 2.5 kHz, which the sizing does not reach. At the paper's point (R = 100 kohm), a least-squares fit of a white floor plus a 1/f part to the spectrum from 300 Hz to 20 kHz at the worst noise point gave 15.93 kHz, where the testbench's two-point figure was 15.88 kHz.
 

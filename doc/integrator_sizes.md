@@ -55,7 +55,7 @@ Each side has its own R and C. The keys are those of the section `integrator` of
 | Cs | `cs_f` | 9 fF | cap_cmim 2.4 um square (CS1, CS2 in `cmfb`) |
 | Cc | `cc_f` | 100 fF | cap_cmim 8.11 um square (CC1, CC2 in `cmfb`) |
 | fs | `fs_hz` | 1 MHz | RC = 2 us |
-| CMFB clock | `cmfb_clock_hz` | 1 MHz | Cs switched at this clock acts as 111.1 Mohm, the resistor 1/(f Cs) in `dda_ac` |
+| CMFB clock | `cmfb_clock_hz` | 1 MHz | 1/(f Cs) of the drawn Cs, 111.1 Mohm, is the resistor in `dda_ac`. The switches and the wiring of the switched node add to Cs, so the cell loads the outputs more heavily |
 | Cgg,f | `cggf_f` | 38.6 fF | the gate capacitance of one feedback device at tt, a capacitor to ground at each feedback node in `dda_ac` |
 | Load | `cload_f` | 1 pF | cap_cmim 25.77 um square on each output in `dda_ac` |
 | Input common mode | `vicm_v` | 0.2 V and 0.4 V | the levels at which the benches run |

@@ -107,7 +107,7 @@ These move them by 1 dB or less: swing of the slow corner as a clip (+0.0 dB on 
 
 The noise sets the SNR at N = 1 under the ideal SQNR floor by 47.2 dB (white noise of integ_noise), 44.4 dB (chopped in-band noise), 44.2 dB (transfer at the least feedback gain, clip and chopped noise). The chopped figure comes from one transient record whose noise sources cannot be seeded, so it differs from run to run (`doc/integrator.md`).
 
-Up to the overload level the first integrator's differential output peaks at 166 mV, inside the swing of -0.265 V to 0.265 V at the slow corner, so the clip does not bind and the loop's stability at the largest input is set by the quantizer, as in the ideal loop. The circuit noise sets the SNR far below the SQNR, so a change of the SQNR by a few dB does not show in the SNR.
+Up to the overload level the first integrator's differential output peaks at 166 mV, inside the swing of -0.265 V to 0.265 V at the slow corner, so the clip does not bind and the loop's stability at the largest input is set by the quantizer, as in the ideal loop. The circuit noise sets the SNR far below the SQNR, so a change of the SQNR by a few dB does not show in the SNR. The overload level assumes a linear integrator. The built integrator's input range is not characterised, and at N = 1 its feedback pair runs out of tail current below this model's full scale at some corners (`doc/integrator.md`).
 
 ## What recovers the floor
 
