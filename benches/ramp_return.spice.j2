@@ -6,8 +6,8 @@
 .param tdrop=100u
 
 * Every node starts at 0 V with no current. The fast ramp and a hold of 50 us
-* leave the state that a running monitor keeps when its supply fails; a
-* hold of 300 us gave the same release within 0.1 mV.
+* leave the state that a running monitor keeps when its supply fails; a hold
+* until 350 us gave the same release within 1 uV.
 Vdd vdd 0 pwl(0 0 50u {vdd} {tdrop} {vdd} {tdrop+1u} 0 {tdrop+1u+toff} 0 {tdrop+21u+toff} {vdd})
 Vss vss 0 0
 Xdut vdd vss por_n brownout

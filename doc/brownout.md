@@ -119,7 +119,7 @@ From the tables at tt and 27 C, delta VBE is 91.7 mV across R1 (356.9 kohm, 0.25
 
 The `ramp` bench raises the supply from 0 V to 1.3 V in `trise`, holds it for `trise`/20 and lowers it again over `trise`, from all nodes at 0 V with no current. The run ends with the supply at 0.065 V. `benches/ramp_trips.py` judges every time point from 0.1 V up, and a run in which `por_n` never rises gives no release figure and fails the row. The bench runs Gear integration with a relative tolerance of 1e-4, a truncation error factor (`trtol`) of 1 and a step of at most 0.5 us (50 ns on the 50 us ramp). With the default tolerances, with KLU, or with longer steps, a Newton step at a trip returns NaN from the device models and some runs stop with a time step too small. On an earlier sizing, 4 of 282 runs of a sign-off stopped at 1 us, and 4 of 40 at 2 us. On the sizing before the 40 um2 decision stage, at 1 us, 3 of the first 166 runs of a spec run stopped (samples at -20 C on the 2 ms ramp, in Q1's model near the rising trip). With the 40 um2 decision stage and the default `trtol` of 7, 1 of the 282 runs of a sign-off (sample 29 at 27 C on the 2 ms ramp, at the falling trip) and 2 of 240 samples of an earlier centring stopped. With `trtol` = 1 none of 282 stopped in two full runs, the trips moved by less than 0.1 mV, and two 2 ms runs timed side by side took the same time within 5%. Logic gates of 0.13 um stopped 8 of 40 samples at 125 C where a gate switched, and the logic is therefore 0.5 um long. A 2 ms run takes about 16 s and a 50 us run about 5 s on one idle core. A hold of `trise`/5 and a run to 0 V, as first built, took 9% longer and gave the same figures within 0.1 mV.
 
-The `ramp_return` bench powers the monitor up on the 50 us ramp from all nodes at 0 V and holds the supply at 1.3 V until 100 us. It then lowers the supply to 0 V in 1 us, keeps it there for `toff` (5 us and 10 us) and brings it back to 1.3 V in 20 us. `por_n` drives the input of a kit `sg13g2_buf_1` and 10 fF. `benches/ramp_return_trips.py` judges the return alone, from the last point below 0.1 V on, and gives the lowest supply at which `por_n` is above half the supply (row `asserted_below_return`, at least 1.067 V). The bench runs the solver settings of `ramp` with a step of at most 20 ns, which is 1.3 mV of the return, and a run takes about 14 s on one core. A hold until 350 us gave the same release within 1 uV at tt and fs_bcs at 27 C, ss_wcs at -20 C and sf_wcs at 125 C. `bor_op` runs with `trtol` = 1 as well, because with the default of 7 its run at ff_wcs and -20 C stopped with a time step too small at 0.78 V of its ramp.
+The `ramp_return` bench powers the monitor up on the 50 us ramp from all nodes at 0 V and holds the supply at 1.3 V until 100 us. It then lowers the supply to 0 V in 1 us, keeps it there for `toff` (5 us and 10 us) and brings it back to 1.3 V in 20 us. `por_n` drives the input of a kit `sg13g2_buf_1` and 10 fF. `benches/ramp_return_trips.py` judges the return alone, from the last point below 0.1 V on, and gives the lowest supply at which `por_n` is above half the supply (row `asserted_below_return`, at least 1.067 V). The bench runs the solver settings of `ramp` with a step of at most 20 ns, which is 1.3 mV of the return, and a run takes about 14 s on one core. A hold until 350 us gave the same release within 1 uV at tt and fs_bcs at 27 C, ss_wcs at -20 C and sf_wcs at 125 C. `bor_op` runs with `trtol` = 1 as well, because with the default of 7 its run at ff_wcs and -20 C stopped with a time step too small at 0.72 V of its ramp.
 
 Runs of 2026-12-24 outside the repository, with the same netlist and solver settings at the 7 corners and 3 temperatures, went beyond the bench. With off times of 1 ns, 1 us, 2 us and 100 us and a 20 us return, and with 5 us off and returns over 5 us and 50 us, reset was released at 1.116 V at the lowest (126 runs). Dips to 0.3 V, 0.5 V, 0.7 V and 0.9 V for 5 us with a 20 us return released at 1.131 V at the lowest (84 runs), and fresh ramps of 2 us, 5 us and 20 us at 1.173 V (63 runs).
 
