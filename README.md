@@ -82,7 +82,7 @@ The stretch row `inband_noise` is measured by the `chopped` testbench, a 5 ms tr
 
 The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-order 1-bit modulator at fs = 1 MHz and OSR 500, first with an ideal first integrator and then with the built one, whose transfer, noise and output swing it reads from the sign-off run's `spec/values.csv`. On the `make signoff` run of 2026-12-23 at commit 369ae42, the ideal loop gives the same bit stream at N = 1, 2, 4 and 8 (a spread of 0.00 dB against the limit of 1 dB), a noise floor of 123.2 dB against the textbook estimate of 123.8 dB, and a peak SQNR of 115.7 dB at -5 dBFS. The built integrator's transfer lowers the floor by 2.8 dB at tt and 2.7 dB at the least feedback gain, mostly because its unity-gain frequency is 0.85 of the intended one at tt (its resistance is R + 1/gmf, not R) and because gmf R is only 5 to 7. The output swing of ±0.265 V at the slow corner does not bind, and the overload level, which assumes a linear integrator, stays at -0.5 dBFS. With the chopped noise of that run (1.389 uV) the SNR of a full-scale sine is 78.9 dB at N = 1 and falls by 6 dB for each doubling of N. With the power mean of five chopped runs (0.95 uV) it would be 3.3 dB higher. `doc/loop.md` also gives the R, C and gmf R that would recover the floor. `make loop` fails when the ideal loop's spread over N passes 1 dB.
 
-`make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. On its schematic the brown-out monitor keeps reset asserted below 1.067 V and releases it below 1.2 V at every corner, temperature and ramp and in all 40 samples, it keeps reset asserted below 1.067 V when the supply comes back after 5 us or 10 us at 0 V, and its planted fault `hbt_ratio_one` is caught. In the sign-off run of 2026-12-24 at 20:27 UTC the worst corner leaves 28.6 mV above 1.067 V and 25.7 mV below 1.2 V, the worst sample 21.0 mV and 26.4 mV, short of the block's goal of 25 mV on the first side, and the return 47.1 mV. The supply current at 1.2 V is 3.38 uA to 6.73 uA, above the stretch row of 5 uA at 6 of 21 points and above the goal of 3 uA everywhere (`doc/brownout.md`, with the figures of the run in `doc/brownout_figures.md`). The monitor is not signed off, because it has no layout yet. `signoff/pending` lists its open rows with every other open item.
+`make gain-check` runs the integrator with its clocks running, which takes about ten minutes and is not part of `make check`, and its report `doc/gain_check.md` lists where the clocked integrator departs from `dda_ac`. On its schematic the brown-out monitor keeps reset asserted below 1.067 V and releases it below 1.2 V at every corner, temperature and ramp and in all 40 samples, it keeps reset asserted below 1.067 V when the supply comes back after 5 us or 10 us at 0 V, and its planted fault `hbt_ratio_one` is caught. In the sign-off run of 2026-12-24 at 22:47 UTC the worst corner leaves 28.6 mV above 1.067 V and 25.7 mV below 1.2 V, the worst sample 21.0 mV and 26.4 mV, short of the block's goal of 25 mV on the first side, and the return 47.0 mV. The supply current at 1.2 V is 3.38 uA to 6.73 uA, above the stretch row of 5 uA at 6 of 21 points and above the goal of 3 uA everywhere (`doc/brownout.md`, with the figures of the run in `doc/brownout_figures.md`). The monitor is not signed off, because it has no layout yet. `signoff/pending` lists its open rows with every other open item.
 
 ## CI time
 

@@ -83,13 +83,13 @@ The mirror terms take gm/ID from the MOS tables at each device's current at 125 
 
 ## Measured figures
 
-The sign-off run of 2026-12-24 at 20:27 UTC (`signoff run signoff/brownout.toml`, 8 cores, 11 minutes) ran the 42 corner points and the 40 samples at tt on the schematic, 282 ramp runs in all, and the 42 runs of `ramp_return`. No run stopped, every row is met, and the fault `hbt_ratio_one` is caught. Its worst points are:
+The sign-off run of 2026-12-24 at 22:47 UTC (`signoff run signoff/brownout.toml`, 8 cores, 11 minutes) ran the 42 corner points and the 40 samples at tt on the schematic, 282 ramp runs in all, and the 42 runs of `ramp_return`. No run stopped, every row is met, and the fault `hbt_ratio_one` is caught. Its worst points are:
 
 | Runs | Lowest release | Margin | Highest assert | Margin |
 |---|---|---|---|---|
 | 7 corners, 3 temperatures, 2 ramps (42) | 1.0956 V (fs_bcs, 27 C, 50 us) | 28.6 mV | 1.1743 V (sf_wcs, 125 C, 50 us) | 25.7 mV |
 | 40 samples at tt (240) | 1.0880 V (27 C, 50 us, sample 20) | 21.0 mV | 1.1736 V (125 C, 50 us, sample 33) | 26.4 mV |
-| return after 5 us and 10 us off, 7 corners, 3 temperatures (42) | 1.1141 V (fs_bcs, 27 C, 5 us off) | 47.1 mV | | |
+| return after 5 us and 10 us off, 7 corners, 3 temperatures (42) | 1.1140 V (fs_bcs, 27 C, 5 us off) | 47.0 mV | | |
 
 At the worst corner both sides keep the goal of 25 mV. In the worst samples the released side keeps it (26.4 mV) and the asserted side does not (21.0 mV). Over the 240 sample runs the trips spread from 1.1164 V to 1.1736 V rising and from 1.0880 V to 1.1347 V falling. The sample sigma of the 2 ms rising trip is 6.7 mV at -20 C, 7.3 mV at 27 C and 8.6 mV at 125 C, against the engine's 8.3 mV at 125 C. `doc/brownout_figures.md` gives the trips at tt, with the hysteresis, the core current and Q3's collector-base voltage at the release point.
 
@@ -119,9 +119,9 @@ From the tables at tt and 27 C, delta VBE is 91.7 mV across R1 (356.9 kohm, 0.25
 
 The `ramp` bench raises the supply from 0 V to 1.3 V in `trise`, holds it for `trise`/20 and lowers it again over `trise`, from all nodes at 0 V with no current. The run ends with the supply at 0.065 V. `benches/ramp_trips.py` judges every time point from 0.1 V up, and a run in which `por_n` never rises gives no release figure and fails the row. The bench runs Gear integration with a relative tolerance of 1e-4, a truncation error factor (`trtol`) of 1 and a step of at most 0.5 us (50 ns on the 50 us ramp). With the default tolerances, with KLU, or with longer steps, a Newton step at a trip returns NaN from the device models and some runs stop with a time step too small. On an earlier sizing, 4 of 282 runs of a sign-off stopped at 1 us, and 4 of 40 at 2 us. On the sizing before the 40 um2 decision stage, at 1 us, 3 of the first 166 runs of a spec run stopped (samples at -20 C on the 2 ms ramp, in Q1's model near the rising trip). With the 40 um2 decision stage and the default `trtol` of 7, 1 of the 282 runs of a sign-off (sample 29 at 27 C on the 2 ms ramp, at the falling trip) and 2 of 240 samples of an earlier centring stopped. With `trtol` = 1 none of 282 stopped in two full runs, the trips moved by less than 0.1 mV, and two 2 ms runs timed side by side took the same time within 5%. Logic gates of 0.13 um stopped 8 of 40 samples at 125 C where a gate switched, and the logic is therefore 0.5 um long. A 2 ms run takes about 16 s and a 50 us run about 5 s on one idle core. A hold of `trise`/5 and a run to 0 V, as first built, took 9% longer and gave the same figures within 0.1 mV.
 
-The `ramp_return` bench powers the monitor up on the 50 us ramp from all nodes at 0 V and holds the supply at 1.3 V until 100 us. It then lowers the supply to 0 V in 1 us, keeps it there for `toff` (5 us and 10 us) and brings it back to 1.3 V in 20 us. `por_n` drives the input of a kit `sg13g2_buf_1` and 10 fF. `benches/ramp_return_trips.py` judges the return alone, from the last point below 0.1 V on, and gives the lowest supply at which `por_n` is above half the supply (row `asserted_below_return`, at least 1.067 V). The bench runs the solver settings of `ramp` with a step of at most 20 ns, which is 1.3 mV of the return, and a run takes about 14 s on one core. A hold until 350 us gave the same release within 1 uV at tt and fs_bcs at 27 C, ss_wcs at -20 C and sf_wcs at 125 C. `bor_op` runs with `trtol` = 1 as well, because with the default of 7 its run at ff_wcs and -20 C stopped with a time step too small at 0.72 V of its ramp.
+The `ramp_return` bench powers the monitor up on the 50 us ramp from all nodes at 0 V and holds the supply at 1.3 V until 70 us. It then lowers the supply to 0 V in 1 us, keeps it there for `toff` (5 us and 10 us) and brings it back to 1.3 V in 20 us. `por_n` drives the input of a kit `sg13g2_buf_1` and 10 fF. `benches/ramp_return_trips.py` judges the return alone, from the last point below 0.1 V on, and gives the lowest supply at which `por_n` is above half the supply (row `asserted_below_return`, at least 1.067 V). The bench runs the solver settings of `ramp` with a step of at most 40 ns, which is 2.6 mV of the return, and a run takes 9 s to 15 s on one core. A hold until 350 us gave the same release within 0.1 mV, and a step of 20 ns within 0.4 mV, at tt and fs_bcs at 27 C, ss_wcs at -20 C and sf_wcs at 125 C. `bor_op` runs with `trtol` = 1 as well, because with the default of 7 its run at ff_wcs and -20 C stopped with a time step too small at 0.72 V of its ramp.
 
-Runs of 2026-12-24 outside the repository, with the same netlist and solver settings at the 7 corners and 3 temperatures, went beyond the bench. With off times of 1 ns, 1 us, 2 us and 100 us and a 20 us return, and with 5 us off and returns over 5 us and 50 us, reset was released at 1.116 V at the lowest (126 runs). Dips to 0.3 V, 0.5 V, 0.7 V and 0.9 V for 5 us with a 20 us return released at 1.131 V at the lowest (84 runs), and fresh ramps of 2 us, 5 us and 20 us at 1.173 V (63 runs).
+Runs of 2026-12-24 outside the repository, with the same netlist, the solver settings of `ramp` and a step of 20 ns at the 7 corners and 3 temperatures, went beyond the bench. With off times of 1 ns, 1 us, 2 us and 100 us and a 20 us return, and with 5 us off and returns over 5 us and 50 us, reset was released at 1.116 V at the lowest (126 runs). Dips to 0.3 V, 0.5 V, 0.7 V and 0.9 V for 5 us with a 20 us return released at 1.131 V at the lowest (84 runs), and fresh ramps of 2 us, 5 us and 20 us at 1.173 V (63 runs). The 20 us return is faster than the specification's fast ramp, and the delay and the settling of `x` from above make reset let go late on it: at 1.191 V at the latest after 5 us off and at 1.246 V after 100 us off (ss_wcs, 125 C), where the netlist without them let go at 1.224 V at the latest after 100 us off (42 runs each).
 
 ## Deviations
 
