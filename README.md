@@ -86,22 +86,22 @@ The loop model (`make loop`, `doc/loop.md`) runs the reference paper's second-or
 
 ## CI time
 
-`.ci/run` prints the time of each step. These runs were made on clean clones of commit 96a7ac5 with an empty HOME on 2026-12-24. The 2-core run shared the machine with a run of `.ci/run` pinned to the other six cores for its first 20 minutes.
+`.ci/run` prints the time of each step. The first two runs were made on clean clones of commit 96a7ac5 with an empty HOME on 2026-12-24, and the 2-core one shared the machine with a run of `.ci/run` pinned to the other six cores for its first 20 minutes. The third was made on a clean clone of commit 18cd651, which adds the monitor's `ramp_return` bench, with an empty HOME and nothing else running, on the evening of 2026-12-24.
 
-| Step | 8 cores (s) | 2 cores, `taskset -c 0,1` (s) |
-|---|---|---|
-| install | 26 | 25 |
-| tables and HBT tables | 14 | 45 |
-| size and size brownout | 43 | 105 |
-| netlists and layouts | 26 | 26 |
-| test | 72 | 65 |
-| rules, area-check and pex | 33 | 32 |
-| sign-off of the integrator (at the same time as the monitor's) | 997 | 1,394 |
-| sign-off of the monitor | 596 | 2,309 |
-| predict and loop | 28 | 36 |
-| total | 1,239 | 2,643 |
+| Step | 8 cores, 96a7ac5 (s) | 2 cores, 96a7ac5 (s) | 2 cores, 18cd651 (s) |
+|---|---|---|---|
+| install | 26 | 25 | 23 |
+| tables and HBT tables | 14 | 45 | 50 |
+| size and size brownout | 43 | 105 | 147 |
+| netlists and layouts | 26 | 26 | 23 |
+| test | 72 | 65 | 64 |
+| rules, area-check and pex | 33 | 32 | 23 |
+| sign-off of the integrator (at the same time as the monitor's) | 997 | 1,394 | 1,327 |
+| sign-off of the monitor | 596 | 2,309 | 3,061 |
+| predict and loop | 28 | 36 | 44 |
+| total | 1,239 | 2,643 | 3,435 |
 
-On 2 cores the monitor's sign-off is the longest step: its 282 ramp runs and the 42 of its fault took about 50 CPU-minutes in these runs, and the 42 runs of `ramp_return` (added since) about 10 more, against about 23 for the whole integrator, whose chopped run holds one core for about 14 minutes. The ramp bench holds the supply for `trise`/20 and ends at `vdd`/20, which cut its runs by 9% against the first hold of `trise`/5 and a run to 0 V. The rise and fall times, the rows and the sample count are those of the specification. A step of 1 us instead of 0.5 us would have halved the 2 ms runs, but 3 of the first 166 runs stopped with a time step too small (`doc/brownout.md`). The 2-core run leaves about 16 minutes of the 60 for the monitor's layout, extraction and faults.
+On 2 cores the monitor's sign-off is the longest step. In the run of 18cd651 the run times of its 42 runs of `ramp_return` add up to 483 s, those of its 282 ramp runs to 5,097 s and those of the 42 of its fault to 395 s, two runs at a time, while the integrator's chopped run held one core for part of that time. That run ended 2.7 minutes inside the 60, so there is no room left on 2 cores for the monitor's layout, extraction and faults unless the runs get faster. The ramp bench holds the supply for `trise`/20 and ends at `vdd`/20, which cut its runs by 9% against the first hold of `trise`/5 and a run to 0 V. The rise and fall times, the rows and the sample count are those of the specification. A step of 1 us instead of 0.5 us would have halved the 2 ms runs, but 3 of the first 166 runs stopped with a time step too small (`doc/brownout.md`).
 
 ## Folders
 
